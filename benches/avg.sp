@@ -1,0 +1,31 @@
+* avg: average supply current at 50 MHz, alternating read and write with changing addresses and
+* data (specification 2.3, avg_current, tt): the whole macro, the controller's standard cells and the
+* transistor-level core, on two supply sources at the same voltage so that the controller's share
+* (design review B3) is printed apart. Mean over 32 whole cycles after reset and wake
+* (benches/stimulus.py, average).
+.include ../spice/tomestore.spice
+.include stim_avg.inc
+
+VDDC VDDC 0 {vdd}
+VDDK VDDK 0 {vdd}
+XCTL CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3
++ WE_Q ACC PARK CKO RDY VDDC 0 ctrl
+XDUT CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DOUT0 DOUT1 DOUT2 DOUT3 VDDK 0
++ sram_core
+CD0 DOUT0 0 20f
+CD1 DOUT1 0 20f
+CD2 DOUT2 0 20f
+CD3 DOUT3 0 20f
+CRDY RDY 0 20f
+
+.save i(VDDC) i(VDDK) v(CLK)
+.tran 0.1n {t_stop}
+.meas tran ictl avg i(VDDC) from={t_meas_from} to={t_meas_to}
+.meas tran icore avg i(VDDK) from={t_meas_from} to={t_meas_to}
+.meas tran i_ctrl_ua param='-ictl * 1e6'
+.meas tran i_core_ua param='-icore * 1e6'
+.meas tran i_avg_ua param='i_ctrl_ua + i_core_ua'
+.control
+run
+.endc
+.end

@@ -1,0 +1,39 @@
+* energy: read energy per access of the macro over that of the same macro with every column's loads
+* left on (specification 2.3, read_energy, stretch, tt). One controller (its own supply, not counted)
+* drives two cores from the same pins: core A is the product; core B is the same core with
+* benches/loads_on.spice on its bit lines (loads and equalisers held on). Eight reads with changing
+* addresses and data (benches/stimulus.py, energy); each core's energy is its supply's charge times
+* VDD over those whole cycles, divided by the reads.
+.include ../spice/tomestore.spice
+.include sram_core_loads_on.spice
+.include stim_energy.inc
+
+VDDC VDDC 0 {vdd}
+VDDA VDDA 0 {vdd}
+VDDB VDDB 0 {vdd}
+XCTL CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3
++ WE_Q ACC PARK CKO RDY VDDC 0 ctrl
+XA CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DA0 DA1 DA2 DA3 VDDA 0 sram_core
+XB CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DB0 DB1 DB2 DB3 VDDB 0
++ sram_core_loads_on
+CDA0 DA0 0 20f
+CDA1 DA1 0 20f
+CDA2 DA2 0 20f
+CDA3 DA3 0 20f
+CDB0 DB0 0 20f
+CDB1 DB1 0 20f
+CDB2 DB2 0 20f
+CDB3 DB3 0 20f
+CRDY RDY 0 20f
+
+.save i(VDDA) i(VDDB) v(CLK)
+.tran 0.1n {t_stop}
+.meas tran qa integ i(VDDA) from={t_meas_from} to={t_meas_to}
+.meas tran qb integ i(VDDB) from={t_meas_from} to={t_meas_to}
+.meas tran e_read_pj param='-qa * vdd / n_meas * 1e12'
+.meas tran e_ref_pj param='-qb * vdd / n_meas * 1e12'
+.meas tran ratio param='e_read_pj / e_ref_pj'
+.control
+run
+.endc
+.end

@@ -1,0 +1,25 @@
+* func: the function sequence of the specification (2.4) on the whole macro with its controller
+* (transistor-level core and the controller's standard-cell netlist), from the pins alone.
+* Prints bits_right, bits_wrong and t_wake_ns through benches/func_check.py, which reads the
+* waveforms this deck writes (func.txt) and the expected reads from benches/stimulus.py.
+.include ../spice/tomestore.spice
+.include stim_func.inc
+
+VDD VDD 0 {vdd}
+XDUT CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD DOUT0 DOUT1 DOUT2 DOUT3 RDY VDD 0 tomestore
+* pin loads (specification 2.2): 20 fF on each output
+CD0 DOUT0 0 20f
+CD1 DOUT1 0 20f
+CD2 DOUT2 0 20f
+CD3 DOUT3 0 20f
+CRDY RDY 0 20f
+
+.save v(CLK) v(RST_N) v(PD) v(RDY) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
+.tran 0.1n {t_stop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata func.txt v(CLK) v(RDY) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
+.endc
+.end

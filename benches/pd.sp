@@ -1,0 +1,41 @@
+* pd: power-down current of the transistor-level macro without its controller (specification 2.3,
+* pd_current, ff_hot): sram_core holding a checkerboard (set by .ic, benches/ic_pd.inc), its inputs
+* at the levels the controller holds while parked (PARK high, ACC low, A_Q, DIN_Q and WE_Q held,
+* RST_N high) and its clock input CKO running at 50 MHz. The figure is the mean VDD current over
+* ten whole cycles, 200 to 400 ns, of a transient (never an operating point), after the park pair
+* has brought the bit lines down and the nodes have settled.
+.include ../spice/sram_core.spice
+.include ic_pd.inc
+
+VDD VDD 0 {vdd}
+VCKO CKO 0 PULSE(0 {vdd} 10n 125p 125p 9.875n 20n)
+VRST RST_N 0 {vdd}
+VACC ACC 0 0
+VWE WE_Q 0 0
+VPARK PARK 0 {vdd}
+* held address and data (the last access's values: word 0, data 0101)
+VA0 AQ0 0 0
+VA1 AQ1 0 0
+VA2 AQ2 0 0
+VA3 AQ3 0 0
+VA4 AQ4 0 0
+VA5 AQ5 0 0
+VD0 DQ0 0 {vdd}
+VD1 DQ1 0 0
+VD2 DQ2 0 {vdd}
+VD3 DQ3 0 0
+XDUT CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DOUT0 DOUT1 DOUT2 DOUT3 VDD 0 sram_core
+CD0 DOUT0 0 20f
+CD1 DOUT1 0 20f
+CD2 DOUT2 0 20f
+CD3 DOUT3 0 20f
+
+.save i(VDD) v(VDD)
+.tran 0.5n 400n
+.control
+run
+meas tran iavg avg i(VDD) from=200n to=400n
+let i_pd_ua = -iavg * 1e6
+print i_pd_ua
+.endc
+.end

@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""sense: the sense-margin bench (row sense_margin: sense.margin_sigmas >= 5 at 20 points).
+
+A command bench (signoff help spec, "Scripts"): signoff runs it once a point with SIGNOFF_HEADER
+(models, .temp, .param vdd), SIGNOFF_NETLIST (colslice: schematic or extracted), SIGNOFF_DIR, and
+SIGNOFF_PROCESS/_VDD/_TEMP set. It runs ngspice itself, one process at a time, num_threads=1:
+
+ (a) nominal: benches/sense_path.sp, a read through the real colslice and the full array (stand-in
+     PWL timing, see that file): dv_se_mv = the smaller |DL - DLB| of the four slices when SE crosses
+     VDD/2.
+ (b) offset: NSA colslice instances in one deck, each its own mismatch draw: the header's MOS section
+     `cornerMOSlv.lib mos_<process>` is taken as `mos_<process>_mismatch`, and the deck's
+     `.option seed` is this bench's own fixed seed SEED (not the header's), so every run draws the
+     same devices. One DC sweep of DL about DLB = VDD (DL driven through column 0's transmission gate,
+     as in a read) finds each instance's input offset: the DL - DLB at which its restored output SAO
+     crosses VDD/2, so the restoring stage's spread is counted. sigma_mv is their standard deviation,
+     offset_mean_mv their mean (the systematic offset).
+
+margin_sigmas = (dv_se_mv - |offset_mean_mv|) / sigma_mv: the systematic offset is taken off the
+differential before dividing, which is stricter than the specification's dv / sigma. Exits non-zero
+if a simulation fails, a read gives the wrong SAO, or an instance does not trip inside the sweep.
+"""
+import os
+import re
+import subprocess
+import sys
+
+SEED = 7411          # this bench's own fixed mismatch seed (replaces the header's)
+NSA = 100            # sense amplifiers (colslice instances) in the offset deck
+SWEEP_MV = 120       # DC sweep of DL - DLB: -SWEEP_MV .. +SWEEP_MV
+STEP_MV = 1.0        # sweep step; each trip is interpolated between steps
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HEADER = os.environ['SIGNOFF_HEADER']
+NETLIST = os.environ['SIGNOFF_NETLIST']
+RUN = os.environ['SIGNOFF_DIR']
+PROCESS = os.environ['SIGNOFF_PROCESS']
+VDD = float(os.environ['SIGNOFF_VDD'])
+PDK = os.environ.get('PDK_ROOT', '/opt/pdk') + '/ihp-sg13g2'
+
+
+def fail(msg):
+    print(f'sense: {msg}', file=sys.stderr)
+    sys.exit(1)
+
+
+def spiceinit():
+    """The kit's OSDI models and one thread, beside the decks (ngspice reads ./.spiceinit)."""
+    osdi = PDK + '/libs.tech/ngspice/osdi/'
+    lines = ['set num_threads=1', 'set ng_nomodcheck', 'set numdgt=10']
+    lines += [f'osdi {osdi}{m}.osdi' for m in ('psp103', 'psp103_nqs', 'r3_cmc', 'mosvar')]
+    with open(os.path.join(RUN, '.spiceinit'), 'w') as f:
+        f.write('\n'.join(lines) + '\n')
+
+
+def ngspice(deck, name):
+    path = os.path.join(RUN, name + '.sp')
+    with open(path, 'w') as f:
+        f.write(deck)
+    r = subprocess.run(['ngspice', '-b', path], cwd=RUN, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    with open(os.path.join(RUN, name + '.log'), 'w') as f:
+        f.write(log)
+    bad = [l for l in log.splitlines()
+           if re.search(r'^\s*Error|failed!|no such vector|simulation\(s\) aborted|Timestep too small',
+                        l, re.I)]
+    if r.returncode != 0 or bad:
+        fail(f'{name}: ngspice failed ({r.returncode}): ' + ' | '.join(bad[:3]))
+    return log
+
+
+def values(log):
+    out = {}
+    for l in log.splitlines():
+        m = re.match(r'^\s*(\w+)\s*=\s*([-+0-9.eE]+)', l)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# (a) nominal bit-line differential at SE
+# ---------------------------------------------------------------------------------------------
+def part_a():
+    stored = [1, 0, 1, 0]            # row 3, column 1 of slices 0..3 (as benches/sense_path.sp)
+    ic = []
+    for r in range(16):
+        for c in range(16):
+            q = stored[c // 4] if (r == 3 and c % 4 == 1) else (r + c) % 2
+            ic.append(f'.ic v(xarr.xr{r}.xc{c}.q)={q * VDD} v(xarr.xr{r}.xc{c}.qb)={(1 - q) * VDD}')
+    for c in range(16):
+        ic.append(f'.ic v(bl{c})={VDD} v(blb{c})={VDD}')
+    saves = ' '.join(f'v(xs{b}.dl) v(xs{b}.dlb) v(sao{b})' for b in range(4))
+    ctl = ['.control', 'set num_threads=1', f'save v(se) v(vhalf) {saves}', 'tran 10p 2.6n',
+           'let vh = v(vhalf)[0]']
+    for b in range(4):
+        ctl.append(f'let dd{b} = v(xs{b}.dl) - v(xs{b}.dlb)')
+        ctl.append(f'meas tran dv{b} find dd{b} when v(se)=vh rise=1')
+        # SAO 0.5 ns after SE: the restored bit, for the polarity check
+        ctl.append(f'meas tran saoat{b} find v(sao{b}) at=1.75n')
+        if not stored[b]:
+            ctl.append(f'meas tran tf{b} when v(sao{b})=vh fall=1')
+    ctl += ['meas tran tse when v(se)=vh rise=1']
+    ctl += ['.endc']
+    deck = '\n'.join(['* sense part (a): bit-line differential at SE (nominal devices)',
+                      f'.include {HEADER}', f'.include {NETLIST}',
+                      f'.include {ROOT}/benches/sense_path.sp'] + ic + ctl + ['.end']) + '\n'
+    v = values(ngspice(deck, 'sense_path'))
+    dvs = []
+    for b in range(4):
+        dv = v[f'dv{b}'] * (1 if stored[b] else -1)      # positive when the right way
+        ok = (v[f'saoat{b}'] > 0.9 * VDD) if stored[b] else (v[f'saoat{b}'] < 0.1 * VDD)
+        if not ok:
+            fail(f'slice {b} read {stored[b]}: SAO = {v[f"saoat{b}"]:.3f} V 0.5 ns after SE')
+        dvs.append(dv)
+    # SE (VDD/2) to the slowest read-0 SAO fall (VDD/2); negative when SAO falls while SE is still
+    # rising (the tail turns on below VDD/2)
+    t0 = max(v[f'tf{b}'] for b in range(4) if not stored[b]) - v['tse']
+    return min(dvs) * 1e3, t0 * 1e12
+
+
+# ---------------------------------------------------------------------------------------------
+# (b) offset sigma over NSA mismatch draws, one DC sweep
+# ---------------------------------------------------------------------------------------------
+def part_b():
+    hdr = open(HEADER).read()
+    pat = re.compile(r'(cornerMOSlv\.lib\s+)mos_(\w+)')
+    if not pat.search(hdr):
+        fail('header has no cornerMOSlv.lib section to take as _mismatch')
+    hdr = pat.sub(lambda m: m.group(1) + 'mos_' + m.group(2) + '_mismatch', hdr)
+    hdr = re.sub(r'\bseed\s*=\s*\S+', f'seed={SEED}', hdr)          # our own fixed draw
+    if f'seed={SEED}' not in hdr:
+        hdr += f'\n.option seed={SEED}\n'
+    with open(os.path.join(RUN, 'header_mismatch.spice'), 'w') as f:
+        f.write(hdr)
+    lines = ['* sense part (b): SA input offset over mismatch draws, one DC sweep',
+             f'.include {RUN}/header_mismatch.spice', f'.include {NETLIST}',
+             f'VDD vdd 0 {VDD}', 'VSS vss 0 0', f'VDL dlin 0 {VDD}', f'VSE se 0 {VDD}',
+             f'VY0 y0 0 {VDD}', 'VOFF off 0 0']
+    # column 0's TG on (Y0 high) passes DL = dlin, DLB = VDD; columns 1-3 idle at VDD; loads, park
+    # and write driver off; SE high.
+    for k in range(NSA):
+        lines.append(f'x{k} dlin vdd vdd vdd vdd vdd vdd vdd y0 off off off off off se off off '
+                     f'sao{k} vdd vss colslice')
+    lo, hi = VDD - SWEEP_MV / 1e3, VDD + SWEEP_MV / 1e3
+    lines += ['.control', 'set num_threads=1', f'dc VDL {lo:.5f} {hi:.5f} {STEP_MV / 1e3:.5f}',
+              'set wr_singlescale', 'set wr_vecnames',
+              f'wrdata {RUN}/sense_offset.txt ' + ' '.join(f'v(sao{k})' for k in range(NSA)),
+              '.endc', '.end']
+    ngspice('\n'.join(lines) + '\n', 'sense_offset')
+    rows = [l.split() for l in open(os.path.join(RUN, 'sense_offset.txt')) if l.strip()]
+    data = [[float(x) for x in r] for r in rows[1:]]
+    x = [r[0] for r in data]
+    offs = []
+    for k in range(NSA):
+        y = [r[k + 1] for r in data]
+        trip = None
+        for i in range(len(x) - 1):
+            if (y[i] - VDD / 2) * (y[i + 1] - VDD / 2) <= 0 and y[i] != y[i + 1]:
+                trip = x[i] + (VDD / 2 - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+                break
+        if trip is None:
+            fail(f'instance {k} does not trip within +-{SWEEP_MV} mV')
+        offs.append((trip - VDD) * 1e3)
+    mu = sum(offs) / NSA
+    sigma = (sum((o - mu) ** 2 for o in offs) / (NSA - 1)) ** 0.5
+    return mu, sigma, min(offs), max(offs)
+
+
+def main():
+    spiceinit()
+    dv, tsao = part_a()
+    mu, sigma, omin, omax = part_b()
+    print(f'dv_se_mv = {dv:.2f}')
+    print(f't_se_sao_ps = {tsao:.1f}')
+    print(f'sigma_mv = {sigma:.3f}')
+    print(f'offset_mean_mv = {mu:.3f}')
+    print(f'offset_min_mv = {omin:.3f}')
+    print(f'offset_max_mv = {omax:.3f}')
+    print(f'margin_sigmas = {(dv - abs(mu)) / sigma:.3f}')
+
+
+if __name__ == '__main__':
+    main()

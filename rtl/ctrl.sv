@@ -1,0 +1,141 @@
+`timescale 1ns/1ps
+// ctrl: power-down and wake sequencer of tomestore (architecture, section 5).
+//
+// States, moved at each CLK rise, held in two flops whose outputs are the PARK and RDY pins:
+//   PARKED  PARK=1 RDY=0   (reset state)
+//   WAKE    PARK=0 RDY=0   entered at E0, the edge that samples PD low while PARKED
+//   READY   PARK=0 RDY=1   entered at E1, the next edge, if PD is still low
+//   PD high at an edge in WAKE or READY -> PARKED at that edge.
+// Encoding: park_q = PD as sampled at the last edge; rdy_q = PD low at this edge and at the last
+// one. So next park = PD and next rdy = !PD & !park_q: no decode between flop and pin.
+//
+// Access: ACC = CE & RDY(before the edge) & !PD, registered. A_Q, DIN_Q and WE_Q load only at an
+// edge that accepts an access and hold otherwise.
+//
+// Power-down: every flop but the two state flops is behind a latch clock gate (sg13g2_lgcp_1):
+//   gate G1 (enable RDY): ACC. It still fires at the edge that samples PD high (RDY was 1), which
+//                         clears ACC; while RDY is low ACC is 0 and holds.
+//   gate G2 (enable CE & !PD & RDY): A_Q, DIN_Q, WE_Q (enable flops without a feedback mux).
+// The bus inputs reach the flops' D pins through an AND with RDY, so with RDY low neither a running
+// CLK nor a moving A, DIN, WE or CE toggles a node inside: only the state flops see the clock.
+//
+// Reset: RST_N low clears every flop at once (PARKED, ACC = 0, A_Q = DIN_Q = WE_Q = 0), no
+// synchroniser: its release is timed like any input (10 ns before a CLK rise), so the first edge
+// after release samples PD and RDY follows the PD rule after reset too.
+//
+// CKO: the core's timing-chain clock, from a clock gate of its own with its enable tied high, the
+// same cell as the one feeding the A_Q flops, so CKO carries the flops' insertion delay over
+// process, supply and temperature (design review O4).
+//
+// Outputs are driven through buffers (ctrl_obuf): the flop outputs see one gate load each, and
+// the pins drive up to ~50 fF of core gates (RDY 20 fF).
+//
+// Synthesis (`define SYNTHESIS): the helper modules below instantiate the kit's cells directly;
+// otherwise they are behavioural, for the RTL simulations (Icarus, Verilator).
+
+`default_nettype none
+
+module ctrl (
+    input  wire       CLK,
+    input  wire       RST_N,
+    input  wire       CE,
+    input  wire       WE,
+    input  wire [5:0] A,
+    input  wire [3:0] DIN,
+    input  wire       PD,
+    output wire [5:0] A_Q,
+    output wire [3:0] DIN_Q,
+    output wire       WE_Q,
+    output wire       ACC,
+    output wire       PARK,
+    output wire       CKO,
+    output wire       RDY
+);
+    // ---- sequencer: the only flops on the free-running CLK -------------------------------------
+    logic park_q, rdy_q;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            park_q <= 1'b1;
+            rdy_q  <= 1'b0;
+        end else begin
+            park_q <= PD;
+            rdy_q  <= !PD && !park_q;
+        end
+
+    // ---- clock gates -------------------------------------------------------------------------
+    wire accept = CE && !PD && rdy_q;     // this edge accepts an access
+    wire gclk_acc, gclk_bus;
+    ctrl_cgate u_cg_acc (.CLK(CLK), .EN(rdy_q),  .GCLK(gclk_acc));
+    ctrl_cgate u_cg_bus (.CLK(CLK), .EN(accept), .GCLK(gclk_bus));
+    ctrl_cgate u_cg_cko (.CLK(CLK), .EN(1'b1),   .GCLK(CKO));
+
+    // ---- access flops --------------------------------------------------------------------------
+    logic acc_q;
+    always_ff @(posedge gclk_acc or negedge RST_N)
+        if (!RST_N) acc_q <= 1'b0;
+        else        acc_q <= accept;
+
+    // bus inputs held off the flops' D pins while RDY is low (no toggling in power-down)
+    wire [5:0] a_g   = A   & {6{rdy_q}};
+    wire [3:0] din_g = DIN & {4{rdy_q}};
+    wire       we_g  = WE  & rdy_q;
+
+    logic [5:0] a_q;
+    logic [3:0] din_q;
+    logic       we_q;
+    always_ff @(posedge gclk_bus or negedge RST_N)
+        if (!RST_N) begin
+            a_q   <= '0;
+            din_q <= '0;
+            we_q  <= 1'b0;
+        end else begin
+            a_q   <= a_g;
+            din_q <= din_g;
+            we_q  <= we_g;
+        end
+
+    // ---- output drivers (flop -> buffer -> pin, no logic between) --------------------------------
+    ctrl_obuf #(.WIDTH(6)) u_ob_a   (.A(a_q),    .X(A_Q));
+    ctrl_obuf #(.WIDTH(4)) u_ob_din (.A(din_q),  .X(DIN_Q));
+    ctrl_obuf #(.WIDTH(1)) u_ob_we  (.A(we_q),   .X(WE_Q));
+    ctrl_obuf #(.WIDTH(1)) u_ob_acc (.A(acc_q),  .X(ACC));
+    ctrl_obuf #(.WIDTH(1)) u_ob_prk (.A(park_q), .X(PARK));
+    ctrl_obuf #(.WIDTH(1)) u_ob_rdy (.A(rdy_q),  .X(RDY));
+endmodule
+
+/* verilator lint_off DECLFILENAME */
+// Latch clock gate: GCLK = CLK & EN latched while CLK is low (glitch-free).
+module ctrl_cgate (
+    input  wire CLK,
+    input  wire EN,
+    output wire GCLK
+);
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 u_lgcp (.CLK(CLK), .GATE(EN), .GCLK(GCLK));
+`else
+    logic en_l;
+    always_latch
+        if (!CLK) en_l = EN;
+    assign GCLK = CLK & en_l;
+`endif
+endmodule
+
+// Output buffer: sg13g2_buf_2 (about 3x the drive of a _1 output; 50 fF in about 100 ps at tt).
+module ctrl_obuf #(
+    parameter int WIDTH = 1
+) (
+    input  wire [WIDTH-1:0] A,
+    output wire [WIDTH-1:0] X
+);
+`ifdef SYNTHESIS
+    for (genvar i = 0; i < WIDTH; i++) begin : g_buf
+        sg13g2_buf_2 u_buf (.A(A[i]), .X(X[i]));
+    end
+`else
+    assign X = A;
+`endif
+endmodule
+
+/* verilator lint_on DECLFILENAME */
+
+`default_nettype wire

@@ -1,0 +1,38 @@
+* dout_latch: output latch and pin driver for one bit (architecture, blocks; design review O1, M4).
+*
+*  - Input: a clocked (C2MOS) inverter from SAO, on while CAPT is high: X = not SAO.
+*  - Hold: a clocked NAND(Q, RST_N) feeds X back only while CAPT is low, so no keeper fights the
+*    input while the latch is transparent.
+*  - Reset: RST_N low pulls X high directly and cuts the input's pull-down, so DOUT goes low at once
+*    and stays low; no access reaches the latch during reset (ACC is cleared).
+*  - DOUT = not X through a driver sized for the 20 fF pin load of the specification.
+* DOUT holds its last read through writes, idle cycles and power-down (CAPT only pulses on reads).
+.subckt dl_inv A Y VDD VSS
+* small inverter: local CAPT complement and the feedback's copy of the output
+XP Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+.ends dl_inv
+
+.subckt dout_latch SAO CAPT RST_N DOUT VDD VSS
+XCI CAPT captb VDD VSS dl_inv
+* C2MOS input: p stack (SAO, CAPTB) and n stack (CAPT, RST_N, SAO); 2x widths for the series stacks
+XIP1 ip1 SAO VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XIP2 X captb ip1 VDD sg13_lv_pmos w=1.20u l=0.13u
+XIN1 X CAPT in1 VSS sg13_lv_nmos w=0.90u l=0.13u
+XIN2 in1 RST_N in2 VSS sg13_lv_nmos w=0.90u l=0.13u
+XIN3 in2 SAO VSS VSS sg13_lv_nmos w=0.90u l=0.13u
+* hold: clocked NAND(Q, RST_N), on while CAPT is low; minimum-ish, it only has to keep X
+XFP1 fp Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XFP2 fp RST_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XFP3 X CAPT fp VDD sg13_lv_pmos w=0.30u l=0.13u
+XFN1 X captb fn1 VSS sg13_lv_nmos w=0.30u l=0.13u
+XFN2 fn1 Q fn2 VSS sg13_lv_nmos w=0.30u l=0.13u
+XFN3 fn2 RST_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* reset: pulls X high while RST_N is low (wins over nothing: the input's pull-down is cut)
+XRP X RST_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* Q = not X, for the hold loop
+XQ X Q VDD VSS dl_inv
+* pin driver: 20 fF at about 60 ps (p 2.4 u, n 1.2 u), X sees about 5 fF
+XOP DOUT X VDD VDD sg13_lv_pmos w=2.40u l=0.13u
+XON DOUT X VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+.ends dout_latch

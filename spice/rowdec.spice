@@ -1,0 +1,129 @@
+* rowdec: 4-to-16 row decoder and word-line drivers, static CMOS, sg13_lv.
+* WL r is high for A_Q[5:2] = r (AQ2 the LSB) while WLEN is high; every WL is held low while WLEN is
+* low. The decoder stays powered in power-down, so the word lines never float.
+*
+* Structure (architecture, rowdec):
+*   AQ2..AQ5 -> local inverters -> complements AnB (the true inputs come straight from the ctrl flops)
+*   low predecoder  PL0..PL3 = AQ3:AQ2 decoded, NAND2 + INV (settles before WLEN)
+*   high predecoder PH0..PH3 = AQ5:AQ4 decoded AND WLEN, NAND3 + INV (WLEN on the fast input)
+*   word-line driver r = 4h + l: NAND2(PH h, PL l) + INV -> WL r
+* Critical path WLEN -> WL: NAND3 -> INV -> NAND2 -> INV, four stages, about 0.25 ns at tt; the last
+* stage pulls WL up through two PMOS in series (PH inverter, then the word-line inverter).
+* Loads: WL = 32 access gates 0.20/0.18 (16 cells) + 8 fF wire, about 30 fF; PH/PL = four
+* NAND2 inputs + about 8 fF of wire over four rows.
+* Leakage: in power-down (WLEN low) every WL, PH and three of four PL sit low, so the PMOS of those
+* inverters are off with the full supply across them. At ff_hot a minimum-L PMOS leaks about
+* 4.3 nA/um, at L = 0.18u 1.3 nA/um for 26% less drive. Two measures:
+*  - the word-line inverters take their PMOS source from their group's PH line, not from VDD
+*    (PH-sourced drivers): 16 x 2.4u of PMOS see no supply in power-down;
+*  - every other inverter PMOS that is off in power-down (PH, PL, address complements) is drawn at
+*    L = 0.18u, widened about 1.3x for the drive.
+* NMOS stay at the 0.13u minimum (sg13_lv NMOS leak more at longer L) and sit in series stacks.
+* Series stacks: a NAND-n NMOS is about n times the width of the inverter NMOS of the same strength.
+* The input nearest the output node (top of the NMOS stack) is the late one: WLEN, then PH.
+
+* --- inverter, NAND2 and NAND3 cells, sized by parameters ---
+.subckt rowdec_inv A Y VDD VSS wn=0.3u wp=0.6u lp=0.18u
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l={lp}
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.ends rowdec_inv
+
+* NAND2: A is the late input (top of the stack, next to Y)
+.subckt rowdec_nand2 A B Y VDD VSS wn=0.6u wp=0.4u
+XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMNA Y A N1 VSS sg13_lv_nmos w={wn} l=0.13u
+XMNB N1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.ends rowdec_nand2
+
+* NAND3: A is the late input (top of the stack, next to Y)
+.subckt rowdec_nand3 A B C Y VDD VSS wn=0.9u wp=0.4u
+XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMNA Y A N1 VSS sg13_lv_nmos w={wn} l=0.13u
+XMNB N1 B N2 VSS sg13_lv_nmos w={wn} l=0.13u
+XMNC N2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.ends rowdec_nand3
+
+* word-line inverter whose PMOS source is the group's PH line (not VDD): PH is high only in the
+* selected group during WLEN, so in power-down and in the 12 unselected rows the WL PMOS has no
+* supply and leaks nothing; the PH inverter's PMOS is the only PMOS between VDD and a word line.
+.subckt rowdec_wldrv A Y PS VDD VSS wn=1.2u wp=2.4u
+XMP Y A PS VDD sg13_lv_pmos w={wp} l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.ends rowdec_wldrv
+
+.subckt rowdec AQ2 AQ3 AQ4 AQ5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+* --- address complements: 0.3/0.6 (PMOS L 0.18, off while the address is 0), each drives two
+* predecoder inputs (about 3 fF) ---
+XI2 AQ2 A2B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
+XI3 AQ3 A3B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
+XI4 AQ4 A4B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
+XI5 AQ5 A5B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
+
+* --- low predecoder, AQ3:AQ2: off the critical path (settled before WLEN), modest sizes ---
+* NAND2 0.6/0.4 drives the inverter; the inverter 0.6/1.2 (PMOS L 0.18, three of four off in
+* power-down) drives four WL-NAND2 B inputs (4 x 2.1u of gate) + wire
+XPLN0 A2B A3B PLB0 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
+XPLN1 AQ2 A3B PLB1 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
+XPLN2 A2B AQ3 PLB2 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
+XPLN3 AQ2 AQ3 PLB3 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
+XPLI0 PLB0 PL0 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
+XPLI1 PLB1 PL1 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
+XPLI2 PLB2 PL2 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
+XPLI3 PLB3 PL3 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
+
+* --- high predecoder, AQ5:AQ4 and WLEN: on the critical path ---
+* NAND3: three 1.5u NMOS in series (the pull-down of a 0.5u inverter) with WLEN on top; PMOS 1.2u
+* raise PHB at WLEN fall against the 5u/0.18 PMOS gate of the inverter (word-line turn-off edge). The inverter: PMOS 5.0u at L 0.18 (all four
+* off in power-down) drives four WL-NAND2 A inputs + 8 fF and is also the supply of the selected
+* word line (in series with its 2.4u driver PMOS: about 1.4u of minimum-L PMOS); NMOS 1.6u pulls
+* PH down at WLEN fall (PH also carries the four drivers' PMOS source junctions).
+XPHN0 WLEN A4B A5B PHB0 VDD VSS rowdec_nand3 wn=1.5u wp=1.2u
+XPHN1 WLEN AQ4 A5B PHB1 VDD VSS rowdec_nand3 wn=1.5u wp=1.2u
+XPHN2 WLEN A4B AQ5 PHB2 VDD VSS rowdec_nand3 wn=1.5u wp=1.2u
+XPHN3 WLEN AQ4 AQ5 PHB3 VDD VSS rowdec_nand3 wn=1.5u wp=1.2u
+XPHI0 PHB0 PH0 VDD VSS rowdec_inv wn=1.6u wp=5.0u lp=0.18u
+XPHI1 PHB1 PH1 VDD VSS rowdec_inv wn=1.6u wp=5.0u lp=0.18u
+XPHI2 PHB2 PH2 VDD VSS rowdec_inv wn=1.6u wp=5.0u lp=0.18u
+XPHI3 PHB3 PH3 VDD VSS rowdec_inv wn=1.6u wp=5.0u lp=0.18u
+
+* --- word-line drivers: NAND2 (PH on top) 1.2/0.9 + PH-sourced inverter 1.2/2.4 per row ---
+* NAND2: two 1.2u NMOS in series pull WLB down against the inverter's 3.6u of gate (effort about 3);
+* PMOS 0.9u raise WLB at WLEN fall (turn-off edge, before PRE may rise).
+* Inverter: PMOS 2.4u (minimum L: it has no supply in power-down) raises WL (about 30 fF) from PH;
+* NMOS 1.2u pulls WL low at the end of the cycle and holds it against the access gates' coupling.
+XWN0 PH0 PL0 WLB0 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN1 PH0 PL1 WLB1 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN2 PH0 PL2 WLB2 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN3 PH0 PL3 WLB3 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN4 PH1 PL0 WLB4 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN5 PH1 PL1 WLB5 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN6 PH1 PL2 WLB6 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN7 PH1 PL3 WLB7 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN8 PH2 PL0 WLB8 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN9 PH2 PL1 WLB9 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN10 PH2 PL2 WLB10 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN11 PH2 PL3 WLB11 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN12 PH3 PL0 WLB12 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN13 PH3 PL1 WLB13 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN14 PH3 PL2 WLB14 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWN15 PH3 PL3 WLB15 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
+XWI0 WLB0 WL0 PH0 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI1 WLB1 WL1 PH0 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI2 WLB2 WL2 PH0 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI3 WLB3 WL3 PH0 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI4 WLB4 WL4 PH1 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI5 WLB5 WL5 PH1 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI6 WLB6 WL6 PH1 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI7 WLB7 WL7 PH1 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI8 WLB8 WL8 PH2 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI9 WLB9 WL9 PH2 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI10 WLB10 WL10 PH2 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI11 WLB11 WL11 PH2 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI12 WLB12 WL12 PH3 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI13 WLB13 WL13 PH3 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI14 WLB14 WL14 PH3 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+XWI15 WLB15 WL15 PH3 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
+.ends rowdec
