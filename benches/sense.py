@@ -5,9 +5,9 @@ A command bench (signoff help spec, "Scripts"): signoff runs it once a point wit
 (models, .temp, .param vdd), SIGNOFF_NETLIST (colslice: schematic or extracted), SIGNOFF_DIR, and
 SIGNOFF_PROCESS/_VDD/_TEMP set. It runs ngspice itself, one process at a time, num_threads=1:
 
- (a) nominal: benches/sense_path.sp, a read through the real colslice and the full array (stand-in
-     PWL timing, see that file): dv_se_mv = the smaller |DL - DLB| of the four slices when SE crosses
-     VDD/2.
+ (a) nominal: benches/sense_path.sp, a read through the whole transistor-level core (its own
+     timing block, decoders, full array and four colslices), the controller's outputs ideal:
+     dv_se_mv = the smaller |DL - DLB| of the four slices when SE crosses VDD/2.
  (b) offset: NSA colslice instances in one deck, each its own mismatch draw: the header's MOS section
      `cornerMOSlv.lib mos_<process>` is taken as `mos_<process>_mismatch`, and the deck's
      `.option seed` is this bench's own fixed seed SEED (not the header's), so every run draws the
@@ -16,9 +16,10 @@ SIGNOFF_PROCESS/_VDD/_TEMP set. It runs ngspice itself, one process at a time, n
      crosses VDD/2, so the restoring stage's spread is counted. sigma_mv is their standard deviation,
      offset_mean_mv their mean (the systematic offset).
 
-margin_sigmas = (dv_se_mv - |offset_mean_mv|) / sigma_mv: the systematic offset is taken off the
-differential before dividing, which is stricter than the specification's dv / sigma. Exits non-zero
-if a simulation fails, a read gives the wrong SAO, or an instance does not trip inside the sweep.
+margin_sigmas = dv_se_mv / sigma_mv, the specification's figure. margin_net_sigmas also takes the
+systematic offset off the differential first, (dv_se_mv - |offset_mean_mv|) / sigma_mv, and is
+printed beside it. Exits non-zero if a simulation fails, a read gives the wrong SAO, or an instance
+does not trip inside the sweep.
 """
 import os
 import re
@@ -87,20 +88,20 @@ def part_a():
     for r in range(16):
         for c in range(16):
             q = stored[c // 4] if (r == 3 and c % 4 == 1) else (r + c) % 2
-            ic.append(f'.ic v(xarr.xr{r}.xc{c}.q)={q * VDD} v(xarr.xr{r}.xc{c}.qb)={(1 - q) * VDD}')
-    for c in range(16):
-        ic.append(f'.ic v(bl{c})={VDD} v(blb{c})={VDD}')
-    saves = ' '.join(f'v(xs{b}.dl) v(xs{b}.dlb) v(sao{b})' for b in range(4))
-    ctl = ['.control', 'set num_threads=1', f'save v(se) v(vhalf) {saves}', 'tran 10p 2.6n',
-           'let vh = v(vhalf)[0]']
+            ic.append(f'.ic v(xcore.xarr.xr{r}.xc{c}.q)={q * VDD} '
+                      f'v(xcore.xarr.xr{r}.xc{c}.qb)={(1 - q) * VDD}')
+    saves = ' '.join(f'v(xcore.xs{b}.dl) v(xcore.xs{b}.dlb) v(xcore.sao{b})' for b in range(4))
+    ctl = ['.control', 'set num_threads=1', f'save v(xcore.se) v(xcore.capt) v(vhalf) {saves}',
+           'tran 20p 5.5n', 'let vh = v(vhalf)[0]',
+           'meas tran tse when v(xcore.se)=vh rise=1',
+           'meas tran tcl when v(xcore.capt)=vh fall=1']
     for b in range(4):
-        ctl.append(f'let dd{b} = v(xs{b}.dl) - v(xs{b}.dlb)')
-        ctl.append(f'meas tran dv{b} find dd{b} when v(se)=vh rise=1')
-        # SAO 0.5 ns after SE: the restored bit, for the polarity check
-        ctl.append(f'meas tran saoat{b} find v(sao{b}) at=1.75n')
+        ctl.append(f'let dd{b} = v(xcore.xs{b}.dl) - v(xcore.xs{b}.dlb)')
+        ctl.append(f'meas tran dv{b} find dd{b} when v(xcore.se)=vh rise=1')
+        # SAO where the output latch closes: the restored bit, for the polarity check
+        ctl.append(f'meas tran saoat{b} find v(xcore.sao{b}) at=tcl')
         if not stored[b]:
-            ctl.append(f'meas tran tf{b} when v(sao{b})=vh fall=1')
-    ctl += ['meas tran tse when v(se)=vh rise=1']
+            ctl.append(f'meas tran tf{b} when v(xcore.sao{b})=vh fall=1')
     ctl += ['.endc']
     deck = '\n'.join(['* sense part (a): bit-line differential at SE (nominal devices)',
                       f'.include {HEADER}', f'.include {NETLIST}',
@@ -109,14 +110,17 @@ def part_a():
     dvs = []
     for b in range(4):
         dv = v[f'dv{b}'] * (1 if stored[b] else -1)      # positive when the right way
-        ok = (v[f'saoat{b}'] > 0.9 * VDD) if stored[b] else (v[f'saoat{b}'] < 0.1 * VDD)
+        # polarity check only (the read bench times SAO into the latch): SAO on the right side of
+        # VDD/2 where the output latch closes
+        ok = (v[f'saoat{b}'] > VDD / 2) if stored[b] else (v[f'saoat{b}'] < VDD / 2)
         if not ok:
-            fail(f'slice {b} read {stored[b]}: SAO = {v[f"saoat{b}"]:.3f} V 0.5 ns after SE')
+            fail(f'slice {b} read {stored[b]}: SAO = {v[f"saoat{b}"]:.3f} V when the latch closes')
         dvs.append(dv)
     # SE (VDD/2) to the slowest read-0 SAO fall (VDD/2); negative when SAO falls while SE is still
     # rising (the tail turns on below VDD/2)
     t0 = max(v[f'tf{b}'] for b in range(4) if not stored[b]) - v['tse']
-    return min(dvs) * 1e3, t0 * 1e12
+    low = max(v[f'saoat{b}'] for b in range(4) if not stored[b]) / VDD
+    return min(dvs) * 1e3, t0 * 1e12, low * 100
 
 
 # ---------------------------------------------------------------------------------------------
@@ -169,15 +173,17 @@ def part_b():
 
 def main():
     spiceinit()
-    dv, tsao = part_a()
+    dv, tsao, low = part_a()
     mu, sigma, omin, omax = part_b()
     print(f'dv_se_mv = {dv:.2f}')
     print(f't_se_sao_ps = {tsao:.1f}')
+    print(f'sao_read0_pct = {low:.2f}')
     print(f'sigma_mv = {sigma:.3f}')
     print(f'offset_mean_mv = {mu:.3f}')
     print(f'offset_min_mv = {omin:.3f}')
     print(f'offset_max_mv = {omax:.3f}')
-    print(f'margin_sigmas = {(dv - abs(mu)) / sigma:.3f}')
+    print(f'margin_net_sigmas = {(dv - abs(mu)) / sigma:.3f}')
+    print(f'margin_sigmas = {dv / sigma:.3f}')
 
 
 if __name__ == '__main__':

@@ -176,13 +176,21 @@ def energy():
     return s
 
 
+def short_reset(s):
+    """Reset for the short path benches: RST_N low at one rise only, then E0 and E1 (the RDY rule
+    as in reset); the first access is at rise 3."""
+    s.idle(1, RST_N=0, PD=0)
+    s.idle(2, RST_N=1, PD=0)
+
+
 def read_path():
     """Critical read path: words 63 (row 15, column 3) and 3 (row 0, column 3), preset by .ic in
-    the deck to 1111 and 0000, read in turn: a 1 after a 0, a 0 after a 1, and once more each."""
+    the deck to 1111 and 0000, read in turn at rises 3 and 4: a 1 after a 0 (DOUT is reset low),
+    then a 0 after a 1."""
     s = Seq("read")
-    reset(s)
+    short_reset(s)
     s.mem = {63: 0xF, 3: 0x0}
-    for a in (63, 3, 63, 3):
+    for a in (63, 3):
         s.read(a)
     s.idle(1)
     return s
@@ -190,9 +198,9 @@ def read_path():
 
 def write_path():
     """Writes of both polarities into word 63 (row 15, column 3; preset to 0000 by .ic in the
-    deck): 1111 over 0000, then 0000 over 1111, with a read of word 3 between them."""
+    deck): 1111 over 0000 at rise 3, a read of word 3 at rise 4, then 0000 over 1111 at rise 5."""
     s = Seq("write")
-    reset(s)
+    short_reset(s)
     s.mem = {63: 0x0, 3: 0x0}
     s.write(63, 0xF)
     s.read(3)

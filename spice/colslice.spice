@@ -152,7 +152,7 @@ XGNBPB GNLB DINB GNBM VDD sg13_lv_pmos w=0.6u l=0.13u
 XGNBNA GNLB WDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XGNBNB GNLB DINB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * drivers: the cell flips from its low side, so the NMOS pull-downs are strong (1.0u: with the 0.5u
-* TG NMOS, several times the conductance of the cell's 0.20/0.18 access device against its 0.15u
+* TG NMOS, several times the conductance of the cell's 0.18/0.15 access device against its 0.15u
 * pull-up); the PMOS pull-ups only hold the high side near VDD (0.6u)
 XWNL DL GNL VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XWNLB DLB GNLB VSS VSS sg13_lv_nmos w=1.0u l=0.13u

@@ -9,7 +9,7 @@
 *   word-line driver r = 4h + l: NAND2(PH h, PL l) + INV -> WL r
 * Critical path WLEN -> WL: NAND3 -> INV -> NAND2 -> INV, four stages, about 0.25 ns at tt; the last
 * stage pulls WL up through two PMOS in series (PH inverter, then the word-line inverter).
-* Loads: WL = 32 access gates 0.20/0.18 (16 cells) + 8 fF wire, about 30 fF; PH/PL = four
+* Loads: WL = 32 access gates 0.18/0.15 (16 cells; 0.20/0.18 when these drivers were sized) + 8 fF wire, about 30 fF; PH/PL = four
 * NAND2 inputs + about 8 fF of wire over four rows.
 * Leakage: in power-down (WLEN low) every WL, PH and three of four PL sit low, so the PMOS of those
 * inverters are off with the full supply across them. At ff_hot a minimum-L PMOS leaks about

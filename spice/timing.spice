@@ -14,16 +14,20 @@
 *          one gate after CLKI rises. PARKW = PARK and not WLD: the park pair never meets a live word
 *          line (reset mid-write clears ACC, WLEN falls, and PARKW waits for WLD).
 *
-* Delay stages are inverters with L = 0.26 um (twice minimum): about 2x the delay of a minimum
-* stage with less sensitivity to the load they see, so a tap moves with the flops and the decoders
-* over process, supply and temperature. Chain lengths are even (non-inverting taps).
-* Gates: n 0.42/0.13 and p 0.84/0.13 unless noted (2:1 p:n for about equal edges).
+* Delay stages are inverters with a minimum NMOS and a long-channel PMOS (0.30/0.26): slower than a
+* minimum stage, so few stages make each tap, and both devices at their least leakage in this kit
+* (ff, 85 C: NMOS 1.9 nA/um at L 0.13 and more at longer L; PMOS 4.2 nA/um at 0.13, 0.6 at 0.26). Each
+* tap is an even number of stages, so every edge sees one rise and one fall a pair and the taps
+* move with the flops and the decoders over process, supply and temperature.
+* Gates: n 0.42/0.13 and p 0.84/0.13 unless noted (2:1 p:n for about equal edges). The 4x output
+* buffers, whose PMOS are off in power-down (every output but PARKW is low), take L = 0.15 at 1.15x
+* width: the same drive, half the leakage (2.2 against 4.2 nA/um).
 
 * --- gates of this block -------------------------------------------------------------------------
-* delay stage: long-channel inverter, its own output load is the next stage
+* delay stage: minimum NMOS, long-channel PMOS (see above); its load is the next stage
 .subckt tm_dinv A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=0.30u l=0.26u
-XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.26u
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends tm_dinv
 
 * two delay stages (non-inverting)
@@ -40,7 +44,7 @@ XN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 
 * output buffer inverter, 4x: drives the decoders' enable inputs and the slices' control lines
 .subckt tm_inv4 A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=3.36u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=3.86u l=0.15u
 XN Y A VSS VSS sg13_lv_nmos w=1.68u l=0.13u
 .ends tm_inv4
 

@@ -1,0 +1,68 @@
+# Design failures met on the way
+
+Each: symptom, cause, fix, and the run that showed it (bench, corner; run folders are under
+build/signoff/, not committed).
+
+## Decoders (rowdec, coldec)
+
+- **Decoder leakage over its budget.** Symptom: the first sizing leaked about 256 nA at ff_hot
+  (decode bench's `i_leak_na`). Cause: 16 word-line driver PMOS of 2 um at minimum L, all off in
+  power-down, at about 4.3 nA/um. Fix: the word-line inverters take their PMOS source from their
+  predecoded group line (high only in the selected group while WLEN is high), and the other PMOS
+  that are off in power-down have L = 0.18 um. Run: decode, ff_hot: 256 -> 119 -> 88 nA. Cost:
+  WLEN to word line at tt went from 200 to 260 ps.
+- **A decode bench that passed while blind.** Symptom: `onehot_errors = 0` with undefined
+  thresholds. Cause: `linearize` starts a new plot, so the threshold vectors were gone and every
+  comparison failed silently. Fix: the thresholds are recomputed inside the resampled plot. Run:
+  decoders broken by hand in a scratch copy (an address bit ignored in rowdec, in coldec; WLEN not
+  gating a group) now give 64, 64 and 21 errors.
+- **Run voided by a window past the end.** Symptom: "upper limit 25670 should be 25600" in decode.
+  Cause: the last gap window ran past the transient's end. Fix: the transient runs to 257 ns.
+
+## Controller (ctrl)
+
+- **Unknown outputs in the RTL test.** Symptom: A_Q stayed X. Cause: RST_N started at 0 at time 0,
+  which is no negedge, so the gated flops never reset in the event simulator. Fix: the test starts
+  RST_N high and asserts it at 2 ns (the netlist's flops reset on the level in ngspice anyway).
+- **Kit cell models in Icarus.** Symptom: Icarus refuses the kit's cell Verilog (an `ifnone` with an
+  edge-sensitive path), and without the `specify` blocks the `delayed_*` nets float, so every output
+  is X. Fix: scripts/cells4icarus.py writes a run-time copy without the blocks, each `delayed_X`
+  driven from its pin X (build/, not committed).
+
+## Benches and simulator
+
+- **Transients that never end.** Symptom: a 40 ns block run took 12 s, and a controller run had not
+  ended after 15 minutes. Cause: ngspice caps the internal step at the `.tran` print step (5 ps).
+  Fix: print steps of 50 ps or more; the step control still refines at every edge.
+- **Integration stopped the whole macro.** Symptom: read bench, "Timestep too small" in the
+  controller's PARK path a fraction of a nanosecond after the operating point (which needed source
+  stepping): at tt 27 C under gear (node xdut.xctl.n_u_ob_prk_A_0, 0.71 ns), at tt -40 C 1.32 V
+  under plain trapezoidal integration (xdut.xctl.n_01, 0.61 ns), and gear again with KLU there
+  (xdut.xctl.n_a_q1, 1.46 ns). Likely cause, not proven: trapezoidal ringing on stiff nodes of the cells
+  (a node of the PARK path alternated by 6 nV step to step with a 10 ps step); gear's own failure
+  was not explained. Fix: damped trapezoidal integration, xmu = 0.4, with KLU; it ran the
+  tt -40 C 1.32 V read to its end (t_read_ns = 1.54).
+- **A coarse step moves the delays.** Symptom: read bench at tt gave t_read_ns = 2.12 with a 200 ps
+  step and 2.00 with 50 ps. Cause: the step control lets the steps grow too long on the slow edges
+  of the bit line and the sense amplifier. Fix: the read and write benches keep a 50 ps step; the
+  long benches, which sample levels 5 ns after the edge, take 100 ps.
+
+## Column slice (colslice)
+
+- **Read 0 stuck high.** Symptom: SAO stayed high for a read 0; the mirror node sat at 0.24 V at tt
+  (scratch sense-amplifier deck). Cause: the first sizes (inputs 2/0.4, mirror 1/0.4, tail 0.6/0.4)
+  asked about 150 uA of the tail, far beyond what the mirror could carry (this kit's PMOS gives
+  about a quarter of the NMOS current a square), so the inputs sat in triode. Fix: resized.
+- **No headroom in the mirror stage.** Symptom: stage gain of 0.33 to 1.3 at balance and a -50 to
+  -85 mV systematic offset. Cause: with the inputs at VDD and |Vtp| above Vtn, the inputs stay in
+  saturation only at a higher overdrive than the mirror; the restoring stage's replica ratio did not
+  match. Fix: inputs at W/L 2 against a mirror at W/L 20, and the restoring stage's sink stack
+  tuned (4 devices: -54 mV, 6: +15 mV, 5: -15 mV).
+- **Sense amplifier too slow.** Symptom: at ss_cold a read-0 SAO was still at VDD 0.6 ns after SE.
+  Cause: a 0.3/1.0 tail gave about 30 uA. Fix: tail 0.6/0.5 (about 100 uA); SE to SAO 366 ps at
+  ss_cold.
+- **A measure that hid a node.** Symptom: the SAO fall measure failed "out of interval" in the sense
+  bench. Cause: a measure named `sao1` shadowed the node `v(sao1)` in later measures. Fix: renamed.
+- **Sense bench's own level check too tight.** Symptom: at ss 85 C 1.08 V, SAO was 0.120 V 0.5 ns
+  after SE against a 10 % check. Fix: the sense bench checks SAO's polarity where the latch
+  closes and prints its level (`sao_read0_pct`); the read bench times SAO into the latch.
