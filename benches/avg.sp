@@ -18,14 +18,17 @@ CD2 DOUT2 0 20f
 CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
-.save i(VDDC) i(VDDK) v(CLK)
+.save i(VDDC) i(VDDK) v(CLK) v(tmf) v(tmt) v(nmeas)
 .tran 0.1n {t_stop}
-.meas tran ictl avg i(VDDC) from={t_meas_from} to={t_meas_to}
-.meas tran icore avg i(VDDK) from={t_meas_from} to={t_meas_to}
-.meas tran i_ctrl_ua param='-ictl * 1e6'
-.meas tran i_core_ua param='-icore * 1e6'
-.meas tran i_avg_ua param='i_ctrl_ua + i_core_ua'
 .control
 run
+let tf = v(tmf)[0]
+let tt = v(tmt)[0]
+meas tran ictl avg i(VDDC) from=$&tf to=$&tt
+meas tran icore avg i(VDDK) from=$&tf to=$&tt
+let i_ctrl_ua = -ictl * 1e6
+let i_core_ua = -icore * 1e6
+let i_avg_ua = i_ctrl_ua + i_core_ua
+print i_avg_ua i_core_ua i_ctrl_ua
 .endc
 .end

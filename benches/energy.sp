@@ -26,14 +26,19 @@ CDB2 DB2 0 20f
 CDB3 DB3 0 20f
 CRDY RDY 0 20f
 
-.save i(VDDA) i(VDDB) v(CLK)
+.save i(VDDA) i(VDDB) v(CLK) v(VDDA) v(tmf) v(tmt) v(nmeas)
 .tran 0.1n {t_stop}
-.meas tran qa integ i(VDDA) from={t_meas_from} to={t_meas_to}
-.meas tran qb integ i(VDDB) from={t_meas_from} to={t_meas_to}
-.meas tran e_read_pj param='-qa * vdd / n_meas * 1e12'
-.meas tran e_ref_pj param='-qb * vdd / n_meas * 1e12'
-.meas tran ratio param='e_read_pj / e_ref_pj'
 .control
 run
+let tf = v(tmf)[0]
+let tt = v(tmt)[0]
+let n = v(nmeas)[0]
+let vd = v(vdda)[0]
+meas tran qa integ i(VDDA) from=$&tf to=$&tt
+meas tran qb integ i(VDDB) from=$&tf to=$&tt
+let e_read_pj = -qa * vd / n * 1e12
+let e_ref_pj = -qb * vd / n * 1e12
+let ratio = e_read_pj / e_ref_pj
+print ratio e_read_pj e_ref_pj
 .endc
 .end

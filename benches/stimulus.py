@@ -93,6 +93,8 @@ class Seq:
                f".param t_meas_from={t_edge(getattr(self, 'first_measured', 0)):.6e}",
                f".param t_meas_to={t_edge(getattr(self, 'last_measured', 0)):.6e}",
                f".param n_meas={getattr(self, 'last_measured', 0) - getattr(self, 'first_measured', 0)}",
+               "* the same as nodes, for .control (which does not expand parameters)",
+               "VTMF tmf 0 {t_meas_from}", "VTMT tmt 0 {t_meas_to}", "VNMEAS nmeas 0 {n_meas}",
                f"VCLK CLK 0 PULSE(0 {{vdd}} {T0 - EDGE/2:.6e} {EDGE:.4e} {EDGE:.4e} "
                f"{PERIOD/2 - EDGE:.6e} {PERIOD:.6e})"]
         for pin in PINS:
@@ -258,7 +260,21 @@ def contents_ic(prefix, mem):
     return "\n".join(out) + "\n"
 
 
-SEQUENCES = {"address": address, "func": function, "avg": average, "energy": energy, "read": read_path,
+def pd_clk():
+    """Power-down with CLK running, core and controller (design review M1): reset and wake, then
+    PD high from rise 3 on; the mean is taken over rises 13 to 23, after the bit lines are parked
+    and the nodes have settled."""
+    s = Seq("pd_clk")
+    short_reset(s)
+    s.idle(10, PD=1)
+    s.first_measured = len(s.edges)
+    s.idle(10, PD=1)
+    s.last_measured = len(s.edges)
+    s.idle(1, PD=1)
+    return s
+
+
+SEQUENCES = {"pd_clk": pd_clk, "address": address, "func": function, "avg": average, "energy": energy, "read": read_path,
              "write": write_path}
 
 

@@ -1,0 +1,36 @@
+* pd_clk: power-down current of the whole macro, core and controller at transistor level, with CLK
+* running at 50 MHz (design review M1; a figure of the project's own, for the datasheet beside the
+* pd_current row, which counts the core alone). The array holds a checkerboard (.ic,
+* benches/ic_pd.inc); after reset and wake, PD is high from CLK rise 3 on, the bus quiet.
+* Printed: the mean supply current of the core (i_core_ua) and the controller (i_ctrl_ua) and their
+* sum (i_ua), over the ten whole cycles from CLK rise 13 (benches/stimulus.py, pd_clk).
+.include ../spice/tomestore.spice
+.include stim_pd_clk.inc
+.include ic_pd.inc
+
+VDDC VDDC 0 {vdd}
+VDDK VDDK 0 {vdd}
+XCTL CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3
++ WE_Q ACC PARK CKO RDY VDDC 0 ctrl
+XDUT CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DOUT0 DOUT1 DOUT2 DOUT3 VDDK 0
++ sram_core
+CD0 DOUT0 0 20f
+CD1 DOUT1 0 20f
+CD2 DOUT2 0 20f
+CD3 DOUT3 0 20f
+CRDY RDY 0 20f
+
+.save i(VDDC) i(VDDK) v(CLK) v(tmf) v(tmt) v(nmeas)
+.tran 0.1n {t_stop}
+.control
+run
+let tf = v(tmf)[0]
+let tt = v(tmt)[0]
+meas tran ictl avg i(VDDC) from=$&tf to=$&tt
+meas tran icore avg i(VDDK) from=$&tf to=$&tt
+let i_ctrl_ua = -ictl * 1e6
+let i_core_ua = -icore * 1e6
+let i_ua = i_ctrl_ua + i_core_ua
+print i_ua i_core_ua i_ctrl_ua
+.endc
+.end
