@@ -19,7 +19,7 @@ CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
 .save i(VDDC) i(VDDK) v(CLK) v(tmf) v(tmt) v(nmeas)
-.tran 0.1n {t_stop}
+.tran 0.4n {t_stop}
 .control
 run
 let tf = v(tmf)[0]

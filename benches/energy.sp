@@ -27,7 +27,7 @@ CDB3 DB3 0 20f
 CRDY RDY 0 20f
 
 .save i(VDDA) i(VDDB) v(CLK) v(VDDA) v(tmf) v(tmt) v(nmeas)
-.tran 0.1n {t_stop}
+.tran 0.4n {t_stop}
 .control
 run
 let tf = v(tmf)[0]

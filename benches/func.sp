@@ -15,7 +15,7 @@ CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
 .save v(CLK) v(RST_N) v(PD) v(RDY) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
-.tran 0.1n {t_stop}
+.tran 0.4n {t_stop}
 .control
 run
 set wr_singlescale

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Post script of the func bench: judges the function sequence of the specification (2.4) from the
-waveforms that benches/func.sp wrote (func.txt in $SIGNOFF_DIR), and prints bits_right, bits_wrong
-and t_wake_ns. A protocol error voids the run: bits_right = 0 (the reason is printed)."""
+waveforms that benches/func.sp wrote (func.txt in $SIGNOFF_DIR), and prints bits_right, bits_wrong,
+t_wake_ns and the simulation's time in minutes (sim_minutes). A protocol error voids the run: bits_right = 0 (the reason is printed)."""
 import os
 import sys
 from pathlib import Path
@@ -104,6 +104,11 @@ def main():
     print(f"bits_right = {0 if errors else right}")
     print(f"bits_wrong = {wrong}")
     print(f"t_wake_ns = {tw * 1e9 if tw is not None else 1e3:.4f}")
+    # the run's time on its one core (design review B2): from the deck's start (run.sp written)
+    # to the waveform's end (func.txt written), by the files' times
+    deck = run / "run.sp"
+    if deck.exists():
+        print(f"sim_minutes = {((run / 'func.txt').stat().st_mtime - deck.stat().st_mtime) / 60:.2f}")
     if tw is None:
         print("note: word 0 never became correct after the wake; t_wake_ns printed as 1000")
     return 0

@@ -30,7 +30,7 @@ CRDY RDY 0 20f
 .ic v(xdut.xcore.xarr.xr0.xc11.q)=0 v(xdut.xcore.xarr.xr0.xc11.qb)={vdd}
 .ic v(xdut.xcore.xarr.xr0.xc15.q)=0 v(xdut.xcore.xarr.xr0.xc15.qb)={vdd}
 
-.tran 50p {t_stop}
+.tran 0.2n {t_stop}
 .control
 run
 let vh = v(vhalf)[0]
@@ -67,10 +67,14 @@ meas tran tsf3 trig v(clk) val=vh rise=4 targ v(xdut.xcore.se) val=vh fall=1
 meas tran tcf4 trig v(clk) val=vh rise=5 targ v(xdut.xcore.capt) val=vh fall=2
 meas tran tsf4 trig v(clk) val=vh rise=5 targ v(xdut.xcore.se) val=vh fall=2
 let t_hold_capt_ps = min(tsf3 - tcf3, tsf4 - tcf4) * 1e12
-* restored sense output of the read 0 (CLK rise 4) when the latch closes (design review O2)
+* restored sense output of the read 0 (CLK rise 4) when the latch closes (design review O2): its
+* distance from VSS, the worst of the four bits, in % of VDD
 meas tran tcl4 when v(xdut.xcore.capt)=vh fall=2
-meas tran saol find v(xdut.xcore.sao0) at=tcl4
-let sao_low_pct = saol / vh * 50
+meas tran saol0 find v(xdut.xcore.sao0) at=tcl4
+meas tran saol1 find v(xdut.xcore.sao1) at=tcl4
+meas tran saol2 find v(xdut.xcore.sao2) at=tcl4
+meas tran saol3 find v(xdut.xcore.sao3) at=tcl4
+let sao_low_pct = max(max(abs(saol0), abs(saol1)), max(abs(saol2), abs(saol3))) / vh * 50
 print t_read_ns t_read_1_ns t_read_0_ns t_lead_ps t_hold_capt_ps sao_low_pct
 .endc
 .end

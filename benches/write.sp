@@ -21,7 +21,7 @@ CRDY RDY 0 20f
 .ic v(xdut.xcore.xarr.xr15.xc11.q)=0 v(xdut.xcore.xarr.xr15.xc11.qb)={vdd}
 .ic v(xdut.xcore.xarr.xr15.xc15.q)=0 v(xdut.xcore.xarr.xr15.xc15.qb)={vdd}
 
-.tran 50p {t_stop}
+.tran 0.2n {t_stop}
 .control
 run
 let vh = v(vhalf)[0]

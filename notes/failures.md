@@ -34,18 +34,22 @@ build/signoff/, not committed).
 - **Transients that never end.** Symptom: a 40 ns block run took 12 s, and a controller run had not
   ended after 15 minutes. Cause: ngspice caps the internal step at the `.tran` print step (5 ps).
   Fix: print steps of 50 ps or more; the step control still refines at every edge.
-- **Integration stopped the whole macro.** Symptom: read bench, "Timestep too small" in the
-  controller's PARK path a fraction of a nanosecond after the operating point (which needed source
-  stepping): at tt 27 C under gear (node xdut.xctl.n_u_ob_prk_A_0, 0.71 ns), at tt -40 C 1.32 V
-  under plain trapezoidal integration (xdut.xctl.n_01, 0.61 ns), and gear again with KLU there
-  (xdut.xctl.n_a_q1, 1.46 ns). Likely cause, not proven: trapezoidal ringing on stiff nodes of the cells
-  (a node of the PARK path alternated by 6 nV step to step with a 10 ps step); gear's own failure
-  was not explained. Fix: damped trapezoidal integration, xmu = 0.4, with KLU; it ran the
-  tt -40 C 1.32 V read to its end (t_read_ns = 1.54).
-- **A coarse step moves the delays.** Symptom: read bench at tt gave t_read_ns = 2.12 with a 200 ps
-  step and 2.00 with 50 ps. Cause: the step control lets the steps grow too long on the slow edges
-  of the bit line and the sense amplifier. Fix: the read and write benches keep a 50 ps step; the
-  long benches, which sample levels 5 ns after the edge, take 100 ps.
+- **Integration stopped the whole macro.** Symptom: "Timestep too small" in the controller a
+  fraction of a nanosecond after the operating point (which needed source stepping), before any
+  input moves: read bench at tt 27 C under gear (node xdut.xctl.n_u_ob_prk_A_0, 0.71 ns); read at
+  tt -40 C 1.32 V under trapezoidal integration (xdut.xctl.n_01, 0.61 ns); the same with gear and
+  KLU (xdut.xctl.n_a_q1, 1.46 ns); write at sf_cold -40 C 1.32 V under damped trapezoidal
+  integration, xmu = 0.4 (xdut.xctl.n_01, 0.65 ns). Cause: not found; the failing time moves with
+  the step sequence (the same deck stopped at 0.66 ns ran past it), so it is numerical. Tried on
+  the failing decks (first 5 ns): xmu 0.25, itl4 = 100, gmin 1e-15 and rshunt 1e12 each failed one
+  of them; gear with reltol = 1e-4 ran all four, to the end. Fix: gear, reltol = 1e-4, KLU for every
+  bench. Its step control needs no forced step: the read at tt -40 C 1.32 V gave 1.52993, 1.52994,
+  1.52991 and 1.52976 ns with print steps of 50, 100, 200 and 400 ps (run times about 320, 220, 179
+  and 174 s).
+- **A coarse step moved the delays under trapezoidal integration.** Symptom: read bench at tt gave
+  t_read_ns = 2.12 with a 200 ps step and 2.00 with 50 ps (reltol 1e-3). Cause: the step control
+  let the steps grow too long on the slow edges of the bit line and the sense amplifier. Fix: gear
+  at reltol 1e-4 (above), whose delays do not move with the print step.
 
 ## Column slice (colslice)
 
