@@ -34,17 +34,22 @@ build/signoff/, not committed).
 - **Transients that never end.** Symptom: a 40 ns block run took 12 s, and a controller run had not
   ended after 15 minutes. Cause: ngspice caps the internal step at the `.tran` print step (5 ps).
   Fix: print steps of 50 ps or more; the step control still refines at every edge.
-- **Integration stopped the whole macro.** Symptom: "Timestep too small" in the controller a
-  fraction of a nanosecond after the operating point (which needed source stepping), before any
-  input moves: read bench at tt 27 C under gear (node xdut.xctl.n_u_ob_prk_A_0, 0.71 ns); read at
-  tt -40 C 1.32 V under trapezoidal integration (xdut.xctl.n_01, 0.61 ns); the same with gear and
-  KLU (xdut.xctl.n_a_q1, 1.46 ns); write at sf_cold -40 C 1.32 V under damped trapezoidal
-  integration, xmu = 0.4 (xdut.xctl.n_01, 0.65 ns). Cause: not found; the failing time moves with
-  the step sequence (the same deck stopped at 0.66 ns ran past it), so it is numerical. Tried on
-  the failing decks (first 5 ns): xmu 0.25, itl4 = 100, gmin 1e-15 and rshunt 1e12 each failed one
-  of them; gear with reltol = 1e-4 ran all four, to the end. Fix: gear, reltol = 1e-4, KLU for every
-  bench. Its step control needs no forced step: the read at tt -40 C 1.32 V gave 1.52993, 1.52994,
-  1.52991 and 1.52976 ns with print steps of 50, 100, 200 and 400 ps (run times about 320, 220, 179
+- **Whole-macro runs stopped at random.** Symptom: about one whole-macro run in ten stopped with
+  "Timestep too small", blamed on a controller node of the PARK or A_Q path (xdut.xctl.n_u_ob_prk_A_0,
+  n_01, n_a_q1), a fraction of a nanosecond after the operating point or after the wake edge, with
+  the circuit quiet: read and write benches at several of the 20 points, func at tt (70.8 ns),
+  energy at tt (60.72 ns). Tried: gear and trapezoidal integration, damped trapezoidal (xmu 0.4,
+  0.25), reltol 1e-4, itl4 100 and 40, abstol 1e-9 and 1e-15, vntol 1e-4 and 1e-9, gmin 1e-10 and
+  1e-15, rshunt 1e12 and 1e13, cshunt 1e-18 to 1e-16, the kit cells without their junction areas or
+  with one finger: a failing deck failed at the same instant under each, while the controller
+  alone, one core alone, or a core without its array or slices ran. Cause: most likely the
+  conditioning of the matrix. The PSP model's noise node carries a conductance 1/mig with mig
+  clipped at 1e-40, so its entries span tens of decades, and the solver's default pivoting
+  (pivrel 1e-3) loses the solution in a large circuit. Fix: full partial pivoting, pivrel = 1
+  (0.1 still failed), with gear at reltol 1e-4 and KLU: the five failing decks (energy tt; write
+  ff_hot 85 C 1.32 V, fs_hot 85 C 1.08 V, ss_cold -40 C 1.08 V; read sf_cold -40 C 1.08 V) ran to
+  their ends. Gear's step control needs no forced step: the read at tt -40 C 1.32 V gave 1.52993,
+  1.52994, 1.52991 and 1.52976 ns with print steps of 50, 100, 200 and 400 ps (about 320, 220, 179
   and 174 s).
 - **A coarse step moved the delays under trapezoidal integration.** Symptom: read bench at tt gave
   t_read_ns = 2.12 with a 200 ps step and 2.00 with 50 ps (reltol 1e-3). Cause: the step control
