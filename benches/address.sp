@@ -1,9 +1,9 @@
-* address: addressing, half-select stability and reset mid-write on the whole macro at tt (design
-* review O3 and M2; a gate of the project's own). The array is set by .ic (benches/ic_address.inc) so
-* that any two addresses one or two bits apart hold different words; every word is read; in each
-* row one word is written with its complement and the row's three other words are read back; then
-* RST_N falls 1 ns into a write of row 9 and, after the wake, the other three words of row 9 are read
-* back (benches/stimulus.py, address). benches/check_reads.py prints bits_right and bits_wrong.
+* address: addressing and reset mid-write on the whole macro at tt (design review O3 and M2; a gate of
+* the project's own). The array is set by .ic (benches/ic_address.inc) so that any two addresses one
+* or two bits apart hold different words; every word is read; then RST_N falls 1 ns into a write of
+* row 9 and, after the wake, the other three words of row 9 are read back (benches/stimulus.py,
+* address). The half-select part is the halfsel bench, run beside it so that neither is the longest
+* run of CI. benches/check_reads.py prints bits_right and bits_wrong.
 .include ../spice/tomestore.spice
 .include stim_address.inc
 .include ic_address.inc

@@ -219,21 +219,15 @@ def addr_data(a):
 
 
 def address():
-    """Design review O3 and M2: every word read from contents set by .ic (addr_data); one word a
-    row written with its complement and the row's three other words read back (half-select);
-    then RST_N falls 1 ns into a write, and the other three words of that row are read back."""
+    """Design review O3 and M2, first part: every word read from contents set by .ic
+    (addr_data); then RST_N falls 1 ns into a write of row 9, column 1, and after the wake the
+    other three words of row 9 are read back."""
     s = Seq("address")
     reset(s)
     s.mem = {a: addr_data(a) for a in range(64)}
     for a in range(64):
         s.read(a)
-    for r in range(16):
-        k = (r * 3) % 4
-        a = (r << 2) | k
-        s.write(a, ~s.mem[a] & 0xF)
-        for j in range(1, 4):
-            s.read((r << 2) | ((k + j) % 4))
-    # reset during a write to row 9, column 1 (complement of its contents again)
+    # reset during a write to row 9, column 1 (its complement)
     a = (9 << 2) | 1
     k = s.write(a, ~s.mem[a] & 0xF, accepted=False)
     s.mem.pop(a)                      # the word being written may hold either value
@@ -243,6 +237,22 @@ def address():
     s.idle(2, RST_N=1)
     for j in (0, 2, 3):
         s.read((9 << 2) | j)
+    s.idle(1)
+    return s
+
+
+def halfsel():
+    """Design review O3, second part: from the same contents, one word a row written with its
+    complement and the row's three other words (half-selected during the write) read back."""
+    s = Seq("halfsel")
+    reset(s)
+    s.mem = {a: addr_data(a) for a in range(64)}
+    for r in range(16):
+        k = (r * 3) % 4
+        a = (r << 2) | k
+        s.write(a, ~s.mem[a] & 0xF)
+        for j in range(1, 4):
+            s.read((r << 2) | ((k + j) % 4))
     s.idle(1)
     return s
 
@@ -274,7 +284,7 @@ def pd_clk():
     return s
 
 
-SEQUENCES = {"pd_clk": pd_clk, "address": address, "func": function, "avg": average, "energy": energy, "read": read_path,
+SEQUENCES = {"pd_clk": pd_clk, "address": address, "halfsel": halfsel, "func": function, "avg": average, "energy": energy, "read": read_path,
              "write": write_path}
 
 

@@ -11,8 +11,13 @@
 *          On WLEN's fall T1 falls before T4 and T2 before T3, so neither gate can glitch.
 *  WLD   = WLEN delayed by chain F (both edges): the word line is off (below 10% VDD) well before WLD
 *          falls. PRE = NOR(CLKI, WLD): precharge once CLK is low and the word line is off; it ends
-*          one gate after CLKI rises. PARKW = PARK and not WLD: the park pair never meets a live word
-*          line (reset mid-write clears ACC, WLEN falls, and PARKW waits for WLD).
+*          one gate after CLKI rises.
+*  PARKW = PKH and not WLD. PKH is a NOR latch set by PARK and reset when CLKI falls, so the park
+*          pair holds the bit and data lines at VSS from PARK's rise until the first precharge
+*          after PARK falls (PARK falls at the wake edge with CLK high, and CLKI falls with CLK):
+*          the lines are never left floating between park and precharge, and PARKW falls a gate
+*          before PRE rises, so park and precharge never fight. The park pair never meets a live
+*          word line (reset mid-write clears ACC, WLEN falls, and PARKW waits for WLD).
 *
 * Delay stages are inverters with a minimum NMOS and a long-channel PMOS (0.30/0.26): slower than a
 * minimum stage, so few stages make each tap, and both devices at their least leakage in this kit
@@ -126,8 +131,12 @@ XF3 f2 wld VDD VSS tm_d2
 XP1 clki wld pre0 VDD VSS tm_nor2
 XP2 pre0 preb VDD VSS tm_inv
 XP3 preb PRE VDD VSS tm_inv4
-* PARKW = PARK and not WLD
+* PKH: NOR latch, set by PARK, reset by clkib (CLKI low); set and reset never meet, since PARK
+* high holds CLKI high
+XH1 clkib pkhb pkh VDD VSS tm_nor2
+XH2 PARK pkh pkhb VDD VSS tm_nor2
+* PARKW = PKH and not WLD
 XK1 wld wldb VDD VSS tm_inv
-XK2 PARK wldb parkwb VDD VSS tm_nand2
+XK2 pkh wldb parkwb VDD VSS tm_nand2
 XK3 parkwb PARKW VDD VSS tm_inv4
 .ends timing
