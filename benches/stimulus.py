@@ -218,36 +218,36 @@ def addr_data(a):
     return (b[0] ^ b[1]) | (b[1] ^ b[2]) << 1 | (b[3] ^ b[4]) << 2 | (b[4] ^ b[5]) << 3
 
 
-def address():
-    """Design review O3 and M2, first part: every word read from contents set by .ic
-    (addr_data); then RST_N falls 1 ns into a write of row 9, column 1, and after the wake the
-    other three words of row 9 are read back."""
-    s = Seq("address")
+def address(words=range(64), reset_mid_write=True, name="address"):
+    """Design review O3 and M2: the words given, read from contents set by .ic (addr_data); then,
+    if asked, RST_N falls 1 ns into a write of row 9, column 1, and after the wake the other three
+    words of row 9 are read back."""
+    s = Seq(name)
     reset(s)
     s.mem = {a: addr_data(a) for a in range(64)}
-    for a in range(64):
+    for a in words:
         s.read(a)
-    # reset during a write to row 9, column 1 (its complement)
-    a = (9 << 2) | 1
-    k = s.write(a, ~s.mem[a] & 0xF, accepted=False)
-    s.mem.pop(a)                      # the word being written may hold either value
-    s.events.append(("RST_N", t_edge(k) + 1e-9, 0))
-    s.state["RST_N"] = 0              # held low two more rises, then released like any input
-    s.idle(2, RST_N=0)
-    s.idle(2, RST_N=1)
-    for j in (0, 2, 3):
-        s.read((9 << 2) | j)
+    if reset_mid_write:
+        a = (9 << 2) | 1
+        k = s.write(a, ~s.mem[a] & 0xF, accepted=False)
+        s.mem.pop(a)                  # the word being written may hold either value
+        s.events.append(("RST_N", t_edge(k) + 1e-9, 0))
+        s.state["RST_N"] = 0          # held low two more rises, then released like any input
+        s.idle(2, RST_N=0)
+        s.idle(2, RST_N=1)
+        for j in (0, 2, 3):
+            s.read((9 << 2) | j)
     s.idle(1)
     return s
 
 
-def halfsel():
-    """Design review O3, second part: from the same contents, one word a row written with its
-    complement and the row's three other words (half-selected during the write) read back."""
-    s = Seq("halfsel")
+def halfsel(rows=range(16), name="halfsel"):
+    """Design review O3: from the same contents, one word a row written with its complement and
+    the row's three other words (half-selected during the write) read back."""
+    s = Seq(name)
     reset(s)
     s.mem = {a: addr_data(a) for a in range(64)}
-    for r in range(16):
+    for r in rows:
         k = (r * 3) % 4
         a = (r << 2) | k
         s.write(a, ~s.mem[a] & 0xF)
@@ -255,6 +255,24 @@ def halfsel():
             s.read((r << 2) | ((k + j) % 4))
     s.idle(1)
     return s
+
+
+# The address and half-select checks run as four benches side by side, so that none of them is
+# the longest run of CI: words 0-31; words 32-63 and the reset mid-write; rows 0-7; rows 8-15.
+def address_lo():
+    return address(range(32), False, "address_lo")
+
+
+def address_hi():
+    return address(range(32, 64), True, "address_hi")
+
+
+def halfsel_lo():
+    return halfsel(range(8), "halfsel_lo")
+
+
+def halfsel_hi():
+    return halfsel(range(8, 16), "halfsel_hi")
 
 
 def contents_ic(prefix, mem):
@@ -284,7 +302,8 @@ def pd_clk():
     return s
 
 
-SEQUENCES = {"pd_clk": pd_clk, "address": address, "halfsel": halfsel, "func": function, "avg": average, "energy": energy, "read": read_path,
+SEQUENCES = {"pd_clk": pd_clk, "address_lo": address_lo, "address_hi": address_hi,
+             "halfsel_lo": halfsel_lo, "halfsel_hi": halfsel_hi, "func": function, "avg": average, "energy": energy, "read": read_path,
              "write": write_path}
 
 

@@ -1,0 +1,27 @@
+* halfsel_lo: half-select stability, rows 0 to 7, on the whole macro at tt (design review O3; a gate of the
+* project's own). The array is set by .ic (benches/ic_address.inc) so that any two addresses one or
+* two bits apart hold different words; in each of rows 0 to 7 one word is written with its complement, and the
+* row's three other words, half-selected during that write, are read back (benches/stimulus.py, halfsel_lo). The address and
+* half-select checks are four benches run side by side, so that none is the longest run of CI.
+* benches/check_reads.py prints bits_right and bits_wrong.
+.include ../spice/tomestore.spice
+.include stim_halfsel_lo.inc
+.include ic_address.inc
+
+VDD VDD 0 {vdd}
+XDUT CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD DOUT0 DOUT1 DOUT2 DOUT3 RDY VDD 0 tomestore
+CD0 DOUT0 0 20f
+CD1 DOUT1 0 20f
+CD2 DOUT2 0 20f
+CD3 DOUT3 0 20f
+CRDY RDY 0 20f
+
+.save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
+.tran 0.4n {t_stop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata halfsel_lo.txt v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
+.endc
+.end

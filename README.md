@@ -37,7 +37,39 @@ sram_core, tomestore), each device with the reason for its size beside it.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is at transistor level on the schematic (no block is drawn yet; the array, bit lines,
+word lines and data lines carry estimated wire capacitance). Runs: **V1** is the verification run
+of `.ci/run` on commit d3f0e05, stopped after 41 minutes when its length became clear (the read and
+write benches had run); **V2** are `signoff sim` runs of the same benches on commit 1be97d6, which
+adds the park hold and splits the address bench (the read and write figures of V1 are from before
+that change, which touches only the park pair's release at wake); **S** are `signoff sim` runs made
+while designing (noted where used). `signoff/pending` lists what is not met or not built.
+
+| row (specification, 2.3) | limit | figure | where | run |
+|---|---|---|---|---|
+| function_tt, function: bits right | >= 192 | FUNC_BITS | every corner | V2 |
+| read_access: CLK to DOUT | <= 5.0 ns | 2.87 ns worst (ss_cold, 85 C, 1.08 V); 1.22 ns best | 20 points | V1 |
+| read_access_typ (stretch, extracted) | <= 3.5 ns | 1.83 ns on the schematic (tt); not extracted yet | tt | V1 |
+| write_time: CLK to cell node | <= 3.0 ns | 1.92 ns worst (ss_cold, 85 C, 1.08 V) at the 17 points that ran; 3 points stopped (pending) | 20 points | V1 |
+| wake_up: PD low sampled to first correct DOUT | <= 45 ns | WAKE | every corner | V2 |
+| read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 144.9 mV (ff_hot); 146.6 (fs_hot); 184.6 (tt); 218.1 (ss_cold); 218.5 (sf_cold) | every corner | F0 |
+| sense_margin: differential at SE over offset sigma | >= 5 | 30.0 sigma worst (ss_cold, -40 C, 1.08 V: 302 mV over 10.1 mV) at the 16 points that ran (not fs_hot) | 20 points | F0 |
+| pd_current: core in power-down, CLK running | <= 1.0 uA | PDCUR | ff_hot | V2 |
+| avg_current: 50 MHz, read and write alternating | <= 150 uA | AVGCUR | tt | V2 |
+| read_energy (stretch): over every column's loads on | <= 0.5 | not run yet in a complete run | tt | |
+| model_read, ctrl_icarus, ctrl_verilator, flow_setup, flow_hold, flow_drc | | not built yet (pending) | | |
+
+The project's own gates (design review):
+
+| gate | bound | figure | where | run |
+|---|---|---|---|---|
+| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | V2 |
+| address: every word read, reset mid-write, bits wrong | 0 | ADDR | tt | V2 |
+| halfsel: the row's other words after each write, bits wrong | 0 | HALFSEL | tt | V2 |
+| capt_hold: SE falls after the latch closes | >= 150 ps | 164 ps least (ff_hot, -40 C, 1.32 V) | 20 points | V1 |
+| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.19 % at most | 20 points | V1 |
+| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 204 ps least, both (ff_hot, -40 C, 1.32 V) | 20 points | V1 |
+| pd_clk: core and controller in power-down, CLK running | <= 10 uA | PDCLK | ff_hot | V2 |
 
 ## Set-up
 
