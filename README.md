@@ -40,22 +40,24 @@ sram_core, tomestore), each device with the reason for its size beside it.
 Every figure is at transistor level on the schematic (no block is drawn yet; the array, bit lines,
 word lines and data lines carry estimated wire capacitance). Runs: **V1** is the verification run
 of `.ci/run` on commit d3f0e05, stopped after 41 minutes when its length became clear (the read and
-write benches had run); **V2** are `signoff sim` runs of the same benches on commit 1be97d6, which
-adds the park hold and splits the address bench (the read and write figures of V1 are from before
-that change, which touches only the park pair's release at wake); **S** are `signoff sim` runs made
-while designing (noted where used). `signoff/pending` lists what is not met or not built.
+write benches had run); **F0** is an earlier `signoff run` on commit 85ac1e7 (the same circuits
+but for the park hold below), stopped once its snm and sense benches had run; **V2** are
+`signoff sim` runs of the benches on the circuits of commit 1be97d6, which holds the park pair
+until the first precharge after wake (the address benches as split into four in 4f10702). The
+read, write, snm and sense figures of V1 and F0 are from before the park hold, which touches only
+the park pair's release at wake. `signoff/pending` lists what is not met or not built.
 
 | row (specification, 2.3) | limit | figure | where | run |
 |---|---|---|---|---|
-| function_tt, function: bits right | >= 192 | FUNC_BITS | every corner | V2 |
-| read_access: CLK to DOUT | <= 5.0 ns | 2.87 ns worst (ss_cold, 85 C, 1.08 V); 1.22 ns best | 20 points | V1 |
-| read_access_typ (stretch, extracted) | <= 3.5 ns | 1.83 ns on the schematic (tt); not extracted yet | tt | V1 |
-| write_time: CLK to cell node | <= 3.0 ns | 1.92 ns worst (ss_cold, 85 C, 1.08 V) at the 17 points that ran; 3 points stopped (pending) | 20 points | V1 |
-| wake_up: PD low sampled to first correct DOUT | <= 45 ns | WAKE | every corner | V2 |
+| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | V2 |
+| read_access: CLK to DOUT | <= 5.0 ns | 2.90 ns worst (ss_cold, 85 C, 1.08 V) at the 19 points measured; ff_hot -40 C 1.32 V stopped (pending) | 20 points | V2 |
+| read_access_typ (stretch, extracted) | <= 3.5 ns | 1.85 ns on the schematic (tt); not extracted yet | tt | V2 |
+| write_time: CLK to cell node | <= 3.0 ns | 1.96 ns worst (ss_cold, 85 C, 1.08 V) at the 18 points measured; tt -40 C 1.08 V and ff_hot -40 C 1.32 V stopped (pending) | 20 points | V2 |
+| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 42.75 ns worst (ss_cold); 41.44 best (ff_hot) | every corner | V2 |
 | read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 144.9 mV (ff_hot); 146.6 (fs_hot); 184.6 (tt); 218.1 (ss_cold); 218.5 (sf_cold) | every corner | F0 |
 | sense_margin: differential at SE over offset sigma | >= 5 | 30.0 sigma worst (ss_cold, -40 C, 1.08 V: 302 mV over 10.1 mV) at the 16 points that ran (not fs_hot) | 20 points | F0 |
-| pd_current: core in power-down, CLK running | <= 1.0 uA | PDCUR | ff_hot | V2 |
-| avg_current: 50 MHz, read and write alternating | <= 150 uA | AVGCUR | tt | V2 |
+| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.927 uA (checkerboard held, CKO running at 50 MHz) | ff_hot | V2 |
+| avg_current: 50 MHz, read and write alternating | <= 150 uA | 83.6 uA: core 55.8, controller 27.8 | tt | V2 |
 | read_energy (stretch): over every column's loads on | <= 0.5 | not run yet in a complete run | tt | |
 | model_read, ctrl_icarus, ctrl_verilator, flow_setup, flow_hold, flow_drc | | not built yet (pending) | | |
 
@@ -64,12 +66,13 @@ The project's own gates (design review):
 | gate | bound | figure | where | run |
 |---|---|---|---|---|
 | decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | V2 |
-| address: every word read, reset mid-write, bits wrong | 0 | ADDR | tt | V2 |
-| halfsel: the row's other words after each write, bits wrong | 0 | HALFSEL | tt | V2 |
-| capt_hold: SE falls after the latch closes | >= 150 ps | 164 ps least (ff_hot, -40 C, 1.32 V) | 20 points | V1 |
-| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.19 % at most | 20 points | V1 |
-| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 204 ps least, both (ff_hot, -40 C, 1.32 V) | 20 points | V1 |
-| pd_clk: core and controller in power-down, CLK running | <= 10 uA | PDCLK | ff_hot | V2 |
+| address_lo: words 0 to 31 read, bits wrong of 128 | 0 | 0 | tt | V2 |
+| address_hi: words 32 to 63 read, then reset mid-write and the row's other words, bits wrong of 140 | 0 | 0 | tt | V2 |
+| halfsel_lo, halfsel_hi: the row's three other words after each write, bits wrong of 96 each | 0 | 0 and 0 | tt | V2 |
+| capt_hold: SE falls after the latch closes | >= 150 ps | 185 ps least, at the 19 read points measured | 20 points | V2 |
+| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.20 % at most, at the 19 read points measured | 20 points | V2 |
+| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 222 ps least, both (fs_hot, -40 C, 1.32 V), at the points measured | 20 points | V2 |
+| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 6.51 uA: core 0.94, controller 5.57 | ff_hot | V2 |
 
 ## Set-up
 
@@ -83,6 +86,11 @@ SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default) and **signoff**, the projec
 `make test` ends with `signoff run signoff/tomestore.toml`. Only its last line `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its
 reason and best figure, and `.ci/run` prints that list.
+
+CI's time: no complete run of `.ci/run` was made on the final commit. The five function runs take
+55 to 59 minutes each side by side (V2, ten runs sharing 8 cores), and the whole run is estimated
+at 80 to 95 minutes on 8 cores, inside the 120-minute limit but over the 60 minutes planned
+(pending: ci_time); `.ci/run` prints its time.
 
 Other targets: `make ctrl` (the controller's netlist in build/), `make stimulus` (the benches'
 generated PWL and .ic includes, from `benches/stimulus.py`), `make sim BENCH=read CORNER=ss_cold`

@@ -51,17 +51,17 @@ build/signoff/, not committed).
   their ends. Gear's step control needs no forced step: the read at tt -40 C 1.32 V gave 1.52993,
   1.52994, 1.52991 and 1.52976 ns with print steps of 50, 100, 200 and 400 ps (about 320, 220, 179
   and 174 s).
-- **Two write runs still stopped after full pivoting.** Symptom: in the verification run of
-  `.ci/run`, write at ss_cold -40 C 1.32 V and at tt 85 C 1.32 V stopped with "timestep too small"
-  at 40.6 and 40.5 ns (node xdut.xctl.n_02), just after the wake edge at 40 ns. Cause, likely: the
-  failures left after full pivoting all fall in the half cycle after PARK falls, when PARKW has
-  let the bit and data lines go and PRE has not yet taken them: 32 bit lines and 8 data lines
-  float at VSS on devices that are all off, nearly singular rows. Fix, tried on those two decks in
-  scratch runs only (both then ran to their ends: 1.157 and 1.085 ns): hold the park pair from
-  PARK's rise to the first CLKI fall after PARK falls (a NOR latch set by PARK, reset by CLKI low;
-  PARKW = latch and not WLD), so the lines go straight from park to precharge, which is also the
-  better circuit. Not in this submission: it came after the verification run that the pending
-  list rests on; the two points stand in signoff/pending.
+- **Two write runs still stopped after full pivoting.** Symptom: in V1 (the clean-clone `.ci/run`
+  on commit d3f0e05), write at ss_cold -40 C 1.32 V and at tt 85 C 1.32 V stopped with "timestep too
+  small" at 40.6 and 40.5 ns (node xdut.xctl.n_02), just after the wake edge at 40 ns. Cause, likely:
+  the failures left after full pivoting all fell in the half cycle after PARK falls, when PARKW had
+  let the bit and data lines go and PRE had not yet taken them: 32 bit lines and 8 data lines
+  floating at VSS on devices that are all off, nearly singular rows. Fix: the park pair is held from
+  PARK's rise to the first CLKI fall after PARK falls (timing: a NOR latch set by PARK, reset by CLKI
+  low; PARKW = latch and not WLD), so the lines go straight from park to precharge, which is also
+  the better circuit. Both decks then ran to their ends in scratch runs (1.157 and 1.085 ns), and
+  in V2 write at ss_cold -40 C 1.32 V gave 1.157 ns. It costs a NOR input on the core clock: the
+  delays at ss_cold grew by about 35 ps (write at -40 C 1.08 V: 1.866 ns in V1, 1.901 in V2).
 - **A coarse step moved the delays under trapezoidal integration.** Symptom: read bench at tt gave
   t_read_ns = 2.12 with a 200 ps step and 2.00 with 50 ps (reltol 1e-3). Cause: the step control
   let the steps grow too long on the slow edges of the bit line and the sense amplifier. Fix: gear
