@@ -44,8 +44,8 @@ write benches had run); **F0** is an earlier `signoff run` on commit 85ac1e7 (th
 but for the park hold below), stopped once its snm and sense benches had run; **V2** are
 `signoff sim` runs of the benches on the circuits of commit 1be97d6, which holds the park pair
 until the first precharge after wake (the address benches as split into four in 4f10702). The
-read, write, snm and sense figures of V1 and F0 are from before the park hold, which touches only
-the park pair's release at wake. `signoff/pending` lists what is not met or not built.
+snm and sense figures of F0 are from before the park hold, which touches only the park pair's
+release at wake and adds a gate load on the core clock. `signoff/pending` lists what is not met or not built.
 
 | row (specification, 2.3) | limit | figure | where | run |
 |---|---|---|---|---|

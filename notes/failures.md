@@ -62,6 +62,14 @@ build/signoff/, not committed).
   the better circuit. Both decks then ran to their ends in scratch runs (1.157 and 1.085 ns), and
   in V2 write at ss_cold -40 C 1.32 V gave 1.157 ns. It costs a NOR input on the core clock: the
   delays at ss_cold grew by about 35 ps (write at -40 C 1.08 V: 1.866 ns in V1, 1.901 in V2).
+- **Stops left open.** Symptom: on the final circuits (V2), three runs still stop with "timestep
+  too small" at node xdut.xctl.n_02 (the controller's inverted PD, the PARK flop's input): read at
+  ff_hot -40 C 1.32 V (30.3 ns) and write at ff_hot -40 C 1.32 V (30.3 ns), both just after RST_N's
+  release at 30 ns, and write at tt -40 C 1.08 V (8.1 ns, during reset, the circuit quiet). Cause:
+  not found. Not fixed; the rows they belong to stand in signoff/pending with the figures of the
+  points that ran. Next to try: a controller netlist whose PD input and PARK flop see a defined
+  edge rate (an input buffer), and the conditioning of the PSP noise node with the model's authors'
+  advice.
 - **A coarse step moved the delays under trapezoidal integration.** Symptom: read bench at tt gave
   t_read_ns = 2.12 with a 200 ps step and 2.00 with 50 ps (reltol 1e-3). Cause: the step control
   let the steps grow too long on the slow edges of the bit line and the sense amplifier. Fix: gear
