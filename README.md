@@ -55,7 +55,7 @@ release at wake and adds a gate load on the core clock. `signoff/pending` lists 
 | write_time: CLK to cell node | <= 3.0 ns | 1.96 ns worst (ss_cold, 85 C, 1.08 V) at the 18 points measured; tt -40 C 1.08 V and ff_hot -40 C 1.32 V stopped (pending) | 20 points | V2 |
 | wake_up: PD low sampled to first correct DOUT | <= 45 ns | 42.75 ns worst (ss_cold); 41.44 best (ff_hot) | every corner | V2 |
 | read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 144.9 mV (ff_hot); 146.6 (fs_hot); 184.6 (tt); 218.1 (ss_cold); 218.5 (sf_cold) | every corner | F0 |
-| sense_margin: differential at SE over offset sigma | >= 5 | 30.0 sigma worst (ss_cold, -40 C, 1.08 V: 302 mV over 10.1 mV) at the 16 points that ran (not fs_hot) | 20 points | F0 |
+| sense_margin: differential at SE over offset sigma | >= 5 | 28.8 sigma worst (fs_hot, -40 C, 1.08 V) at the 19 points measured; ss_cold -40 C 1.32 V failed its nominal read (pending) | 20 points | V2 |
 | pd_current: core in power-down, CLK running | <= 1.0 uA | 0.927 uA (checkerboard held, CKO running at 50 MHz) | ff_hot | V2 |
 | avg_current: 50 MHz, read and write alternating | <= 150 uA | 83.6 uA: core 55.8, controller 27.8 | tt | V2 |
 | read_energy (stretch): over every column's loads on | <= 0.5 | not run yet in a complete run | tt | |
