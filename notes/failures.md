@@ -65,7 +65,9 @@ build/signoff/, not committed).
 - **Stops left open.** Symptom: on the final circuits (V2), three runs still stop with "timestep
   too small" at node xdut.xctl.n_02 (the controller's inverted PD, the PARK flop's input): read at
   ff_hot -40 C 1.32 V (30.3 ns) and write at ff_hot -40 C 1.32 V (30.3 ns), both just after RST_N's
-  release at 30 ns, and write at tt -40 C 1.08 V (8.1 ns, during reset, the circuit quiet). Cause:
+  release at 30 ns, and write at tt -40 C 1.08 V (8.1 ns, during reset, the circuit quiet); and the
+  sense bench's core-only read at ss_cold -40 C 1.32 V, at its initial timepoint (node
+  xcore.xtim.xck1.p1), so not only the controller's cells are involved. Cause:
   not found. Not fixed; the rows they belong to stand in signoff/pending with the figures of the
   points that ran. Next to try: a controller netlist whose PD input and PARK flop see a defined
   edge rate (an input buffer), and the conditioning of the PSP noise node with the model's authors'
