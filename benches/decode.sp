@@ -26,15 +26,25 @@ tomestore decode: row and column decoders alone, one-hot word lines and column s
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
 VHALF vhalf 0 {vdd/2}
+* inputs: ideal sources into kit buffers on their own supply (source impedance and real edges);
 * address bit k toggles every 2^k addresses of 4 ns
-VA0 aq0 0 PULSE(0 {vdd} 4n 100p 100p 3.9n 8n)
-VA1 aq1 0 PULSE(0 {vdd} 8n 100p 100p 7.9n 16n)
-VA2 aq2 0 PULSE(0 {vdd} 16n 100p 100p 15.9n 32n)
-VA3 aq3 0 PULSE(0 {vdd} 32n 100p 100p 31.9n 64n)
-VA4 aq4 0 PULSE(0 {vdd} 64n 100p 100p 63.9n 128n)
-VA5 aq5 0 PULSE(0 {vdd} 128n 100p 100p 127.9n 256n)
-VWLEN wlen 0 PULSE(0 {vdd} 0.7n 100p 100p 1.9n 4n)
-VCSEN csen 0 PULSE(0 {vdd} 0.7n 100p 100p 1.9n 4n)
+VPIN vpin 0 {vdd}
+VA0 aq0_s 0 PULSE(0 {vdd} 4n 100p 100p 3.9n 8n)
+VA1 aq1_s 0 PULSE(0 {vdd} 8n 100p 100p 7.9n 16n)
+VA2 aq2_s 0 PULSE(0 {vdd} 16n 100p 100p 15.9n 32n)
+VA3 aq3_s 0 PULSE(0 {vdd} 32n 100p 100p 31.9n 64n)
+VA4 aq4_s 0 PULSE(0 {vdd} 64n 100p 100p 63.9n 128n)
+VA5 aq5_s 0 PULSE(0 {vdd} 128n 100p 100p 127.9n 256n)
+VWLEN wlen_s 0 PULSE(0 {vdd} 0.7n 100p 100p 1.9n 4n)
+VCSEN csen_s 0 PULSE(0 {vdd} 0.7n 100p 100p 1.9n 4n)
+XBA0 aq0 aq0_s vpin 0 sg13g2_buf_1
+XBA1 aq1 aq1_s vpin 0 sg13g2_buf_1
+XBA2 aq2 aq2_s vpin 0 sg13g2_buf_1
+XBA3 aq3 aq3_s vpin 0 sg13g2_buf_1
+XBA4 aq4 aq4_s vpin 0 sg13g2_buf_1
+XBA5 aq5 aq5_s vpin 0 sg13g2_buf_1
+XBWLEN wlen wlen_s vpin 0 sg13g2_buf_4
+XBCSEN csen csen_s vpin 0 sg13g2_buf_4
 
 XRD aq2 aq3 aq4 aq5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddd 0 rowdec
 XCD aq0 aq1 csen y0 y1 y2 y3 vddd 0 coldec

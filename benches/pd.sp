@@ -8,8 +8,13 @@
 .include ic_pd.inc
 
 VDD VDD 0 {vdd}
-VCKO CKO 0 PULSE(0 {vdd} 10n 125p 125p 9.875n 20n)
-VRST RST_N 0 {vdd}
+* CKO and RST_N from ideal sources through kit buffers on their own supply; RST_N is low for the
+* first 2 ns, so the output latches start reset rather than at their metastable point
+VPIN vpin 0 {vdd}
+VCKO CKO_S 0 PULSE(0 {vdd} 10n 125p 125p 9.875n 20n)
+VRST RST_S 0 PWL(0 0 2n 0 2.125n {vdd})
+XBCKO CKO CKO_S vpin 0 sg13g2_buf_1
+XBRST RST_N RST_S vpin 0 sg13g2_buf_1
 VACC ACC 0 0
 VWE WE_Q 0 0
 VPARK PARK 0 {vdd}

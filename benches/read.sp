@@ -19,17 +19,9 @@ CD2 DOUT2 0 20f
 CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
-* word 63 = row 15, column select 3: array columns 3, 7, 11, 15 hold 1 (Q high)
-* word 3  = row 0,  column select 3: the same columns of row 0 hold 0
-.ic v(xdut.xcore.xarr.xr15.xc3.q)={vdd} v(xdut.xcore.xarr.xr15.xc3.qb)=0
-.ic v(xdut.xcore.xarr.xr15.xc7.q)={vdd} v(xdut.xcore.xarr.xr15.xc7.qb)=0
-.ic v(xdut.xcore.xarr.xr15.xc11.q)={vdd} v(xdut.xcore.xarr.xr15.xc11.qb)=0
-.ic v(xdut.xcore.xarr.xr15.xc15.q)={vdd} v(xdut.xcore.xarr.xr15.xc15.qb)=0
-.ic v(xdut.xcore.xarr.xr0.xc3.q)=0 v(xdut.xcore.xarr.xr0.xc3.qb)={vdd}
-.ic v(xdut.xcore.xarr.xr0.xc7.q)=0 v(xdut.xcore.xarr.xr0.xc7.qb)={vdd}
-.ic v(xdut.xcore.xarr.xr0.xc11.q)=0 v(xdut.xcore.xarr.xr0.xc11.qb)={vdd}
-.ic v(xdut.xcore.xarr.xr0.xc15.q)=0 v(xdut.xcore.xarr.xr0.xc15.qb)={vdd}
-
+.save v(clk) v(vhalf) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.aq2) v(xdut.aq3) v(xdut.aq4) v(xdut.aq5)
++ v(xdut.xcore.wlen) v(xdut.xcore.se) v(xdut.xcore.capt)
++ v(xdut.xcore.sao0) v(xdut.xcore.sao1) v(xdut.xcore.sao2) v(xdut.xcore.sao3)
 .tran 0.2n {t_stop}
 .control
 run

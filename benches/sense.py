@@ -105,6 +105,7 @@ def part_a():
     ctl += ['.endc']
     deck = '\n'.join(['* sense part (a): bit-line differential at SE (nominal devices)',
                       f'.include {HEADER}', f'.include {NETLIST}',
+                      f'.include {PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice',
                       f'.include {ROOT}/benches/sense_path.sp'] + ic + ctl + ['.end']) + '\n'
     v = values(ngspice(deck, 'sense_path'))
     dvs = []

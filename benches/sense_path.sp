@@ -16,8 +16,13 @@
 
 VHALF vhalf 0 {vdd/2}
 VDD vdd 0 {vdd}
-VCKO cko 0 PULSE(0 {vdd} 1.95n 125p 125p 9.875n 20n)
-VRST rst_n 0 {vdd}
+* CKO and RST_N from ideal sources through kit buffers on their own supply; RST_N is low for the
+* first nanosecond, so the output latches start reset rather than at their metastable point
+VPIN vpin 0 {vdd}
+VCKO cko_s 0 PULSE(0 {vdd} 1.95n 125p 125p 9.875n 20n)
+VRST rst_s 0 PWL(0 0 1n 0 1.125n {vdd})
+XBCKO cko cko_s vpin 0 sg13g2_buf_1
+XBRST rst_n rst_s vpin 0 sg13g2_buf_1
 VACC acc 0 {vdd}
 VWE we_q 0 0
 VPARK park 0 0

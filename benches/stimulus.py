@@ -10,6 +10,7 @@ writes one PWL include a sequence (benches/stim_<name>.inc, generated: `make sti
 post scripts import it to know the expected reads. A read's expected word is the model's memory
 contents (a dict) at the time of the access, as the specification's sequence defines them.
 """
+import random
 import sys
 from pathlib import Path
 
@@ -19,6 +20,8 @@ EDGE = 125e-12          # 0-100 % ramp of a 100 ps 10-90 % edge
 SETUP = 10e-9           # inputs change 10 ns before the rise that samples them
 PINS = ["RST_N", "CE", "WE", "PD"] + [f"A{i}" for i in range(6)] + [f"DIN{i}" for i in range(4)]
 CB = 0b0101             # the checkerboard word of even rows, DIN[3:0] = 0101
+POWERUP_SEED = 1        # fixed power-up contents of the array
+DRIVER = "sg13g2_buf_1" # kit cell that drives every input pin, on its own supply VPIN
 
 
 def t_edge(k):
@@ -35,6 +38,8 @@ class Seq:
         self.mem = {}            # word address -> value, as the sequence writes it
         self.state = dict(RST_N=0, CE=0, WE=0, PD=0, A=0, DIN=0)
         self.events = []         # (pin, time, level): changes off the input grid (async reset)
+        self.arrays = []         # array instances whose power-up contents the include sets
+        self.preset = {}         # words the bench sets before the run (others: powerup)
 
     def edge(self, **kw):
         """Present inputs for the next edge; unspecified pins keep their levels."""
@@ -95,15 +100,21 @@ class Seq:
                f".param n_meas={getattr(self, 'last_measured', 0) - getattr(self, 'first_measured', 0)}",
                "* the same as nodes, for .control (which does not expand parameters)",
                "VTMF tmf 0 {t_meas_from}", "VTMT tmt 0 {t_meas_to}", "VNMEAS nmeas 0 {n_meas}",
-               f"VCLK CLK 0 PULSE(0 {{vdd}} {T0 - EDGE/2:.6e} {EDGE:.4e} {EDGE:.4e} "
-               f"{PERIOD/2 - EDGE:.6e} {PERIOD:.6e})"]
+               f"* pin drivers: {DRIVER} from each source, on their own supply (not counted)",
+               "VPIN vpin 0 {vdd}",
+               f"VCLK CLK_S 0 PULSE(0 {{vdd}} {T0 - EDGE/2:.6e} {EDGE:.4e} {EDGE:.4e} "
+               f"{PERIOD/2 - EDGE:.6e} {PERIOD:.6e})",
+               f"XDRV_CLK CLK CLK_S vpin 0 {DRIVER}"]
         for pin in PINS:
             pts = self.pwl(pin)
             pairs = [f"{t:.6e} {{{v}*vdd}}" for t, v in pts]
-            out.append(f"V{pin} {pin} 0 PWL(")
+            out.append(f"V{pin} {pin}_S 0 PWL(")
             for i in range(0, len(pairs), 6):
                 out.append("+ " + " ".join(pairs[i:i + 6]))
             out.append("+ )")
+            out.append(f"XDRV_{pin} {pin} {pin}_S vpin 0 {DRIVER}")
+        for prefix in self.arrays:
+            out.append(contents_ic(prefix, powerup(self.preset), "power-up contents").rstrip("\n"))
         return "\n".join(out) + "\n"
 
 
@@ -127,6 +138,10 @@ def word(r):
 def function():
     """Specification 2.4: checkerboard, read, inverse, read, power-down, read again."""
     s = Seq("function")
+    s.arrays = ["xdut.xcore.xarr"]
+    # each written word powers up as the complement of its first write, so every write of the
+    # sequence must flip every cell it writes
+    s.preset = {word(r): checker(r, True) for r in range(16)}
     reset(s)
     for r in range(16):
         s.write(word(r), checker(r))
@@ -151,6 +166,7 @@ def function():
 def average():
     """Alternating read and write at 50 MHz with changing addresses and data (row avg_current)."""
     s = Seq("average")
+    s.arrays = ["xdut.xarr"]
     reset(s)
     # set a word in every row first so each read returns written data, then alternate
     data = [0x3, 0xC, 0x5, 0xA, 0x6, 0x9, 0xF, 0x0]
@@ -167,6 +183,7 @@ def average():
 def energy():
     """Reads only, with changing addresses and data, after writing them (row read_energy)."""
     s = Seq("energy")
+    s.arrays = ["xa.xarr", "xb.xarr"]
     reset(s)
     for r in range(8):
         s.write(word(r), checker(r))
@@ -186,28 +203,30 @@ def short_reset(s):
 
 
 def read_path():
-    """Critical read path: words 63 (row 15, column 3) and 3 (row 0, column 3), preset by .ic in
-    the deck to 1111 and 0000, read in turn at rises 3 and 4: a 1 after a 0 (DOUT is reset low),
-    then a 0 after a 1."""
+    """Critical read path: words 63 (row 15, column 3) and 3 (row 0, column 3), preset by .ic to
+    1111 and 0000, read in turn at rises 3 and 4: a 1 after a 0 (DOUT is reset low), then a 0
+    after a 1."""
     s = Seq("read")
+    s.arrays = ["xdut.xcore.xarr"]
     short_reset(s)
-    s.mem = {63: 0xF, 3: 0x0}
+    s.preset = {63: 0xF, 3: 0x0}
+    s.mem = dict(s.preset)
     for a in (63, 3):
         s.read(a)
-    s.idle(1)
     return s
 
 
 def write_path():
-    """Writes of both polarities into word 63 (row 15, column 3; preset to 0000 by .ic in the
-    deck): 1111 over 0000 at rise 3, a read of word 3 at rise 4, then 0000 over 1111 at rise 5."""
+    """Writes of both polarities into word 63 (row 15, column 3; preset to 0000 by .ic): 1111 over
+    0000 at rise 3, a read of word 3 at rise 4, then 0000 over 1111 at rise 5."""
     s = Seq("write")
+    s.arrays = ["xdut.xcore.xarr"]
     short_reset(s)
-    s.mem = {63: 0x0, 3: 0x0}
+    s.preset = {63: 0x0, 3: 0x0}
+    s.mem = dict(s.preset)
     s.write(63, 0xF)
     s.read(3)
     s.write(63, 0x0)
-    s.idle(1)
     return s
 
 
@@ -275,10 +294,9 @@ def halfsel_hi():
     return halfsel(range(8, 16), "halfsel_hi")
 
 
-def contents_ic(prefix, mem):
+def contents_ic(prefix, mem, what="address bench contents"):
     """.ic lines that set the whole array to the words of mem (word address -> 4-bit value)."""
-    out = ["* Generated by benches/stimulus.py (address bench contents); do not edit, run "
-           "`make stimulus`."]
+    out = [f"* Generated by benches/stimulus.py ({what}); do not edit, run `make stimulus`."]
     for a in range(64):
         r, k = a >> 2, a & 3
         for b in range(4):
@@ -305,6 +323,16 @@ def pd_clk():
 SEQUENCES = {"pd_clk": pd_clk, "address_lo": address_lo, "address_hi": address_hi,
              "halfsel_lo": halfsel_lo, "halfsel_hi": halfsel_hi, "func": function, "avg": average, "energy": energy, "read": read_path,
              "write": write_path}
+
+
+def powerup(preset):
+    """Power-up contents: a fixed random word at every address, with the bench's preset words.
+    Every cell starts on a rail, since a cell left to the operating point sits at its
+    metastable point and the transient then stops with "timestep too small" when it tips."""
+    draw = random.Random(POWERUP_SEED)
+    mem = {a: draw.randrange(16) for a in range(64)}
+    mem.update(preset)
+    return mem
 
 
 def checkerboard_ic(prefix):

@@ -16,11 +16,9 @@ CD2 DOUT2 0 20f
 CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
-.ic v(xdut.xcore.xarr.xr15.xc3.q)=0 v(xdut.xcore.xarr.xr15.xc3.qb)={vdd}
-.ic v(xdut.xcore.xarr.xr15.xc7.q)=0 v(xdut.xcore.xarr.xr15.xc7.qb)={vdd}
-.ic v(xdut.xcore.xarr.xr15.xc11.q)=0 v(xdut.xcore.xarr.xr15.xc11.qb)={vdd}
-.ic v(xdut.xcore.xarr.xr15.xc15.q)=0 v(xdut.xcore.xarr.xr15.xc15.qb)={vdd}
-
+.save v(clk) v(vhalf) v(xdut.aq0) v(xdut.aq1) v(xdut.aq2) v(xdut.aq3) v(xdut.aq4) v(xdut.aq5) v(xdut.xcore.wlen)
++ v(xdut.xcore.xarr.xr15.xc3.q) v(xdut.xcore.xarr.xr15.xc7.q) v(xdut.xcore.xarr.xr15.xc11.q)
++ v(xdut.xcore.xarr.xr15.xc15.q)
 .tran 0.2n {t_stop}
 .control
 run

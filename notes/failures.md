@@ -62,16 +62,35 @@ build/signoff/, not committed).
   the better circuit. Both decks then ran to their ends in scratch runs (1.157 and 1.085 ns), and
   in V2 write at ss_cold -40 C 1.32 V gave 1.157 ns. It costs a NOR input on the core clock: the
   delays at ss_cold grew by about 35 ps (write at -40 C 1.08 V: 1.866 ns in V1, 1.901 in V2).
-- **Stops left open.** Symptom: on the final circuits (V2), three runs still stop with "timestep
+- **Stops left open.** Symptom: on the circuits of run V2, three runs still stopped with "timestep
   too small" at node xdut.xctl.n_02 (the controller's inverted PD, the PARK flop's input): read at
   ff_hot -40 C 1.32 V (30.3 ns) and write at ff_hot -40 C 1.32 V (30.3 ns), both just after RST_N's
   release at 30 ns, and write at tt -40 C 1.08 V (8.1 ns, during reset, the circuit quiet); and the
   sense bench's core-only read at ss_cold -40 C 1.32 V, at its initial timepoint (node
-  xcore.xtim.xck1.p1), so not only the controller's cells are involved. Cause:
-  not found. Not fixed; the rows they belong to stand in signoff/pending with the figures of the
-  points that ran. Next to try: a controller netlist whose PD input and PARK flop see a defined
-  edge rate (an input buffer), and the conditioning of the PSP noise node with the model's authors'
-  advice.
+  xcore.xtim.xck1.p1), so not only the controller's cells were involved. The cause was found
+  later (next entry).
+- **The stops were metastable bit cells.** Symptom: the stops of the entry above (write at tt -40 C
+  1.08 V at 8.1 ns; read and write at ff_hot -40 C 1.32 V at 30.3 ns; sense's core read at ss_cold
+  -40 C 1.32 V at its first timepoint). In the write run at tt -40 C 1.08 V, just before the stop,
+  ngspice warned "singular matrix: check node xdut.xcore.xarr.xr0.xc8.qb", a cell that no .ic set.
+  Cause: the benches set only the cells that they read or write; the operating point leaves every
+  other cell, and the output latches of the sense bench (RST_N held high there), at the metastable
+  point of its cross-coupled pair, with Q and QB near VDD/2. Each such cell tips later, at a time
+  set by numerical noise, and the blamed node (xdut.xctl.n_02 and the others) was only where the
+  error estimate was largest. Fix: every cell of the array starts on a rail by .ic in every
+  whole-macro bench (a fixed random power-up pattern from benches/stimulus.py, the bench's own words
+  on top; func's written words start as the complement of their first write, so every write flips
+  every cell it writes), and the sense and pd benches pulse RST_N low at the start. Run: the same
+  write deck with the whole array set by .ic ran to its end (1.526 ns) where it had stopped at 8.1 ns.
+- **Full pivoting broke the operating point.** Symptom: once every pin was driven through a kit buffer
+  (design review R4), the operating point failed at -40 C ("Transient op failed", singular matrix at
+  xdut.aq4 and at PSP noise nodes #NOI): write at tt -40 C 1.08 V and 1.32 V, func at ss_cold.
+  Cause: pivrel = 1 (full partial pivoting, the fix of the entry "Whole-macro runs stopped at
+  random") chose pivots on the PSP noise nodes, whose conductance spans tens of decades. Fix:
+  pivrel back to its default; with every bistable on a rail it is no longer needed. Run: the failing
+  write deck without pivrel reached its operating point and its end (1.569 ns); func at ss_cold reached
+  its operating point. Holding the cells by .nodeset instead of .ic left about half of them at the
+  metastable point (0.509 V on both nodes at 1.08 V), so .ic stays.
 - **A coarse step moved the delays under trapezoidal integration.** Symptom: read bench at tt gave
   t_read_ns = 2.12 with a 200 ps step and 2.00 with 50 ps (reltol 1e-3). Cause: the step control
   let the steps grow too long on the slow edges of the bit line and the sense amplifier. Fix: gear
