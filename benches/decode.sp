@@ -1,7 +1,7 @@
 tomestore decode: row and column decoders alone, one-hot word lines and column selects for all 64 addresses
 * Project gate `decode` (design review O3), every corner. rowdec and coldec drive estimated loads:
 *  - each word line: 32 access gates 0.18/0.15 (16 cells; source and drain at VSS, the largest gate
-*    capacitance) and 8 fF of wire, as in spice/array.spice;
+*    capacitance) and 9.6 fF of wire, as in spice/array.spice;
 *  - each column select: four slices' TG mux, 4 x (NMOS 0.5u + PMOS 1.0u + local inverter 0.3/0.6),
 *    and 10 fF of wire.
 * A_Q[5:0] counts 0..63, one address every 4 ns (binary order: every bit toggles, so an ignored or
@@ -49,10 +49,10 @@ XBCSEN csen csen_s vpin 0 sg13g2_buf_4
 XRD aq2 aq3 aq4 aq5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddd 0 rowdec
 XCD aq0 aq1 csen y0 y1 y2 y3 vddd 0 coldec
 
-* word-line load: 16 cells x 2 access gates 0.18/0.15, plus the 8 fF wire of spice/array.spice
+* word-line load: 16 cells x 2 access gates 0.18/0.15, plus the 9.6 fF wire of spice/array.spice
 .subckt wlload WL VSS
 XG VSS WL VSS VSS sg13_lv_nmos w=0.18u l=0.15u m=32
-CW WL VSS 8f
+CW WL VSS 9.6f
 .ends wlload
 * column-select load: four slices, each TG NMOS 0.5u, TG PMOS 1.0u, local inverter 0.3/0.6; 10 fF wire
 .subckt yload Y VDD VSS

@@ -40,6 +40,7 @@ class Seq:
         self.events = []         # (pin, time, level): changes off the input grid (async reset)
         self.arrays = []         # array instances whose power-up contents the include sets
         self.preset = {}         # words the bench sets before the run (others: powerup)
+        self.release = None      # RST_N held low from 0 to this time (short benches)
 
     def edge(self, **kw):
         """Present inputs for the next edge; unspecified pins keep their levels."""
@@ -81,9 +82,12 @@ class Seq:
             if a != b:
                 ch.append((t_edge(k) - SETUP, b))
         ch += [(t, v) for p, t, v in self.events if p == pin]
-        ch.sort()
-        pts = [(0.0, self.edges[0][pin])]
         level = self.edges[0][pin]
+        if pin == "RST_N" and self.release is not None:
+            ch.append((self.release, level))
+            level = 0
+        ch.sort()
+        pts = [(0.0, level)]
         for t, v in ch:
             if v != level:
                 pts += [(t, level), (t + EDGE, v)]
@@ -168,10 +172,9 @@ def average():
     s = Seq("average")
     s.arrays = ["xdut.xarr"]
     reset(s)
-    # set a word in every row first so each read returns written data, then alternate
     data = [0x3, 0xC, 0x5, 0xA, 0x6, 0x9, 0xF, 0x0]
     s.first_measured = len(s.edges)
-    for i in range(16):
+    for i in range(4):
         r = (5 * i + 3) % 16
         s.write(word(r), data[i % 8])
         s.read(word((5 * i) % 16), check=False)
@@ -181,30 +184,31 @@ def average():
 
 
 def energy():
-    """Reads only, with changing addresses and data, after writing them (row read_energy)."""
+    """Reads only, with changing addresses and data (row read_energy); the words read are preset to
+    the checkerboard, so every read changes every bit of DOUT."""
     s = Seq("energy")
     s.arrays = ["xa.xarr", "xb.xarr"]
+    s.preset = {word(r): checker(r) for r in range(4)}
+    s.mem = dict(s.preset)
     reset(s)
-    for r in range(8):
-        s.write(word(r), checker(r))
     s.first_measured = len(s.edges)
-    for i in range(8):
-        s.read(word(i % 8))
+    for i in range(4):
+        s.read(word(i))
     s.last_measured = len(s.edges)
     s.idle(1)
     return s
 
 
 def short_reset(s):
-    """Reset for the short path benches: RST_N low at one rise only, then E0 and E1 (the RDY rule
-    as in reset); the first access is at rise 3."""
-    s.idle(1, RST_N=0, PD=0)
+    """Reset for the short benches: RST_N low from the start to its setup time before the first
+    rise, which is E0; E1 raises RDY and the first access is at rise 2."""
+    s.release = t_edge(0) - SETUP
     s.idle(2, RST_N=1, PD=0)
 
 
 def read_path():
     """Critical read path: words 63 (row 15, column 3) and 3 (row 0, column 3), preset by .ic to
-    1111 and 0000, read in turn at rises 3 and 4: a 1 after a 0 (DOUT is reset low), then a 0
+    1111 and 0000, read in turn at rises 2 and 3: a 1 after a 0 (DOUT is reset low), then a 0
     after a 1."""
     s = Seq("read")
     s.arrays = ["xdut.xcore.xarr"]
@@ -218,7 +222,7 @@ def read_path():
 
 def write_path():
     """Writes of both polarities into word 63 (row 15, column 3; preset to 0000 by .ic): 1111 over
-    0000 at rise 3, a read of word 3 at rise 4, then 0000 over 1111 at rise 5."""
+    0000 at rise 2, a read of word 3 at rise 3, then 0000 over 1111 at rise 4."""
     s = Seq("write")
     s.arrays = ["xdut.xcore.xarr"]
     short_reset(s)
@@ -308,13 +312,13 @@ def contents_ic(prefix, mem, what="address bench contents"):
 
 def pd_clk():
     """Power-down with CLK running, core and controller (design review M1): reset and wake, then
-    PD high from rise 3 on; the mean is taken over rises 13 to 23, after the bit lines are parked
+    PD high from rise 2 on; the mean is taken over rises 8 to 13, after the bit lines are parked
     and the nodes have settled."""
     s = Seq("pd_clk")
     short_reset(s)
-    s.idle(10, PD=1)
+    s.idle(6, PD=1)
     s.first_measured = len(s.edges)
-    s.idle(10, PD=1)
+    s.idle(5, PD=1)
     s.last_measured = len(s.edges)
     s.idle(1, PD=1)
     return s

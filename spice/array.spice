@@ -1,7 +1,8 @@
 * array: 16 x 16 bitcells with the estimated wire loads of bit lines and word lines.
 * Not drawn yet, so each line carries its estimated wire capacitance (architecture, section 6):
 *  - bit line, Metal2 over 16 cells of about 1.6 um pitch plus coupling: 0.4 fF a cell, 6.4 fF a line
-*  - word line, poly strapped in Metal1 over 16 cells of about 2.4 um: 0.5 fF a cell, 8 fF a line
+*  - word line, poly strapped in Metal1 over 16 cells at the drawn slice's 2.88 um column pitch:
+*    0.6 fF a cell, 9.6 fF a line
 * Column c of the array is bit c/4 at column select c mod 4 (4:1 interleave).
 .include bitcell.spice
 
@@ -24,7 +25,7 @@ XC13 BL13 BLB13 WL VDD VSS bitcell
 XC14 BL14 BLB14 WL VDD VSS bitcell
 XC15 BL15 BLB15 WL VDD VSS bitcell
 * word-line wire, 16 cells x 0.5 fF
-CWL WL VSS 8f
+CWL WL VSS 9.6f
 .ends sram_row
 
 .subckt array BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS

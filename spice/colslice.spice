@@ -7,9 +7,7 @@
 * enable), WDEN (write-driver enable), DIN (data in), SAO (bit read, full swing, high for a stored 1),
 * VDD VSS.
 *
-* Not drawn yet: the data lines DL/DLB carry an estimated wire load of 5 fF each (mux to sense
-* amplifier over about 4 bit-cell pitches of Metal2 plus the write driver's strap). A drawn slice
-* loses these two capacitors and its extraction stands in.
+* Drawn (layout/colslice.py): the benches simulate its extraction, so no wire load is estimated here.
 *
 * Rest states:   PRE high (precharge): every column's loads on unless its Y is high; DL/DLB at VDD.
 *                access (PRE low): every load off (PDYCP); the selected column's TG joins BL/DL.
@@ -104,7 +102,7 @@ XTPB3 BLB3 YB3 DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * ------------------------------------------------------------------------------------------------
 * Data lines: precharged and equalised with PRE (so a write's full swing never reaches the next read),
-* parked by PARKW, and their estimated wire load.
+* and parked by PARKW.
 * ------------------------------------------------------------------------------------------------
 * PRE inverse for the PMOS precharge gates: drives three gates, about 2 fF
 XPIP PREB PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -117,9 +115,6 @@ XDEQ DL PREB DLB VDD sg13_lv_pmos w=0.3u l=0.13u
 * DL park: leakage holders only, minimum width
 XDPK DL PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XDPKB DLB PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* estimated wire load (slice not drawn)
-CDL DL VSS 5f
-CDLB DLB VSS 5f
 
 * ------------------------------------------------------------------------------------------------
 * Write driver: with WDEN high, DL = DIN and DLB = not DIN at full rails; with WDEN low, all four

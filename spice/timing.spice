@@ -106,9 +106,16 @@ XRD2 rdb rd VDD VSS tm_inv
 XB1 WLEN b1 VDD VSS tm_d2
 XB2 b1 b2 VDD VSS tm_d2
 XB3 b2 t1 VDD VSS tm_d2
-* chain C: T1 to T2 (latch opens once the restoring stage has settled)
+* chain C: T1 to T2, the latch opens once the restoring stage has settled. On the drawn slice SAO
+* settles a read 0 about 0.7 ns after SE at tt (0.3 ns on the schematic), so a latch that opened
+* 0.2 ns after SE lost the read 0 and glitched a 0 after a 0; 14 stages, about 0.6 ns at tt
 XC1 t1 c1 VDD VSS tm_d2
-XC2 c1 t2 VDD VSS tm_d2
+XC2 c1 c2 VDD VSS tm_d2
+XC3 c2 c3 VDD VSS tm_d2
+XC4 c3 c4 VDD VSS tm_d2
+XC5 c4 c5 VDD VSS tm_d2
+XC6 c5 c6 VDD VSS tm_d2
+XC7 c6 t2 VDD VSS tm_d2
 * chain D: T2 to T3 (latch open time)
 XD1 t2 d1 VDD VSS tm_d2
 XD2 d1 t3 VDD VSS tm_d2

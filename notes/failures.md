@@ -115,3 +115,41 @@ build/signoff/, not committed).
 - **Sense bench's own level check too tight.** Symptom: at ss 85 C 1.08 V, SAO was 0.120 V 0.5 ns
   after SE against a 10 % check. Fix: the sense bench checks SAO's polarity where the latch
   closes and prints its level (`sao_read0_pct`); the read bench times SAO into the latch.
+
+## Column slice layout (layout/colslice.py)
+
+Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) and
+`signoff sim signoff/colslice.toml slice_sense` on the extracted slice.
+
+- **LVS refused the schematic.** Symptom: "the schematic holds ideal elements, which can't be
+  drawn: CDL, CDLB". Cause: the 5 fF estimated data-line loads in spice/colslice.spice. Fix: the
+  two lines go; the extraction carries the drawn wire (DL 13.4 fF, DLB 12.8 fF). Run: lvs.
+- **Via1 without its Metal1 endcap.** Symptom: 314 V1.c1 errors. Cause: stubs that rise from a
+  gate contact stopped 0.145 um short of their via instead of passing it. Fix: every stub ends
+  0.145 um beyond the via centre on its far side. Run: drc.
+- **Off-grid Metal2.** Symptom: 32 metal2_drw_Offgrid errors. Cause: wire ends taken from PCell pad
+  centres (such as 0.4025 um). Fix: every drawn coordinate is snapped to the 5 nm grid. Run: drc.
+- **Two vias where the rows meet.** Symptom: V1.a and V1.b errors, then M1.b at a shared via.
+  Cause: the kit's PMOS and NMOS PCells put their pads 60 nm apart, so the stubs of one net from
+  the transmission-gate PMOS and NMOS landed side by side with a via each. Fix: vias of a net on a
+  level closer than 0.39 um share one Via1, with a Metal1 bridge across the stubs. Run: drc.
+- **Tap implant over a neighbour.** Symptom: pSD.d, 0.16 um from a tap's pSD to the next NMOS's
+  N+ Activ. Fix: pSD 0.05 um around the tap's Activ (kit minimum 0.03). Run: drc.
+- **Stubs of two nets on one track.** Symptom: the script stopped: "stubs of VDD and BLB2 meet".
+  Cause: the order of the levels in a channel came from a Python set, so it changed from run to
+  run, and a lower stub of one net could cross an upper stub of another (an LVS short, which DRC
+  does not see). Fix: a net lies above every net whose lower stub stands within 0.39 um of its
+  upper stub; the script refuses two stubs of different nets that meet. Run: script.
+- **Bit lines kicked apart by their neighbours.** Symptom: before the word line rose, BL0 stood at
+  1.2305 V and BLB0 at 1.1901 V (tt, extracted), a 40 mV start against a read 0, and BLB0 and DLB
+  then sagged 120 mV while BL1 and DL fell. Cause: the first track order (BL, XL, Y, YB, supply or
+  control, BLB) put BL beside XL, which rises as PRE falls, BLB beside YB, which falls as Y0 rises,
+  and column j's BLB beside column j+1's BL: extraction gave 2.7 fF BLB0-YB0, 3.0 fF BL0-XL0 and up
+  to 4.7 fF BL1-BLB0. A second order (supply, BL, XL, Y, YB, BLB) left BL and BLB side by side
+  (4.0 fF), and DLB still sagged. Fix: tracks XL, BL, supply or control, BLB, Y, YB, with the
+  supply and control trunks run the full height: the pair starts 9 mV apart the other way, DLB
+  stays at VDD, and the differential at SE rose from 379 to 477 mV (SE to SAO 0.562 to 0.537 ns).
+  Run: slice_sense, tt.
+- **Unset cells at their metastable point.** Symptom: in slice_sense, cells without an .ic sat at
+  Q 0.547 V, QB 0.525 V. Fix: every cell's state is set by .ic inside the column subcircuit.
+  Run: slice_sense, tt.
