@@ -7,6 +7,8 @@
 #   make sim BENCH=read CORNER=ss_cold   one bench at one corner while designing
 #   make gates       the design review's long whole-macro gates (address, half-select) at tt, outside
 #                    CI; writes notes/gates.txt, the recorded result
+#   make crossings   the blocks' short benches at the crossings of the ranges that no row reaches
+#                    (logs in build/crossings/; results recorded in notes/crossings.md)
 # signoff (on PATH) is the project's sign-off tool; only its last line SIGNOFF PASS is signed off.
 SHELL      := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -103,6 +105,17 @@ gates: ctrl $(SLICE_GDS)
 	   done; } > notes/gates.txt
 	@cat notes/gates.txt
 	@for g in $(GATES); do grep -q 'bits_wrong=0\b' build/gates/$$g.log || { echo "gates: $$g failed"; exit 1; }; done
+
+# ---- crossings of the ranges, outside CI (recorded in notes/crossings.md) -----------------------
+# fast and hot at low supply, slow and cold at high supply; the 20-point rows (read, write, sense)
+# and snm at 1.08 V already hold the other crossings
+.PHONY: crossings
+crossings: ctrl $(SLICE_GDS)
+	@mkdir -p build/crossings
+	signoff sim $(CONFIG) decode --corner ff_hot --at vdd=1.08 --out build/crossings/decode_ff_low | tee build/crossings/decode_ff_low.log
+	signoff sim $(CONFIG) decode --corner ss_cold --at vdd=1.32 --out build/crossings/decode_ss_high | tee build/crossings/decode_ss_high.log
+	signoff sim signoff/colslice.toml slice_sense --corner ff_hot --at vdd=1.08 --out build/crossings/slice_ff_low | tee build/crossings/slice_ff_low.log
+	signoff sim signoff/colslice.toml slice_sense --corner ss_cold --at vdd=1.32 --out build/crossings/slice_ss_high | tee build/crossings/slice_ss_high.log
 
 clean:
 	rm -rf build
