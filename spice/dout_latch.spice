@@ -8,10 +8,17 @@
 *  - DOUT = not X through a driver sized for the 20 fF pin load of the specification.
 * DOUT holds its last read through writes, idle cycles and power-down (CAPT only pulses on reads).
 .subckt dl_inv A Y VDD VSS
-* small inverter: local CAPT complement and the feedback's copy of the output
+* small inverter: local CAPT complement
 XP Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XN Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends dl_inv
+
+* hold-loop inverter Q = not X: PMOS L 0.18, off while DOUT rests low (after reset and in
+* power-down); it drives only the hold NAND's two 0.3u gates
+.subckt dl_inv_hold A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.60u l=0.18u
+XN Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+.ends dl_inv_hold
 
 .subckt dout_latch SAO CAPT RST_N DOUT VDD VSS
 XCI CAPT captb VDD VSS dl_inv
@@ -31,8 +38,10 @@ XFN3 fn2 RST_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * reset: pulls X high while RST_N is low (wins over nothing: the input's pull-down is cut)
 XRP X RST_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * Q = not X, for the hold loop
-XQ X Q VDD VSS dl_inv
-* pin driver: 20 fF at about 60 ps (p 2.4 u, n 1.2 u), X sees about 5 fF
-XOP DOUT X VDD VDD sg13_lv_pmos w=2.40u l=0.13u
+XQ X Q VDD VSS dl_inv_hold
+* pin driver: 20 fF at about 60 ps, X sees about 8 fF. The PMOS is off while DOUT rests low, so it
+* takes L 0.18 at 1.35x width: the drive of 2.4/0.13 at a third of its leakage (1.3 against 4.3 nA/um
+* at ff_hot)
+XOP DOUT X VDD VDD sg13_lv_pmos w=3.20u l=0.18u
 XON DOUT X VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 .ends dout_latch

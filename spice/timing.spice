@@ -25,8 +25,9 @@
 * tap is an even number of stages, so every edge sees one rise and one fall a pair and the taps
 * move with the flops and the decoders over process, supply and temperature.
 * Gates: n 0.42/0.13 and p 0.84/0.13 unless noted (2:1 p:n for about equal edges). The 4x output
-* buffers, whose PMOS are off in power-down (every output but PARKW is low), take L = 0.15 at 1.15x
-* width: the same drive, half the leakage (2.2 against 4.2 nA/um).
+* buffers, whose PMOS are off in power-down (every output but PARKW is low), take L = 0.18 at 1.3x
+* width: about the same drive at under a third of the leakage (1.3 against 4.2 nA/um), which took
+* the block from 120 to 105 nA at ff_hot.
 
 * --- gates of this block -------------------------------------------------------------------------
 * delay stage: minimum NMOS, long-channel PMOS (see above); its load is the next stage
@@ -49,7 +50,7 @@ XN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 
 * output buffer inverter, 4x: drives the decoders' enable inputs and the slices' control lines
 .subckt tm_inv4 A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=3.86u l=0.15u
+XP Y A VDD VDD sg13_lv_pmos w=4.40u l=0.18u
 XN Y A VSS VSS sg13_lv_nmos w=1.68u l=0.13u
 .ends tm_inv4
 

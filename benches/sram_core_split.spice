@@ -1,0 +1,22 @@
+* sram_core_split: the pd_split bench's copy of spice/sram_core.spice, each block on its own
+* supply, so that the bench can read the power-down current block by block. A bench part, never a
+* mode of the product; keep its instance lines equal to sram_core's but for the supply nets.
+.subckt sram_core_split CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DOUT0 DOUT1 DOUT2 DOUT3
++ VDDTIM VDDROW VDDCOL VDDARR VDDS0 VDDS1 VDDS2 VDDS3 VDDL0 VDDL1 VDDL2 VDDL3 VSS
+XTIM CKO ACC WE_Q PARK PRE PARKW WLEN CSEN SE WDEN CAPT VDDTIM VSS timing
+XROW AQ2 AQ3 AQ4 AQ5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDROW VSS rowdec
+XCOL AQ0 AQ1 CSEN Y0 Y1 Y2 Y3 VDDCOL VSS coldec
+XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDARR VSS array
+* bit 0: array columns 0..3
+XS0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 Y0 Y1 Y2 Y3 PRE PARKW SE WDEN DQ0 SAO0 VDDS0 VSS colslice
+XL0 SAO0 CAPT RST_N DOUT0 VDDL0 VSS dout_latch
+* bit 1: array columns 4..7
+XS1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 Y0 Y1 Y2 Y3 PRE PARKW SE WDEN DQ1 SAO1 VDDS1 VSS colslice
+XL1 SAO1 CAPT RST_N DOUT1 VDDL1 VSS dout_latch
+* bit 2: array columns 8..11
+XS2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 Y0 Y1 Y2 Y3 PRE PARKW SE WDEN DQ2 SAO2 VDDS2 VSS colslice
+XL2 SAO2 CAPT RST_N DOUT2 VDDL2 VSS dout_latch
+* bit 3: array columns 12..15
+XS3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 Y0 Y1 Y2 Y3 PRE PARKW SE WDEN DQ3 SAO3 VDDS3 VSS colslice
+XL3 SAO3 CAPT RST_N DOUT3 VDDL3 VSS dout_latch
+.ends sram_core_split

@@ -153,3 +153,35 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
 - **Unset cells at their metastable point.** Symptom: in slice_sense, cells without an .ic sat at
   Q 0.547 V, QB 0.525 V. Fix: every cell's state is set by .ic inside the column subcircuit.
   Run: slice_sense, tt.
+
+## Power-down leakage and write margin (design review R1, R5)
+
+- **Power-down current within 1 % of its limit.** Symptom: pd 0.945 uA at ff_hot on the circuits
+  of this round (0.927 in V2), and 0.99 uA with the kit's mismatch sections. Cause, from
+  benches/pd_split.sp (each block on its own supply): the 256 cells drew 516 nA, 2.02 nA a cell:
+  the off pull-down (0.45 um at 1.9 nA/um), the access device on the high side into the parked
+  bit line (L 0.15, 2.7 nA/um), the off pull-up and the junctions. Fix: the cell resized (pull-down
+  0.36/0.13, access 0.18/0.13, pull-up 0.15/0.34: 1.34 nA a cell) and the output latch's pin-driver
+  PMOS and Q inverter at L 0.18 (14.9 -> 7.4 nA a latch). Run: pd_split, ff_hot: 945 -> 740 nA.
+- **A source-biased array that the pd bench could not see settle.** Tried in a scratch core: the
+  cells' sources on a shared rail with a 40 um NMOS footer (off in park) and a 1 um diode to VSS,
+  the cells' NMOS bulk left at VSS. The rail rose to 69 mV by 400 ns and to 159 mV only after
+  about 2 us (256 cells' low nodes charged by leakage), and the array drew 244 nA in the pd
+  bench's 200 to 400 ns window against 266 nA once settled (362 nA without the footer). Not
+  adopted: the locked row's bench would read a current below the settled one, and the footer puts
+  the selected row's read current (about 1 mA at ff_hot) through a switch in every access.
+- **A DC write-margin sweep that tipped its own cells.** Symptom: the first wmargin deck (one DC
+  sweep of BLB over 200 cells) gave a lowest flip level of 345, 340 and 372 mV for the same draw at
+  sf_cold with different steps and iteration limits, and at 1 mV steps 195 of the 200 cells
+  flipped at one step. Cause: at a step where a cell's state vanishes, Newton's iterations (and at
+  the default itl2 the gmin and source stepping that ngspice falls back to) move every node of the
+  matrix, and cells near their own flip level tip with it. Fix: the sweep is a slow transient ramp
+  (0.54 mV/ns) from cells set by .ic; the same draw gives 255 mV, with the mean and spread
+  (325 mV, 23 mV) that a spread of 200 independent cells should have. Run: scratch decks,
+  sf_cold, seed 1, cell of this round before the pull-down's last step (0.40 um).
+- **A count that stopped the ramp.** Symptom: one of the four first wmargin runs (sf_cold, sample
+  2) stopped with "timestep too small" at 1.47 us, blamed on node xc0.q. Cause: each cell's share
+  of the unwritten count was a hard step of QB - Q, so at a cell's crossing Newton's iterations
+  flipped the count between 0 and 1 and never met the tolerance. Fix: the share is
+  0.5 + 0.5 tanh((QB - Q) / 20 mV), still 0.5 where the nodes cross. Run: wmargin, sf_cold, both
+  samples (258.3 and 269.0 mV; sample 1 gave 258.3 mV with the hard step too).
