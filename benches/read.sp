@@ -1,12 +1,7 @@
-* read: read access on the critical path, from the CLK pin to DOUT valid (specification 2.3,
-* read_access), through the controller's cells, the core's timing, the row decoder, the word line of
-* row 15, a full column of array loads (16 cells and the estimated wire), the column slice, the sense
-* amplifier and its restoring stage, the output latch and the DOUT driver into 20 fF.
-* Words 63 (row 15, column 3) and 3 (row 0, column 3) are preset by .ic to 1111 and 0000 and read in
-* turn (benches/stimulus.py, read_path) at CLK rises 2 (a 1 after a 0: DOUT is reset low) and 3 (a 0
-* after a 1), every bit, and the slower is the figure t_read_ns. Also printed (design review O1, O2,
-* O4): t_lead_ps, WLEN's rise after the last A_Q bit settles; t_hold_capt_ps, SE's fall after the
-* latch closes; sao_low_pct, the restored sense output of a read 0 when the latch closes.
+* read: CLK pin to DOUT through the controller, core timing, row 15 or 0, column 3 and the output latch
+* Words 63 and 59 hold 1111 and words 3 and 7 hold 0000 (benches/stimulus.py, read_path); they are
+* read in that order at CLK rises 2 to 5 (v(clk) rises 3 to 6): a 1 after a 0 (DOUT is reset low), a 1 after a 1, a 0
+* after a 1 and a 0 after a 0. t_read_ns is the slower of the two reads that change DOUT.
 .include ../spice/tomestore.spice
 .include stim_read.inc
 
@@ -19,54 +14,123 @@ CD2 DOUT2 0 20f
 CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
-.save v(clk) v(vhalf) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.aq2) v(xdut.aq3) v(xdut.aq4) v(xdut.aq5)
+.save v(clk) v(vhalf) v(tmf) v(dout0) v(dout1) v(dout2) v(dout3)
++ v(xdut.aq2) v(xdut.aq3) v(xdut.aq4) v(xdut.aq5)
 + v(xdut.xcore.wlen) v(xdut.xcore.se) v(xdut.xcore.capt)
 + v(xdut.xcore.sao0) v(xdut.xcore.sao1) v(xdut.xcore.sao2) v(xdut.xcore.sao3)
++ v(xdut.xcore.bl3) v(xdut.xcore.blb3) v(xdut.xcore.xs0.dl) v(xdut.xcore.xs0.dlb)
++ v(xdut.xcore.xs0.n1) v(xdut.xcore.xs0.out) v(xdut.xcore.xs0.mir)
++ v(xdut.xcore.bl7) v(xdut.xcore.blb7) v(xdut.xcore.xs1.dl) v(xdut.xcore.xs1.dlb)
++ v(xdut.xcore.xs1.n1) v(xdut.xcore.xs1.out) v(xdut.xcore.xs1.mir)
++ v(xdut.xcore.bl11) v(xdut.xcore.blb11) v(xdut.xcore.xs2.dl) v(xdut.xcore.xs2.dlb)
++ v(xdut.xcore.xs2.n1) v(xdut.xcore.xs2.out) v(xdut.xcore.xs2.mir)
++ v(xdut.xcore.bl15) v(xdut.xcore.blb15) v(xdut.xcore.xs3.dl) v(xdut.xcore.xs3.dlb)
++ v(xdut.xcore.xs3.n1) v(xdut.xcore.xs3.out) v(xdut.xcore.xs3.mir)
 .tran 0.2n {t_stop}
 .control
 run
 let vh = v(vhalf)[0]
-* read access, every bit, both polarities (rise 3 = CLK rise 2, rise 4 = CLK rise 3)
+let vsup = 2 * vh
+let tfrom = v(tmf)[0]
+* expected bit at v(clk) rises 3 to 6 (DOUT reset low before)
+let e2 = 0
+let e3 = 1
+let e4 = 1
+let e5 = 0
+let e6 = 0
+
+* read access, every bit, the reads that change DOUT (rise 3: 0 to 1, rise 5: 1 to 0)
 meas tran tr0 trig v(clk) val=vh rise=3 targ v(dout0) val=vh rise=1
 meas tran tr1 trig v(clk) val=vh rise=3 targ v(dout1) val=vh rise=1
 meas tran tr2 trig v(clk) val=vh rise=3 targ v(dout2) val=vh rise=1
 meas tran tr3 trig v(clk) val=vh rise=3 targ v(dout3) val=vh rise=1
-meas tran tf0 trig v(clk) val=vh rise=4 targ v(dout0) val=vh fall=1
-meas tran tf1 trig v(clk) val=vh rise=4 targ v(dout1) val=vh fall=1
-meas tran tf2 trig v(clk) val=vh rise=4 targ v(dout2) val=vh fall=1
-meas tran tf3 trig v(clk) val=vh rise=4 targ v(dout3) val=vh fall=1
+meas tran tf0 trig v(clk) val=vh rise=5 targ v(dout0) val=vh fall=1
+meas tran tf1 trig v(clk) val=vh rise=5 targ v(dout1) val=vh fall=1
+meas tran tf2 trig v(clk) val=vh rise=5 targ v(dout2) val=vh fall=1
+meas tran tf3 trig v(clk) val=vh rise=5 targ v(dout3) val=vh fall=1
 let t_read_1_ns = max(max(tr0, tr1), max(tr2, tr3)) * 1e9
 let t_read_0_ns = max(max(tf0, tf1), max(tf2, tf3)) * 1e9
 let t_read_ns = max(t_read_1_ns, t_read_0_ns)
-* WLEN lead over the last A_Q bit (A_Q[5:2] all change: 0 -> 63 at CLK rise 2, 63 -> 3 at 3;
-* WLEN rises only at accesses: rises 1 and 2)
+
+* WLEN lead over the last A_Q bit that changes (0 to 63, 63 to 59, 59 to 3, 3 to 7)
 meas tran twl3 trig v(clk) val=vh rise=3 targ v(xdut.xcore.wlen) val=vh rise=1
 meas tran twl4 trig v(clk) val=vh rise=4 targ v(xdut.xcore.wlen) val=vh rise=2
+meas tran twl5 trig v(clk) val=vh rise=5 targ v(xdut.xcore.wlen) val=vh rise=3
+meas tran twl6 trig v(clk) val=vh rise=6 targ v(xdut.xcore.wlen) val=vh rise=4
 meas tran ta2r trig v(clk) val=vh rise=3 targ v(xdut.aq2) val=vh rise=1
 meas tran ta3r trig v(clk) val=vh rise=3 targ v(xdut.aq3) val=vh rise=1
 meas tran ta4r trig v(clk) val=vh rise=3 targ v(xdut.aq4) val=vh rise=1
 meas tran ta5r trig v(clk) val=vh rise=3 targ v(xdut.aq5) val=vh rise=1
 meas tran ta2f trig v(clk) val=vh rise=4 targ v(xdut.aq2) val=vh fall=1
-meas tran ta3f trig v(clk) val=vh rise=4 targ v(xdut.aq3) val=vh fall=1
-meas tran ta4f trig v(clk) val=vh rise=4 targ v(xdut.aq4) val=vh fall=1
-meas tran ta5f trig v(clk) val=vh rise=4 targ v(xdut.aq5) val=vh fall=1
+meas tran ta3f trig v(clk) val=vh rise=5 targ v(xdut.aq3) val=vh fall=1
+meas tran ta4f trig v(clk) val=vh rise=5 targ v(xdut.aq4) val=vh fall=1
+meas tran ta5f trig v(clk) val=vh rise=5 targ v(xdut.aq5) val=vh fall=1
+meas tran ta2s trig v(clk) val=vh rise=6 targ v(xdut.aq2) val=vh rise=2
 let lead3 = twl3 - max(max(ta2r, ta3r), max(ta4r, ta5r))
-let lead4 = twl4 - max(max(ta2f, ta3f), max(ta4f, ta5f))
-let t_lead_ps = min(lead3, lead4) * 1e12
-* SE falls after the latch closes (design review O1), in both reads
-meas tran tcf3 trig v(clk) val=vh rise=3 targ v(xdut.xcore.capt) val=vh fall=1
-meas tran tsf3 trig v(clk) val=vh rise=3 targ v(xdut.xcore.se) val=vh fall=1
-meas tran tcf4 trig v(clk) val=vh rise=4 targ v(xdut.xcore.capt) val=vh fall=2
-meas tran tsf4 trig v(clk) val=vh rise=4 targ v(xdut.xcore.se) val=vh fall=2
-let t_hold_capt_ps = min(tsf3 - tcf3, tsf4 - tcf4) * 1e12
-* restored sense output of the read 0 (CLK rise 3) when the latch closes (design review O2): its
-* distance from VSS, the worst of the four bits, in % of VDD
-meas tran tcl4 when v(xdut.xcore.capt)=vh fall=2
-meas tran saol0 find v(xdut.xcore.sao0) at=tcl4
-meas tran saol1 find v(xdut.xcore.sao1) at=tcl4
-meas tran saol2 find v(xdut.xcore.sao2) at=tcl4
-meas tran saol3 find v(xdut.xcore.sao3) at=tcl4
-let sao_low_pct = max(max(abs(saol0), abs(saol1)), max(abs(saol2), abs(saol3))) / vh * 50
-print t_read_ns t_read_1_ns t_read_0_ns t_lead_ps t_hold_capt_ps sao_low_pct
+let lead4 = twl4 - ta2f
+let lead5 = twl5 - max(max(ta3f, ta4f), ta5f)
+let lead6 = twl6 - ta2s
+let t_lead_ps = min(min(lead3, lead4), min(lead5, lead6)) * 1e12
+
+* latch timing, every read and bit
+* SAO settles when it last enters 10 % of VDD from its final rail between CLK and SE's fall; the
+* saved time points stand in for the crossing, since the step there is a few ps.
+let t_hold_capt_ps = 1e6
+let t_setup_capt_ps = 1e6
+let t_open_capt_ps = 1e6
+let dout_close_pct = 0
+let dout_glitch_pct = 0
+let sao_low_pct = 0
+foreach k 3 4 5 6
+  let n = $k - 2
+  let p = $k - 1
+  let rail = e$k * vsup
+  meas tran tck$k when v(clk)=vh rise=$k
+  meas tran tco$k when v(xdut.xcore.capt)=vh rise=$&n
+  meas tran tcf$k when v(xdut.xcore.capt)=vh fall=$&n
+  meas tran tsf$k when v(xdut.xcore.se)=vh fall=$&n
+  let tclose = tcf$k
+  let t_hold_capt_ps = min(t_hold_capt_ps, (tsf$k - tcf$k) * 1e12)
+  let inread = (time ge tck$k) * (time le tsf$k)
+  let incycle = (time ge tck$k) * (time le tck$k + 20e-9)
+  foreach b 0 1 2 3
+    let away = abs(v(xdut.xcore.sao$b) - rail) gt (0.1 * vsup)
+    let settled = max(vecmax(away * inread * time), tck$k)
+    let t_setup_capt_ps = min(t_setup_capt_ps, (tcf$k - settled) * 1e12)
+    let t_open_capt_ps = min(t_open_capt_ps, (tco$k - settled) * 1e12)
+    meas tran dc$k$b find v(dout$b) at=$&tclose
+    let dout_close_pct = max(dout_close_pct, abs(dc$k$b - rail) / vsup * 100)
+    if e$k eq e$&p
+      let dout_glitch_pct = max(dout_glitch_pct, vecmax(abs(v(dout$b) - rail) * incycle) / vsup * 100)
+    end
+    if e$k eq 0
+      meas tran sc$k$b find v(xdut.xcore.sao$b) at=$&tclose
+      let sao_low_pct = max(sao_low_pct, abs(sc$k$b) / vsup * 100)
+    end
+  end
+end
+
+* rail excursion of the read slices' analog nodes, from the first read on
+let inrun = time ge tfrom
+let v_min = vsup
+let v_max = 0
+let n1_min = vsup
+foreach node bl3 blb3 xs0.dl xs0.dlb xs0.n1 xs0.out xs0.mir bl7 blb7 xs1.dl xs1.dlb xs1.n1 xs1.out xs1.mir
+  let v_min = min(v_min, vecmin(v(xdut.xcore.$node) * inrun + vsup * (1 - inrun)))
+  let v_max = max(v_max, vecmax(v(xdut.xcore.$node) * inrun))
+end
+foreach node bl11 blb11 xs2.dl xs2.dlb xs2.n1 xs2.out xs2.mir bl15 blb15 xs3.dl xs3.dlb xs3.n1 xs3.out xs3.mir
+  let v_min = min(v_min, vecmin(v(xdut.xcore.$node) * inrun + vsup * (1 - inrun)))
+  let v_max = max(v_max, vecmax(v(xdut.xcore.$node) * inrun))
+end
+foreach node xs0.n1 xs1.n1 xs2.n1 xs3.n1
+  let n1_min = min(n1_min, vecmin(v(xdut.xcore.$node) * inrun + vsup * (1 - inrun)))
+end
+let v_min_mv = v_min * 1e3
+let v_max_mv = v_max * 1e3
+let n1_min_mv = n1_min * 1e3
+let rail_excursion_mv = max(0, max(-v_min, v_max - vsup)) * 1e3
+print t_read_ns t_read_1_ns t_read_0_ns t_lead_ps t_hold_capt_ps t_setup_capt_ps t_open_capt_ps
+print dout_close_pct dout_glitch_pct sao_low_pct v_min_mv v_max_mv n1_min_mv rail_excursion_mv
 .endc
 .end

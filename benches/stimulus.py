@@ -207,16 +207,18 @@ def short_reset(s):
 
 
 def read_path():
-    """Critical read path: words 63 (row 15, column 3) and 3 (row 0, column 3), preset by .ic to
-    1111 and 0000, read in turn at rises 2 and 3: a 1 after a 0 (DOUT is reset low), then a 0
-    after a 1."""
+    """Critical read path: words 63 and 59 (rows 15 and 14, column 3), preset by .ic to 1111, then
+    words 3 and 7 (rows 0 and 1, column 3), preset to 0000, read in turn at rises 2 to 5: a 1 after
+    a 0 (DOUT is reset low), a 1 after a 1, a 0 after a 1, then a 0 after a 0."""
     s = Seq("read")
     s.arrays = ["xdut.xcore.xarr"]
     short_reset(s)
-    s.preset = {63: 0xF, 3: 0x0}
+    s.preset = {63: 0xF, 59: 0xF, 3: 0x0, 7: 0x0}
     s.mem = dict(s.preset)
-    for a in (63, 3):
+    s.first_measured = len(s.edges)
+    for a in (63, 59, 3, 7):
         s.read(a)
+    s.last_measured = len(s.edges)
     return s
 
 

@@ -186,11 +186,14 @@ XSPO OUT SE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * four gave a -50 mV systematic offset, six +15 mV, five -15 mV), so its trip point tracks the
 * mirror's balanced output over corners and supply. A read-0 OUT (near the tail) turns it hard on:
 * N1 to VDD; a read-1 OUT near VDD leaves it off: N1 to VSS through the sink.
+* Only the sink's bottom device switches with SE; the upper four sit at VDD, as SE does while sensing,
+* so the replica bias is unchanged. With all five on SE, their channel charge pulled N1 to -0.42 V
+* when SE fell (design review R2), faster than any holder on SEB could act.
 XSR2P N1 OUT VDD VDD sg13_lv_pmos w=3.0u l=0.30u
-XSR2N0 N1 SE NS1 VSS sg13_lv_nmos w=0.6u l=0.5u
-XSR2N1 NS1 SE NS2 VSS sg13_lv_nmos w=0.6u l=0.5u
-XSR2N2 NS2 SE NS3 VSS sg13_lv_nmos w=0.6u l=0.5u
-XSR2N3 NS3 SE NS4 VSS sg13_lv_nmos w=0.6u l=0.5u
+XSR2N0 N1 VDD NS1 VSS sg13_lv_nmos w=0.6u l=0.5u
+XSR2N1 NS1 VDD NS2 VSS sg13_lv_nmos w=0.6u l=0.5u
+XSR2N2 NS2 VDD NS3 VSS sg13_lv_nmos w=0.6u l=0.5u
+XSR2N3 NS3 VDD NS4 VSS sg13_lv_nmos w=0.6u l=0.5u
 XSR2N4 NS4 SE VSS VSS sg13_lv_nmos w=0.6u l=0.5u
 * SE inverse holds N1 low while SE is low (so SAO rests high); minimum devices
 XSEIP SEB SE VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -117,12 +117,17 @@ XC4 c3 c4 VDD VSS tm_d2
 XC5 c4 c5 VDD VSS tm_d2
 XC6 c5 c6 VDD VSS tm_d2
 XC7 c6 t2 VDD VSS tm_d2
-* chain D: T2 to T3 (latch open time)
+* chain D: T2 to T3, latch open time. Three pairs: in a read 0, DOUT takes 210 to 270 ps from
+* CAPT's rise to within 10 % of VSS, about as long as two pairs held the latch open.
 XD1 t2 d1 VDD VSS tm_d2
-XD2 d1 t3 VDD VSS tm_d2
-* chain E: T3 to T4 (SE stays on 150 ps or more after the latch closes; design review O1)
+XD2 d1 d2 VDD VSS tm_d2
+XD3 d2 t3 VDD VSS tm_d2
+* chain E: T3 to T4, SE stays on 150 ps or more after the latch closes (design review O1). Three
+* pairs: with two, SE fell 146 ps after CAPT at ff, -40 C, 1.32 V, once four of each slice's sink
+* devices no longer loaded SE and its fall grew faster.
 XE1 t3 e1 VDD VSS tm_d2
-XE2 e1 t4 VDD VSS tm_d2
+XE2 e1 e2 VDD VSS tm_d2
+XE3 e2 t4 VDD VSS tm_d2
 * SE = rd and t1 and not t4 (4x: four sense-amplifier tails)
 XSI t4 t4b VDD VSS tm_inv
 XSN rd t1 t4b seb VDD VSS tm_nand3
