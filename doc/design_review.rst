@@ -1,0 +1,182 @@
+===========================
+tomestore: design review
+===========================
+
+1. Scope
+========
+
+The plan of the macro was reviewed once before any circuit, and the first landed macro was
+reviewed again as netlists and waveforms. Each finding below is a failing case that was shown, not
+suspected. Each row gives the case, its severity, the fix in the circuit or the bench (or the
+reason for none), and the run that covers it with the figure that run gave.
+
+Severity is graded as follows. *High* is a wrong read or write, a lost bit or a missed limit of
+the specification. *Medium* is a limit met without the margin of the plan, or a check that could
+not see a fault. *Low* is a cost in power, area or run time within the limits.
+
+Runs are named as in the README. C1 is the complete ``.ci/run`` of commit 925a6e0 from a clean
+clone; S6 and S7 are ``signoff sim`` runs of the read and sense benches on the same circuits; G1 is
+``make gates``. Reports and run
+folders are under ``build/`` and are not committed.
+
+2. Findings on the plan
+=======================
+
+The reviewers of the plan worked ordinary operation (O), limits, errors and mode changes (M) and
+the budgets (B). The table lists their findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and figure
+   * - O1, M3
+     - SE fell with CAPT, so a read-0 SAO floated up before the latch closed.
+     - high
+     - CAPT closes inside SE; SE falls from CAPT's closing edge through chain E (three pairs). MIR
+       and OUT are pulled high while SE is low. The latch input is C2MOS with no keeper while
+       transparent.
+     - Row capt_hold (at least 150 ps, 20 points): 241.6 ps least (C1).
+   * - O2
+     - A single mirror stage left a read 0 near VDD/2, at the latch's trip point.
+     - high
+     - A restoring stage (half-mirror PMOS against a five-device sink, then an inverter) between
+       the mirror and SAO.
+     - Row sao_low (at most 10 % of VDD, 20 points): 0.16 % at most (C1).
+   * - O3
+     - The function sequence scores 192 with a decoder that ignores an address bit or with
+       half-select upsets.
+     - high
+     - Two gates of the project's own: decode (one-hot word lines and column selects) and the
+       address and half-select benches.
+     - Row decode (every corner): 0 wrong samples of 2,580 at every corner (C1). address_lo, address_hi, halfsel_lo and
+       halfsel_hi run outside CI by ``make gates``: @gates@.
+   * - O4
+     - The WLEN chain started at the CLK pin, behind the controller's clock tree, so the word line
+       could fire on the old address.
+     - high
+     - Chain A starts at CKO, made by the same kind of clock gate as the flops' clocks.
+     - Rows wlen_lead_read and wlen_lead_write (at least 150 ps, 20 points): 233.6 and 234.6 ps least (C1).
+       On the routed controller: not run yet (the flow is not built).
+   * - M1
+     - In power-down the controller's flops kept taking the 50 MHz clock (about 23 uA).
+     - medium
+     - Every flop but the PD and state flops sits behind a clock gate enabled by RDY or an
+       accepted access.
+     - Row pd_clk (core and controller, CLK running, at most 10 uA): 6.39 uA (core 0.75, controller 5.64) (C1).
+   * - M2
+     - RST_N falling during an access parked the bit lines under a live word line.
+     - high
+     - PARKW = park latch and not WLD; reset clears ACC at once.
+     - address_hi: RST_N falls 1 ns into a write of row 9, and the row's other three words read
+       back right: @gates@.
+   * - M4
+     - A reset synchroniser delayed RDY by two edges.
+     - high
+     - RST_N resets the state flops and the output latches directly.
+     - Rows function_tt and function: RDY checked at every edge, no protocol error, 192 bits at every corner
+       (C1).
+   * - M5
+     - A NAND2 core clock gate made runt clocks and held the core in precharge in power-down.
+     - high
+     - CLKI = CKO or PARK; every precharge device is gated by PRE.
+     - Row pd_current (at most 1 uA, ff_hot): 0.752 uA (C1); wake read in function.
+   * - B1
+     - Beta 2 with a minimum access device left no read-SNM margin at fs_hot.
+     - medium
+     - First round: beta 2.9. This round returned to beta 2.0 (pull-down 0.36/0.13, access
+       0.18/0.13) for power-down leakage (R1), and the read SNM was measured again.
+     - Row read_snm (200 samples, 1.08 V): 103.6 mV worst (ff_hot) (C1), against 60 mV and the plan's
+       75 mV target.
+   * - B2
+     - The whole-macro transients could push CI past its time limit.
+     - medium
+     - The wake figure comes from the func run; one run a corner; the sense offsets from one DC
+       sweep a point; saved nodes only.
+     - See R6.
+   * - B3
+     - The controller's share of the average current was underestimated.
+     - low
+     - Enable flops behind clock gates.
+     - Row avg_current (at most 150 uA): 127.3 uA, controller 29.1 (C1).
+
+3. Findings on the first landing
+================================
+
+The landed macro was read as netlists and waveforms, and the power-down bench was run with the
+kit's mismatch sections. The table lists the findings and what this round did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and figure
+   * - R1
+     - Power-down current at ff_hot was 0.927 uA nominal and up to 0.996 uA with the kit's
+       mismatch sections, under 1 % from the limit.
+     - medium
+     - A bench with each block on its own supply (benches/pd_split.sp) showed the 256 cells at
+       516 of 945 nA. The cell was resized (pull-down 0.36/0.13, access 0.18/0.13, pull-up
+       0.15/0.34), and the off PMOS of the output latch and of the timing block's 4x buffers
+       moved to L 0.18. A source-biased array was tried and not adopted (notes/failures.md).
+     - pd_current: 0.752 uA (C1), plan 0.75 uA. Row pd_mismatch (three draws, at most
+       0.85 uA): 0.807 uA (C1). The nominal figure is 2 nA over the review's 0.75 uA budget (pending).
+   * - R2
+     - The restoring stage's N1 undershot to -0.395 V when SE fell.
+     - medium
+     - Only the bottom sink device switches with SE; the upper four sit at VDD. Holders up to
+       2 um on SEB left N1 at -0.32 to -0.41 V and were not kept.
+     - Row rail_excursion (at most 200 mV, 20 points): 206.2 mV worst, missed at 4 of 20 points (C1). N1 stays within
+       41 mV of VSS. The bound is missed by the bit lines of the drawn slice (pending).
+   * - R3
+     - Four points stopped with "timestep too small", so read_access, write_time and sense_margin
+       had no figure there.
+     - high
+     - The cause was the bit cells that no .ic set, which sat at their metastable point and
+       tipped later. Every whole-macro bench now sets the whole array by .ic, and the sense and pd
+       benches reset the output latches. Full pivoting, the earlier remedy, broke the operating
+       point at -40 C and was dropped.
+     - Every point of every row gives a figure: read_access 3.67 ns worst, write_time
+       2.63 ns worst, sense_margin 21.5 sigma worst at 19 points; the 20th (ss, 85 C, 1.08 V) ended its window before CAPT fell, and gave 23.2 sigma once the window was lengthened (S7) (C1).
+   * - R4
+     - The benches drove the pins from ideal PWL sources.
+     - medium
+     - Every input of every bench is driven through a kit buffer (sg13g2_buf_1, sg13g2_buf_4 for
+       the decoder enables) from its source, on a supply of its own.
+     - The benches' decks and benches/stimulus.py.
+   * - R5
+     - The write row was nominal only.
+     - medium
+     - A write-margin bench: 200 cells with their own mismatch on shared lines, the low bit line
+       ramped down slowly. Bound 220 mV: twice the level at which the write driver holds a
+       written-low bit line at sf_cold (bench wdrive).
+     - Row write_margin (sf_cold, ss_cold, two draws of 200 cells): 254.7 mV least (C1).
+   * - R6
+     - ``.ci/run`` took 5,448 s against 3,600.
+     - medium
+     - Address and half-select gates moved to ``make gates``; shorter resets and windows in the
+       short benches; reltol 2e-4 (figures within 0.5 %).
+     - C1 took 4,532 s, still over the hour: the function runs take 55 to 59 minutes each on the extracted slice (pending).
+   * - R7
+     - The output latch opened before the restoring stage resolved a read 0, so a 0 after a 0
+       glitched DOUT to 39 % of VDD.
+     - high
+     - Chain C seven pairs and chain D three: the latch opens after SAO settles on the drawn slice.
+       A read at tt lost its 0 outright on the drawn slice with the six pairs fitted to the
+       schematic.
+     - Rows latch_setup (at least 100 ps) and dout_close (at most 10 % of VDD), 20 points:
+       277.7 ps least and 0.23 % at most (C1).
+   * - R8
+     - The read bench could not see R7.
+     - medium
+     - The read bench reads a 1 after a 0, a 1 after a 1, a 0 after a 1 and a 0 after a 0, and
+       prints the setup, DOUT's level when the latch closes, and DOUT's largest glitch.
+     - The rows of R7 (C1).

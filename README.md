@@ -9,7 +9,9 @@ them and holds the bit lines at VSS in power-down.
 
 The core is hand-written SPICE at transistor level; the power-down and wake sequencer is
 SystemVerilog synthesised to the kit's sg13g2 standard cells and simulated as their transistor
-netlists. The whole macro is judged at transistor level in ngspice 45.
+netlists. The column slice is drawn from the kit's PCells (layout/colslice.py), DRC-clean and
+LVS-matched, and every bench that holds it simulates its extraction. The whole macro is judged at
+transistor level in ngspice 45.
 
 ## Block diagram
 
@@ -37,64 +39,103 @@ sram_core, tomestore), each device with the reason for its size beside it.
 
 ## Results
 
-Every figure is at transistor level on the schematic (no block is drawn yet; the array, bit lines,
-word lines and data lines carry estimated wire capacitance). Runs: **V1** is the verification run
-of `.ci/run` on commit d3f0e05, stopped after 41 minutes when its length became clear (the read and
-write benches had run); **F0** is an earlier `signoff run` on commit 85ac1e7 (the same circuits
-but for the park hold below), stopped once its snm and sense benches had run; **V2** are
-`signoff sim` runs of the benches on the circuits of commit 1be97d6, which holds the park pair
-until the first precharge after wake (the address benches as split into four in 4f10702). The
-snm and sense figures of F0 are from before the park hold, which touches only the park pair's
-release at wake and adds a gate load on the core clock. `signoff/pending` lists what is not met or not built.
+Figures are at transistor level with the column slice extracted (C only) from its drawn layout;
+the array, word lines and bit lines outside the slice carry estimated wire capacitance. Run
+**C1** is the complete `.ci/run` of commit 925a6e0 from a clean clone on 8 cores (4,532 s; it
+ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); **S6** are
+`signoff sim` runs of the read bench at the ff and ss processes on the same circuits; **S7** is
+`signoff sim` of the sense bench at the ss process with that window, on the same circuits;
+**G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md).
+`signoff/pending` lists what is not met or not built.
+
+The rows of the specification are listed below.
 
 | row (specification, 2.3) | limit | figure | where | run |
 |---|---|---|---|---|
-| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | V2 |
-| read_access: CLK to DOUT | <= 5.0 ns | 2.90 ns worst (ss_cold, 85 C, 1.08 V) at the 19 points measured; ff_hot -40 C 1.32 V stopped (pending) | 20 points | V2 |
-| read_access_typ (stretch, extracted) | <= 3.5 ns | 1.85 ns on the schematic (tt); not extracted yet | tt | V2 |
-| write_time: CLK to cell node | <= 3.0 ns | 1.96 ns worst (ss_cold, 85 C, 1.08 V) at the 18 points measured; tt -40 C 1.08 V and ff_hot -40 C 1.32 V stopped (pending) | 20 points | V2 |
-| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 42.75 ns worst (ss_cold); 41.44 best (ff_hot) | every corner | V2 |
-| read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 144.9 mV (ff_hot); 146.6 (fs_hot); 184.6 (tt); 218.1 (ss_cold); 218.5 (sf_cold) | every corner | F0 |
-| sense_margin: differential at SE over offset sigma | >= 5 | 28.8 sigma worst (fs_hot, -40 C, 1.08 V) at the 19 points measured; ss_cold -40 C 1.32 V failed its nominal read (pending) | 20 points | V2 |
-| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.927 uA (checkerboard held, CKO running at 50 MHz) | ff_hot | V2 |
-| avg_current: 50 MHz, read and write alternating | <= 150 uA | 83.6 uA: core 55.8, controller 27.8 | tt | V2 |
-| read_energy (stretch): over every column's loads on | <= 0.5 | not run yet in a complete run | tt | |
+| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | C1 |
+| read_access: CLK to DOUT | <= 5.0 ns | 3.67 ns worst (ss, 85 C, 1.08 V); 1.55 ns best | 20 points | C1 |
+| read_access_typ (stretch, extracted) | <= 3.5 ns | 2.33 ns | tt | C1 |
+| write_time: CLK to cell node | <= 3.0 ns | 2.63 ns worst (ss, 85 C, 1.08 V) | 20 points | C1 |
+| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 43.53 ns worst (ss_cold); 41.80 best (ff_hot) | every corner | C1 |
+| read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C1 |
+| sense_margin: differential at SE over offset sigma | >= 5 | 21.5 sigma worst (ss, -40 C, 1.08 V) at 19 points; at ss 85 C 1.08 V the bench's read window ended before CAPT fell, so C1 has no figure there; with the window lengthened, 23.2 sigma (S7) | 20 points | C1, S7 |
+| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.752 uA | ff_hot | C1 |
+| avg_current: 50 MHz, read and write alternating | <= 150 uA | 127.3 uA: core 98.2, controller 29.1 | tt | C1 |
+| read_energy (stretch): over every column's loads on | <= 0.5 | 0.211 | tt | C1 |
 | model_read, ctrl_icarus, ctrl_verilator, flow_setup, flow_hold, flow_drc | | not built yet (pending) | | |
 
-The project's own gates (design review):
+The project's own rows (design review) are listed below.
 
-| gate | bound | figure | where | run |
+| row | bound | figure | where | run |
 |---|---|---|---|---|
-| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | V2 |
-| address_lo: words 0 to 31 read, bits wrong of 128 | 0 | 0 | tt | V2 |
-| address_hi: words 32 to 63 read, then reset mid-write and the row's other words, bits wrong of 140 | 0 | 0 | tt | V2 |
-| halfsel_lo, halfsel_hi: the row's three other words after each write, bits wrong of 96 each | 0 | 0 and 0 | tt | V2 |
-| capt_hold: SE falls after the latch closes | >= 150 ps | 185 ps least, at the 19 read points measured | 20 points | V2 |
-| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.20 % at most, at the 19 read points measured | 20 points | V2 |
-| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 222 ps least, both (fs_hot, -40 C, 1.32 V), at the points measured | 20 points | V2 |
-| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 6.51 uA: core 0.94, controller 5.57 | ff_hot | V2 |
+| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C1 |
+| address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | @gates@ | tt | G1 |
+| capt_hold: SE falls after the latch closes | >= 150 ps | 241.6 ps least | 20 points | C1 |
+| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.16 % at most | 20 points | C1 |
+| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 233.6 and 234.6 ps least | 20 points | C1 |
+| latch_setup: SAO settled before the latch closes | >= 100 ps | 277.7 ps least | 20 points | C1 |
+| dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.23 % at most | 20 points | C1 |
+| rail_excursion: read-path nodes beyond either rail | <= 200 mV | 206.2 mV, missed at 4 of 20 points (pending) | 20 points | C1 |
+| pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.807 uA | ff_hot | C1 |
+| write_margin: lowest flip level of 200 cells, 1.08 V | >= 220 mV | 254.7 mV | sf_cold, ss_cold | C1 |
+| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 6.39 uA: core 0.75, controller 5.64 | ff_hot | C1 |
+
+The drawn slice (signoff/colslice.toml) is DRC-clean in the kit's KLayout deck and LVS-matched in
+netgen, 11.52 x 60.72 um (709 um2) at a 2.88 um bit-cell pitch, and its own row (SE to SAO on a
+read 0, at most 1.0 ns) is met at tt, ss_cold and ff_hot (C1). Its picture is
+doc/colslice_layout.png.
+
+## Architecture notes
+
+**Power-down leakage.** Parked, the 256 cells are most of the core's current: with the first cell
+they drew 516 of 945 nA at ff_hot (benches/pd_split.sp, each block on its own supply). The cell is
+sized for leakage rather than the array source-biased: pull-downs 0.36/0.13 against access devices
+of 0.18/0.13 (beta 2.0) and pull-ups of 0.15/0.34 leak 1.34 nA a cell against 2.02, since this
+kit's NMOS leaks least at minimum L and its PMOS less at long L, and the read noise margin's
+200-sample minimum stays above 100 mV. A footer and diode under the cells' sources cut the settled
+array current by about another quarter in a scratch core, but its rail settles over about 2 us
+from leakage alone, so the pd bench's 200 to 400 ns window reads below the settled current, and
+the footer would carry the selected row's read current in every access; the resized cell costs
+nothing in an access, and the bench sees all of it. The off PMOS of the output latch and of the
+timing block's 4x buffers take L 0.18 for the same reason.
+
+**Output latch timing.** The latch opens once the restoring stage has settled a read 0 on the drawn
+slice (chain C, seven delay pairs after SE) and stays open for three pairs, and SE falls three
+pairs after it closes. A read costs about 0.5 ns more than with an early latch, and a 0 after a 0
+no longer glitches DOUT.
+
+**Bench conditions.** Every input of every bench is driven by a kit buffer (sg13g2_buf_1) from an
+ideal source, on a supply of its own that no current figure counts. Every cell of the array starts
+on a rail by .ic (a fixed random power-up pattern of benches/stimulus.py, with each bench's own
+words on top), and the latches start reset: a bistable left to the operating point sits at its
+metastable point and stopped the transient when it tipped.
 
 ## Set-up
 
-The machine needs ngspice 45, Yosys (with its ABC), Icarus Verilog, Python 3 with NumPy, the IHP
-SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default) and **signoff**, the project's sign-off tool
-(on PATH). `.ci/run` installs the Debian packages it needs and checks for the rest.
+The machine needs ngspice 45, Yosys (with its ABC), Icarus Verilog, Magic, Netgen, KLayout with its
+Python module, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default)
+and **signoff**, the project's sign-off tool (on PATH). `.ci/run` installs the Debian packages it
+needs and checks for the rest.
 
     make func     # the main job: the whole-macro function bench at the typical corner
     make test     # the tests: the controller's RTL and gate-level tests, then signoff run
 
-`make test` ends with `signoff run signoff/tomestore.toml`. Only its last line `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its
-reason and best figure, and `.ci/run` prints that list.
+`make test` ends with `signoff run` on each configuration in signoff/ (tomestore.toml, the macro;
+colslice.toml, the drawn slice). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`, with its reason and best figure,
+and `.ci/run` prints that list and its own time. CI took 4,532 s in C1, over the 3,600 s planned:
+the five function runs alone take 55 to 59 minutes each with the drawn slice extracted (pending:
+ci_time).
 
-CI's time: no complete run of `.ci/run` was made on the final commit. The five function runs take
-55 to 59 minutes each side by side (V2, ten runs sharing 8 cores), and the whole run is estimated
-at 80 to 95 minutes on 8 cores, inside the 120-minute limit but over the 60 minutes planned
-(pending: ci_time); `.ci/run` prints its time.
+The design review's address and half-select gates are whole-macro runs of 37 to 45 cycles; they
+run outside CI, by `make gates`, so that CI stays inside its hour, and their last result is
+recorded in notes/gates.txt with the commit it ran on.
 
-Other targets: `make ctrl` (the controller's netlist in build/), `make stimulus` (the benches'
-generated PWL and .ic includes, from `benches/stimulus.py`), `make sim BENCH=read CORNER=ss_cold`
-(one bench at one corner while designing).
+Other targets: `make ctrl` (the controller's netlist in build/), `make layout` (the slice's GDS in
+build/layout/ and its picture doc/colslice_layout.png), `make stimulus` (the benches' generated
+PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block benches at the
+crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
+designing).
 
 ## Layout of the repository
 
@@ -104,7 +145,8 @@ generated PWL and .ic includes, from `benches/stimulus.py`), `make sim BENCH=rea
 | rtl/ctrl.sv | the power-down and wake sequencer |
 | scripts/ | the controller's synthesis script and its SPICE writer |
 | benches/ | the ngspice decks of every row, their post scripts and the stimulus generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ctrl/ | the controller's self-checking Icarus test (RTL and gate level) |
-| docs/review.md | the design review's findings, their fixes, and the runs that show them |
-| notes/ | design failures met on the way, and recorded attempts at missed limits |
+| layout/ | the drawn column slice's script and its picture script |
+| doc/ | the design review (design_review.rst) and the layout picture |
+| notes/ | design failures met on the way, the recorded gates and crossings |

@@ -185,3 +185,57 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   flipped the count between 0 and 1 and never met the tolerance. Fix: the share is
   0.5 + 0.5 tanh((QB - Q) / 20 mV), still 0.5 where the nodes cross. Run: wmargin, sf_cold, both
   samples (258.3 and 269.0 mV; sample 1 gave 258.3 mV with the hard step too).
+
+## Read path: output latch and restoring stage (design review R2, R7, R8)
+
+- **The setup figure alone missed R7.** Symptom: on the first-cut timing at tt -40 C 1.32 V the
+  new read bench gave `t_setup_capt_ps` 150.6 (passing 100 ps) while `dout_close_pct` was 32.1 %.
+  Cause: the latch needs about 170 to 210 ps from SAO to DOUT, so SAO settling before CAPT falls
+  is not enough. Fix: the `dout_close` row (DOUT within 10 % of its rail when CAPT closes) stands
+  beside `latch_setup`. Run: read, scratch deck of the first-cut timing.
+- **Chain C too short, first on the schematic, then on the drawn slice.** Symptom: with two pairs
+  the latch opened before a read-0 SAO fell and DOUT followed it; with four pairs it still opened
+  6.9 ps early at ff 85 C 1.08 V on the schematic. On the extracted slice, with six pairs fitted
+  to the schematic, a read 0 at tt was lost outright (SAO fell 2.05 ns after the CLK rise, CAPT
+  closed at 2.02 ns) because the drawn wiring (DL 13 fF, MIR, OUT and N1 about 11 fF each) slows
+  SE to SAO from about 0.3 to 0.6 ns. Cause: the sense amplifier does not track the delay stages;
+  it is slowest against them at ff 85 C 1.08 V and on the drawn slice. Fix: seven pairs in chain
+  C, three in chain D (latch open time). Run: read at ff_hot and ss_cold processes, 8 points,
+  extracted slice (S6): latch_setup 277.7 ps least, dout_close 0.23 % at most.
+- **N1 undershoot, which no holder could stop.** Symptom: N1 at -0.40 to -0.45 V on every process
+  when SE fell, and the sink's inner nodes NS1 to NS4 at -0.59 V. Cause: while SE falls (135 ps),
+  the channels of the five series sink devices couple N1 and NS1 to NS4 to SE, and the stack's
+  path to VSS is far too slow to follow; SEB, which drives the holder XSRST, only rises once SE is
+  below about 0.5 V. XSRST at 1.0 and 2.0 um, and with a 2.0 um XSEIP, left N1 at -412, -409 and
+  -324 mV. Fix: only the bottom sink device switches with SE; the upper four sit at VDD, as SE does
+  while sensing, so the replica bias is unchanged. Run: read, 20 points, schematic (E3): N1 -25 to
+  -41 mV; extracted (S6): -38 mV. Cost: a read-0 SAO falls 16 to 41 ps later.
+- **capt_hold under its bound after the R2 change.** Symptom: SE fell 145.8 ps after CAPT at
+  ff -40 C 1.32 V (bound 150). Cause: SE lost sixteen gate loads and its fall grew faster. Fix:
+  chain E at three pairs (204.5 ps there on the schematic, 241.6 ps extracted).
+- **A control-block variable that swallowed a node name.** In an ngspice `.control` block,
+  `$b.dl` is read as a variable named `b.dl`; the node lists of benches/read.sp are written out in
+  full.
+- **Bit lines above VDD on the drawn slice (open).** Symptom: rail_excursion 204.5 mV at ss -40 C
+  1.32 V (bound 200). Cause: BL3 and BLB3 rise together to 1.52 V, 1.1 ns after the CLK rise, as the
+  column select Y3 rises beside BLB3 in the drawn tracks while the loads are already off; on the
+  schematic the same read gave 75 mV. Not fixed yet (signoff/pending). Run: read, ss_cold -40 C
+  1.32 V, extracted, with each node's maximum printed (scratch copy of the deck).
+
+## Bench economy and CI's time (design review R6)
+
+- **CI's time.** Symptom: the first complete `.ci/run` took 5,448 s (review R6) and a later one
+  4,680 s, against 3,600. Cause: the five function runs take 45 to 60 minutes each, and signoff
+  hands out runs in the order of the rows, so the whole-macro benches of the later rows (avg,
+  energy, pd_clk) start only when the 20-point benches have drained, and the four address and
+  half-select runs came last. Fix: the address and half-select gates moved to `make gates`
+  (recorded in notes/gates.txt); the short benches start from a reset that ends at the first CLK
+  rise instead of one cycle later; avg runs 8 measured cycles instead of 32, energy reads four
+  preset words instead of writing and reading eight, pd_clk settles six cycles and measures five;
+  reltol 2e-4 (figures within 0.5 %, table in signoff/tomestore.toml). Run: the `.ci/run` of the
+  README (C1).
+- **The sense bench's read window ended too soon.** Symptom: in C1 the sense bench at ss 85 C
+  1.08 V exited with "meas tran tcl when v(xcore.capt) ... fall=1 failed!". Cause: its core-only
+  read ran to 5.5 ns, and with chains C to E longer and the slice drawn, CAPT falls later than
+  that at the slowest point. Fix: the read runs to 8 ns. Run: sense at the ss process, 4 points
+  (S7): 21.5 to 28.5 sigma, 23.2 at ss 85 C 1.08 V.
