@@ -54,7 +54,7 @@ the budgets (B). The table lists their findings.
      - Two gates of the project's own: decode (one-hot word lines and column selects) and the
        address and half-select benches.
      - Row decode (every corner): 0 wrong samples of 2,580 at every corner (C1). address_lo, address_hi, halfsel_lo and
-       halfsel_hi run outside CI by ``make gates``: @gates@.
+       halfsel_hi run outside CI by ``make gates``: 0 bits wrong of 128, 140, 96 and 96 (G1).
    * - O4
      - The WLEN chain started at the CLK pin, behind the controller's clock tree, so the word line
        could fire on the old address.
@@ -73,7 +73,7 @@ the budgets (B). The table lists their findings.
      - high
      - PARKW = park latch and not WLD; reset clears ACC at once.
      - address_hi: RST_N falls 1 ns into a write of row 9, and the row's other three words read
-       back right: @gates@.
+       back right: 0 bits wrong of 128, 140, 96 and 96 (G1).
    * - M4
      - A reset synchroniser delayed RDY by two edges.
      - high

@@ -69,7 +69,7 @@ The project's own rows (design review) are listed below.
 | row | bound | figure | where | run |
 |---|---|---|---|---|
 | decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C1 |
-| address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | @gates@ | tt | G1 |
+| address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | 0 bits wrong of 128, 140, 96 and 96 (reset mid-write included) | tt | G1 |
 | capt_hold: SE falls after the latch closes | >= 150 ps | 241.6 ps least | 20 points | C1 |
 | sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.16 % at most | 20 points | C1 |
 | wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 233.6 and 234.6 ps least | 20 points | C1 |
