@@ -4,7 +4,9 @@ Each block's shortest bench was run once at the crossings that the specification
 slow and cold (ss, -40 C) and fast and hot at low supply (ff, 85 C, 1.08 V). Most crossings are
 already held by rows that CI runs, and the rest were run by `make crossings` (run X1, on commit
 c7bc3d8 with the drawn slice, logs in build/crossings/, not committed). No block stopped working
-and no bound was missed, so no new row was added.
+and no bound was missed, so no new row was added. X1 predates this round's later changes to the
+bit cell, the output latch and the slice's sink (commit 925a6e0) and was not run again on them; the
+rows that CI runs at the crossings were (run C1 of the README).
 
 The table below lists each block, the bench that holds it and where each crossing is run.
 
