@@ -43,8 +43,8 @@ Figures are at transistor level with the column slice extracted (C only) from it
 the array, word lines and bit lines outside the slice carry estimated wire capacitance. Run
 **C1** is the complete `.ci/run` of commit 925a6e0 from a clean clone on 8 cores (4,532 s; it
 ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); **S6** are
-`signoff sim` runs of the read bench at the ff and ss processes on the same circuits; **S7** is
-`signoff sim` of the sense bench at the ss process with that window, on the same circuits;
+`signoff sim` runs of the read bench at the ff and ss processes on the same circuits; **S7** are
+`signoff sim` runs of the sense bench at all five processes with that window, on the same circuits;
 **G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md).
 `signoff/pending` lists what is not met or not built.
 
@@ -58,7 +58,7 @@ The rows of the specification are listed below.
 | write_time: CLK to cell node | <= 3.0 ns | 2.63 ns worst (ss, 85 C, 1.08 V) | 20 points | C1 |
 | wake_up: PD low sampled to first correct DOUT | <= 45 ns | 43.53 ns worst (ss_cold); 41.80 best (ff_hot) | every corner | C1 |
 | read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C1 |
-| sense_margin: differential at SE over offset sigma | >= 5 | 21.5 sigma worst (ss, -40 C, 1.08 V) at 19 points; at ss 85 C 1.08 V the bench's read window ended before CAPT fell, so C1 has no figure there; with the window lengthened, 23.2 sigma (S7) | 20 points | C1, S7 |
+| sense_margin: differential at SE over offset sigma | >= 5 | 21.5 sigma worst (ss, -40 C, 1.08 V) at 19 points; at ss 85 C 1.08 V the bench's read window ended before CAPT fell, so C1 has no figure there; with the window lengthened, all 20 points met, 21.5 sigma worst, 23.2 at that point (S7) | 20 points | C1, S7 |
 | pd_current: core in power-down, CLK running | <= 1.0 uA | 0.752 uA | ff_hot | C1 |
 | avg_current: 50 MHz, read and write alternating | <= 150 uA | 127.3 uA: core 98.2, controller 29.1 | tt | C1 |
 | read_energy (stretch): over every column's loads on | <= 0.5 | 0.211 | tt | C1 |
