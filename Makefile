@@ -1,9 +1,10 @@
 # tomestore: views and checks.
 #   make func        the main job: the whole-macro function bench at the typical corner
-#   make test        the tests: the controller's RTL test, then `signoff run` of every row
+#   make test        the tests: the controller's RTL test, the rules' tests, then `signoff run` of every row
 #   make ctrl        the controller's standard-cell netlist (build/ctrl.v, build/ctrl.spice)
 #   make stimulus    the benches' generated PWL and .ic includes (committed, from benches/stimulus.py)
 #   make layout      the drawn column slice (build/layout/colslice.gds) and its picture
+#   make rules       the slice's LU.b reach and wide-line space (layout/rules.py); make test-rules
 #   make sim BENCH=read CORNER=ss_cold   one bench at one corner while designing
 #   make gates       the design review's long whole-macro gates (address, half-select) at tt, outside
 #                    CI; writes notes/gates.txt, the recorded result
@@ -71,6 +72,14 @@ $(SLICE_GDS): layout/colslice.py
 doc/colslice_layout.png: $(SLICE_GDS) layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
+# two of the kit's rules measured on the slice; the tests draw their layouts into tests/cases/
+.PHONY: rules test-rules
+rules: $(SLICE_GDS)
+	$(PYTHON_EXE) layout/rules.py $(SLICE_GDS)
+
+test-rules:
+	$(PYTHON_EXE) tests/test_rules.py
+
 # ---- benches' generated includes ---------------------------------------------------------------
 stimulus:
 	python3 benches/stimulus.py benches
@@ -87,7 +96,7 @@ signoff: ctrl $(SLICE_GDS)
 
 # every configuration in signoff/ runs, even when one of them fails
 CONFIGS := $(CONFIG) signoff/colslice.toml
-test: ctrl $(SLICE_GDS) test-ctrl-rtl test-ctrl-gl
+test: ctrl $(SLICE_GDS) test-ctrl-rtl test-ctrl-gl test-rules
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 # ---- the design review's long gates, outside CI (recorded in notes/gates.txt) --------------------

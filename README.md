@@ -85,6 +85,15 @@ netgen, 11.52 x 60.72 um (709 um2) at a 2.88 um bit-cell pitch, and its own row 
 read 0, at most 1.0 ns) is met at tt, ss_cold and ff_hot (C1). Its picture is
 doc/colslice_layout.png.
 
+Two of the kit's rules are also measured on the slice by the project's own script
+(layout/rules.py, `make rules`). Every part of its N+ area outside a well lies within
+10.543 um of a contacted substrate tie (LU.b allows 20 um); the farthest part is the sense tail
+XST at the right end of the input-pair row, 10.5 um from the row's tap PTP. No line on Metal1 to
+Metal5 is wider than the wide-line threshold (0.3 um on Metal1, 0.39 um above) and the slice has
+no TopMetal2, so the wide-line space rules apply nowhere and no space figure exists. Both stand as
+rows of signoff/colslice.toml (lub_reach and wide_space), and `make test-rules` checks the script
+on small drawn cases.
+
 ## Architecture notes
 
 **Power-down leakage.** Parked, the 256 cells are most of the core's current: with the first cell
@@ -118,7 +127,8 @@ and **signoff**, the project's sign-off tool (on PATH). `.ci/run` installs the D
 needs and checks for the rest.
 
     make func     # the main job: the whole-macro function bench at the typical corner
-    make test     # the tests: the controller's RTL and gate-level tests, then signoff run
+    make test     # the tests: the controller's RTL and gate-level tests, the rules' tests,
+                  # then signoff run
 
 `make test` ends with `signoff run` on each configuration in signoff/ (tomestore.toml, the macro;
 colslice.toml, the drawn slice). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
@@ -147,6 +157,7 @@ designing).
 | benches/ | the ngspice decks of every row, their post scripts and the stimulus generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ctrl/ | the controller's self-checking Icarus test (RTL and gate level) |
-| layout/ | the drawn column slice's script and its picture script |
+| tests/test_rules.py | the rule script's tests; tests/rules_cases.py draws their layouts into tests/cases/ |
+| layout/ | the drawn column slice's script, its picture script and the rule measurement |
 | doc/ | the design review (design_review.rst) and the layout picture |
 | notes/ | design failures met on the way, the recorded gates and crossings |
