@@ -58,8 +58,9 @@ test-ctrl-gl: build/ctrl.v build/sg13g2_stdcell_icarus.v
 	vvp -n build/tb_ctrl_gl.vvp
 
 # ---- drawn column slice ---------------------------------------------------------------------------
-# The kit's PCells need its KLayout Python path; the script adds it from PDK_ROOT.
-PYTHON_EXE ?= python3
+# The kit's PCells need its KLayout Python path; the script adds it from PDK_ROOT. PYTHON_EXE is
+# exported for signoff's bench rules, which runs layout/rules.py with it.
+export PYTHON_EXE ?= python3
 SLICE_GDS  := build/layout/colslice.gds
 
 .PHONY: layout
