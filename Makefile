@@ -1,16 +1,7 @@
-# tomestore: views and checks.
-#   make func        the main job: the whole-macro function bench at the typical corner
-#   make test        the tests: the controller's RTL test, the rules' tests, then `signoff run` of every row
-#   make ctrl        the controller's standard-cell netlist (build/ctrl.v, build/ctrl.spice)
-#   make stimulus    the benches' generated PWL and .ic includes (committed, from benches/stimulus.py)
-#   make layout      the drawn column slice (build/layout/colslice.gds) and its picture
-#   make rules       the slice's LU.b reach and wide-line space (layout/rules.py); make test-rules
-#   make sim BENCH=read CORNER=ss_cold   one bench at one corner while designing
-#   make gates       the design review's long whole-macro gates (address, half-select) at tt, outside
-#                    CI; writes notes/gates.txt, the recorded result
-#   make crossings   the blocks' short benches at the crossings of the ranges that no row reaches
-#                    (logs in build/crossings/; results recorded in notes/crossings.md)
-# signoff (on PATH) is the project's sign-off tool; only its last line SIGNOFF PASS is signed off.
+# ==================================================================================================
+# Makefile: tomestore views, tests and sign-off
+# ==================================================================================================
+# Only the last line SIGNOFF PASS of `signoff run` (on PATH) is signed off.
 SHELL      := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2

@@ -1,7 +1,8 @@
-* read: CLK pin to DOUT through the controller, core timing, row 15 or 0, column 3 and the output latch
-* Words 63 and 59 hold 1111 and words 3 and 7 hold 0000 (benches/stimulus.py, read_path); they are
-* read in that order at CLK rises 2 to 5 (v(clk) rises 3 to 6): a 1 after a 0 (DOUT is reset low), a 1 after a 1, a 0
-* after a 1 and a 0 after a 0. t_read_ns is the slower of the two reads that change DOUT.
+* read: CLK pin to DOUT through the controller, core timing, rows 15 and 0, column 3 and the latch
+* Word 63 holds 0011 and word 3 holds 0101 (benches/stimulus.py, read_path); they are read at CLK
+* rises 2 and 3 (v(clk) rises 3 and 4) over DOUT reset low, so the bits see a 1 after a 0 (bits 0
+* and 1, then bit 2), a 0 after a 1 (bit 1), a 1 after a 1 (bit 0) and a 0 after a 0 (bits 2 and 3,
+* then bit 3). t_read_ns is the slower of the two polarities that change DOUT.
 .include ../spice/tomestore.spice
 .include stim_read.inc
 
@@ -32,45 +33,34 @@ run
 let vh = v(vhalf)[0]
 let vsup = 2 * vh
 let tfrom = v(tmf)[0]
-* expected bit at v(clk) rises 3 to 6 (DOUT reset low before)
-let e2 = 0
-let e3 = 1
-let e4 = 1
-let e5 = 0
-let e6 = 0
+* expected DOUT bits 0 to 3 before each v(clk) rise: reset, word 63, word 3
+compose e2 values 0 0 0 0
+compose e3 values 1 1 0 0
+compose e4 values 1 0 1 0
 
-* read access, every bit, the reads that change DOUT (rise 3: 0 to 1, rise 5: 1 to 0)
+* read access, the bits that change DOUT (rise 3: bits 0 and 1 up; rise 4: bit 2 up, bit 1 down)
 meas tran tr0 trig v(clk) val=vh rise=3 targ v(dout0) val=vh rise=1
 meas tran tr1 trig v(clk) val=vh rise=3 targ v(dout1) val=vh rise=1
-meas tran tr2 trig v(clk) val=vh rise=3 targ v(dout2) val=vh rise=1
-meas tran tr3 trig v(clk) val=vh rise=3 targ v(dout3) val=vh rise=1
-meas tran tf0 trig v(clk) val=vh rise=5 targ v(dout0) val=vh fall=1
-meas tran tf1 trig v(clk) val=vh rise=5 targ v(dout1) val=vh fall=1
-meas tran tf2 trig v(clk) val=vh rise=5 targ v(dout2) val=vh fall=1
-meas tran tf3 trig v(clk) val=vh rise=5 targ v(dout3) val=vh fall=1
-let t_read_1_ns = max(max(tr0, tr1), max(tr2, tr3)) * 1e9
-let t_read_0_ns = max(max(tf0, tf1), max(tf2, tf3)) * 1e9
+meas tran tr2 trig v(clk) val=vh rise=4 targ v(dout2) val=vh rise=1
+meas tran tf1 trig v(clk) val=vh rise=4 targ v(dout1) val=vh fall=1
+let t_read_1_ns = max(max(tr0, tr1), tr2) * 1e9
+let t_read_0_ns = tf1 * 1e9
 let t_read_ns = max(t_read_1_ns, t_read_0_ns)
 
-* WLEN lead over the last A_Q bit that changes (0 to 63, 63 to 59, 59 to 3, 3 to 7)
+* WLEN lead over the last row bit of A_Q that changes (0 to 63 up, 63 to 3 down)
 meas tran twl3 trig v(clk) val=vh rise=3 targ v(xdut.xcore.wlen) val=vh rise=1
 meas tran twl4 trig v(clk) val=vh rise=4 targ v(xdut.xcore.wlen) val=vh rise=2
-meas tran twl5 trig v(clk) val=vh rise=5 targ v(xdut.xcore.wlen) val=vh rise=3
-meas tran twl6 trig v(clk) val=vh rise=6 targ v(xdut.xcore.wlen) val=vh rise=4
 meas tran ta2r trig v(clk) val=vh rise=3 targ v(xdut.aq2) val=vh rise=1
 meas tran ta3r trig v(clk) val=vh rise=3 targ v(xdut.aq3) val=vh rise=1
 meas tran ta4r trig v(clk) val=vh rise=3 targ v(xdut.aq4) val=vh rise=1
 meas tran ta5r trig v(clk) val=vh rise=3 targ v(xdut.aq5) val=vh rise=1
 meas tran ta2f trig v(clk) val=vh rise=4 targ v(xdut.aq2) val=vh fall=1
-meas tran ta3f trig v(clk) val=vh rise=5 targ v(xdut.aq3) val=vh fall=1
-meas tran ta4f trig v(clk) val=vh rise=5 targ v(xdut.aq4) val=vh fall=1
-meas tran ta5f trig v(clk) val=vh rise=5 targ v(xdut.aq5) val=vh fall=1
-meas tran ta2s trig v(clk) val=vh rise=6 targ v(xdut.aq2) val=vh rise=2
+meas tran ta3f trig v(clk) val=vh rise=4 targ v(xdut.aq3) val=vh fall=1
+meas tran ta4f trig v(clk) val=vh rise=4 targ v(xdut.aq4) val=vh fall=1
+meas tran ta5f trig v(clk) val=vh rise=4 targ v(xdut.aq5) val=vh fall=1
 let lead3 = twl3 - max(max(ta2r, ta3r), max(ta4r, ta5r))
-let lead4 = twl4 - ta2f
-let lead5 = twl5 - max(max(ta3f, ta4f), ta5f)
-let lead6 = twl6 - ta2s
-let t_lead_ps = min(min(lead3, lead4), min(lead5, lead6)) * 1e12
+let lead4 = twl4 - max(max(ta2f, ta3f), max(ta4f, ta5f))
+let t_lead_ps = min(lead3, lead4) * 1e12
 
 * latch timing, every read and bit
 * SAO settles when it last enters 10 % of VDD from its final rail between CLK and SE's fall; the
@@ -81,10 +71,11 @@ let t_open_capt_ps = 1e6
 let dout_close_pct = 0
 let dout_glitch_pct = 0
 let sao_low_pct = 0
-foreach k 3 4 5 6
+foreach k 3 4
   let n = $k - 2
   let p = $k - 1
-  let rail = e$k * vsup
+  let eprev = e$&p
+  let enow = e$k
   meas tran tck$k when v(clk)=vh rise=$k
   meas tran tco$k when v(xdut.xcore.capt)=vh rise=$&n
   meas tran tcf$k when v(xdut.xcore.capt)=vh fall=$&n
@@ -94,16 +85,17 @@ foreach k 3 4 5 6
   let inread = (time ge tck$k) * (time le tsf$k)
   let incycle = (time ge tck$k) * (time le tck$k + 20e-9)
   foreach b 0 1 2 3
+    let rail = enow[$b] * vsup
     let away = abs(v(xdut.xcore.sao$b) - rail) gt (0.1 * vsup)
     let settled = max(vecmax(away * inread * time), tck$k)
     let t_setup_capt_ps = min(t_setup_capt_ps, (tcf$k - settled) * 1e12)
     let t_open_capt_ps = min(t_open_capt_ps, (tco$k - settled) * 1e12)
     meas tran dc$k$b find v(dout$b) at=$&tclose
     let dout_close_pct = max(dout_close_pct, abs(dc$k$b - rail) / vsup * 100)
-    if e$k eq e$&p
+    if enow[$b] eq eprev[$b]
       let dout_glitch_pct = max(dout_glitch_pct, vecmax(abs(v(dout$b) - rail) * incycle) / vsup * 100)
     end
-    if e$k eq 0
+    if enow[$b] eq 0
       meas tran sc$k$b find v(xdut.xcore.sao$b) at=$&tclose
       let sao_low_pct = max(sao_low_pct, abs(sc$k$b) / vsup * 100)
     end

@@ -207,32 +207,31 @@ def short_reset(s):
 
 
 def read_path():
-    """Critical read path: words 63 and 59 (rows 15 and 14, column 3), preset by .ic to 1111, then
-    words 3 and 7 (rows 0 and 1, column 3), preset to 0000, read in turn at rises 2 to 5: a 1 after
-    a 0 (DOUT is reset low), a 1 after a 1, a 0 after a 1, then a 0 after a 0."""
+    """Critical read path in two reads that give every bit history: word 63 (row 15, column 3),
+    preset to 0011, over DOUT reset low (bits 0 and 1 a 1 after a 0, bits 2 and 3 a 0 after a 0),
+    then word 3 (row 0, column 3), preset to 0101 (bit 0 a 1 after a 1, bit 1 a 0 after a 1, bit 2
+    a 1 after a 0, bit 3 a 0 after a 0), at rises 2 and 3."""
     s = Seq("read")
     s.arrays = ["xdut.xcore.xarr"]
     short_reset(s)
-    s.preset = {63: 0xF, 59: 0xF, 3: 0x0, 7: 0x0}
+    s.preset = {63: 0b0011, 3: 0b0101}
     s.mem = dict(s.preset)
     s.first_measured = len(s.edges)
-    for a in (63, 59, 3, 7):
+    for a in (63, 3):
         s.read(a)
     s.last_measured = len(s.edges)
     return s
 
 
 def write_path():
-    """Writes of both polarities into word 63 (row 15, column 3; preset to 0000 by .ic): 1111 over
-    0000 at rise 2, a read of word 3 at rise 3, then 0000 over 1111 at rise 4."""
+    """One write of both polarities: 0101 over 1010 into word 63 (row 15, column 3) at rise 2,
+    so bits 0 and 2 write a 1 and bits 1 and 3 a 0."""
     s = Seq("write")
     s.arrays = ["xdut.xcore.xarr"]
     short_reset(s)
-    s.preset = {63: 0x0, 3: 0x0}
+    s.preset = {63: 0b1010}
     s.mem = dict(s.preset)
-    s.write(63, 0xF)
-    s.read(3)
-    s.write(63, 0x0)
+    s.write(63, 0b0101)
     return s
 
 

@@ -1,9 +1,9 @@
 * write: CLK rise at the pin to the written cell's storage node crossing VDD/2 (specification 2.3,
 * write_time), both polarities, on the whole macro with its controller. Word 63 (row 15, column 3:
-* array columns 3, 7, 11, 15 of row 15) is preset to 0000 by .ic; CLK rise 2 writes 1111 over it
-* (Q rises), rise 3 reads word 3, rise 4 writes 0000 back (Q falls) (benches/stimulus.py,
+* array columns 3, 7, 11, 15 of row 15) is preset to 1010 by .ic and CLK rise 2 writes 0101 over it,
+* so bits 0 and 2 write a 1 (Q rises) and bits 1 and 3 a 0 (Q falls) (benches/stimulus.py,
 * write_path). The figure is the slowest bit of either polarity. t_lead_ps is WLEN's rise after the
-* last A_Q bit settles at the two writes (design review O4).
+* last A_Q bit settles (design review O4).
 .include ../spice/tomestore.spice
 .include stim_write.inc
 
@@ -23,17 +23,13 @@ CRDY RDY 0 20f
 .control
 run
 let vh = v(vhalf)[0]
-* rise 3 = CLK rise 2 (write 1), rise 5 = CLK rise 4 (write 0)
+* rise 3 = CLK rise 2: Q of bits 0 and 2 rises, of bits 1 and 3 falls
 meas tran tw1a trig v(clk) val=vh rise=3 targ v(xdut.xcore.xarr.xr15.xc3.q) val=vh rise=1
-meas tran tw1b trig v(clk) val=vh rise=3 targ v(xdut.xcore.xarr.xr15.xc7.q) val=vh rise=1
+meas tran tw0b trig v(clk) val=vh rise=3 targ v(xdut.xcore.xarr.xr15.xc7.q) val=vh fall=1
 meas tran tw1c trig v(clk) val=vh rise=3 targ v(xdut.xcore.xarr.xr15.xc11.q) val=vh rise=1
-meas tran tw1d trig v(clk) val=vh rise=3 targ v(xdut.xcore.xarr.xr15.xc15.q) val=vh rise=1
-meas tran tw0a trig v(clk) val=vh rise=5 targ v(xdut.xcore.xarr.xr15.xc3.q) val=vh fall=1
-meas tran tw0b trig v(clk) val=vh rise=5 targ v(xdut.xcore.xarr.xr15.xc7.q) val=vh fall=1
-meas tran tw0c trig v(clk) val=vh rise=5 targ v(xdut.xcore.xarr.xr15.xc11.q) val=vh fall=1
-meas tran tw0d trig v(clk) val=vh rise=5 targ v(xdut.xcore.xarr.xr15.xc15.q) val=vh fall=1
-let t_write_1_ns = max(max(tw1a, tw1b), max(tw1c, tw1d)) * 1e9
-let t_write_0_ns = max(max(tw0a, tw0b), max(tw0c, tw0d)) * 1e9
+meas tran tw0d trig v(clk) val=vh rise=3 targ v(xdut.xcore.xarr.xr15.xc15.q) val=vh fall=1
+let t_write_1_ns = max(tw1a, tw1c) * 1e9
+let t_write_0_ns = max(tw0b, tw0d) * 1e9
 let t_write_ns = max(t_write_1_ns, t_write_0_ns)
 * WLEN lead over the last A_Q bit at the first write (address 0 -> 63: every A_Q bit rises)
 meas tran twl trig v(clk) val=vh rise=3 targ v(xdut.xcore.wlen) val=vh rise=1

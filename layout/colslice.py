@@ -28,8 +28,8 @@ CLEAR   = 0.39          # stub pitch that Metal1 spacing needs
 COLUMN_ROWS = [
     # row      gate  column j: slot A, slot B
     ("tapn",   None, [("NT{j}",    "ntap", 0,    0,    "VDD",    None,     None)]),
-    ("load",   "up", [("XLD{j}",   "pmos", 0.3,  0.13, "BL{j}",  "XL{j}",  "VDD"),
-                      ("XLDB{j}",  "pmos", 0.3,  0.13, "VDD",    "XL{j}",  "BLB{j}")]),
+    ("load",   "up", [("XLD{j}",   "pmos", 0.3,  0.18, "BL{j}",  "XL{j}",  "VDD"),
+                      ("XLDB{j}",  "pmos", 0.3,  0.18, "VDD",    "XL{j}",  "BLB{j}")]),
     ("eq",     "dn", [("XEQ{j}",   "pmos", 0.3,  0.13, "BL{j}",  "XL{j}",  "BLB{j}"),
                       ("XXL{j}PA", "pmos", 0.3,  0.13, "VDD",    "PRE",    "XL{j}")]),
     ("nandp",  "up", [("XYI{j}P",  "pmos", 0.3,  0.13, "VDD",    "Y{j}",   "YB{j}"),
@@ -124,6 +124,9 @@ GLOBAL = ["VDD", "VSS", "PRE", "PARKW", "SE", "WDEN", "Y0", "Y1", "Y2", "Y3"]
 # access starts, so the pair takes the same kick. Below the columns, trunks reuse the tracks whose
 # column nets have ended.
 COLUMN_TRUNKS = ("XL", "BL", None, "BLB", "Y", "YB")
+# Bit lines close up on the middle track and the column's moving lines (XL, Y) move off them, to the
+# least Metal3 space each side: the kick of XL and Y on a floating bit line (design review R2).
+SHIFT = {"XL": -0.05, "BL": 0.05, "BLB": -0.05, "Y": 0.05, "YB": 0.0}
 TRUNK = {"DL":   0.24, "GPL":  0.72, "VDD":  1.20, "GNL":  1.68, "DIN":  2.16, "WDEN": 2.64,
          "DLB":  3.12, "GPLB": 3.60, "VSS":  4.08, "DINB": 4.56, "MIR":  5.04, "OUT":  5.52,
          "PREB": 6.00, "SEB":  6.48, "PRE":  6.96, "WDB":  7.44, "SAO":  7.92, "SE":   8.88,
@@ -131,7 +134,7 @@ TRUNK = {"DL":   0.24, "GPL":  0.72, "VDD":  1.20, "GNL":  1.68, "DIN":  2.16, "
 for j in range(COLUMNS):
     for k, net in enumerate(COLUMN_TRUNKS):
         if net:
-            TRUNK[f"{net}{j}"] = PITCH * j + 0.24 + TRACK * k
+            TRUNK[f"{net}{j}"] = PITCH * j + 0.24 + TRACK * k + SHIFT[net]
 TO_TOP    = [f"{net}{j}" for net in ("BL", "BLB") for j in range(COLUMNS)] + ["VDD", "VSS"]
 SCREENS   = ["PRE", "PARKW"]                  # run up between a bit-line pair, short of the array
 TO_BOTTOM = ["DIN", "SAO"]

@@ -1,9 +1,9 @@
-* array: 16 x 16 bitcells with the estimated wire loads of bit lines and word lines.
-* Not drawn yet, so each line carries its estimated wire capacitance (architecture, section 6):
-*  - bit line, Metal2 over 16 cells of about 1.6 um pitch plus coupling: 0.4 fF a cell, 6.4 fF a line
-*  - word line, poly strapped in Metal1 over 16 cells at the drawn slice's 2.88 um column pitch:
-*    0.6 fF a cell, 9.6 fF a line
-* Column c of the array is bit c/4 at column select c mod 4 (4:1 interleave).
+* ==================================================================================================
+* array.spice: 16 x 16 bit cells with estimated wire loads
+* ==================================================================================================
+* Not drawn: bit line 0.4 fF a cell (Metal2 at about 1.6 um cell pitch), word line 0.6 fF a cell
+* (poly strapped in Metal1 at the slice's 2.88 um column pitch). Column c is bit c/4, select c mod 4.
+
 .include bitcell.spice
 
 * one row: 16 cells on one word line, and that word line's wire
@@ -24,7 +24,7 @@ XC12 BL12 BLB12 WL VDD VSS bitcell
 XC13 BL13 BLB13 WL VDD VSS bitcell
 XC14 BL14 BLB14 WL VDD VSS bitcell
 XC15 BL15 BLB15 WL VDD VSS bitcell
-* word-line wire, 16 cells x 0.5 fF
+* word-line wire, 16 cells x 0.6 fF
 CWL WL VSS 9.6f
 .ends sram_row
 

@@ -1,11 +1,9 @@
-* coldec: 2-to-4 column decoder gated by CSEN, static CMOS, sg13_lv.
-* Y k is high for A_Q[1:0] = k while CSEN is high; all Y are low while CSEN is low (CSEN has the
-* timing of WLEN). Y k = NAND3(CSEN, AQ1^, AQ0^) + INV.
-* Load of each Y: the TG mux of four slices, 4 x (NMOS 0.5u + PMOS 1.0u + a local inverter of
-* about 0.3/0.6), about 10u of gate or 20 fF, plus about 10 fF of wire across the four slices:
-* about 30 fF, like a word line, so the output inverter matches the word-line driver.
-* L = 0.13u (minimum) but for the PMOS that are off in power-down (0.18u).
-* CSEN is the late input: top of the NMOS stack, next to the output.
+* ==================================================================================================
+* coldec.spice: 2-to-4 column select gated by CSEN
+* ==================================================================================================
+* Each Y drives four slices' transmission gates and local inverters, about 30 fF with wire, so its
+* output stage matches the word-line driver. PMOS that are off in power-down take L 0.18.
+
 .subckt coldec AQ0 AQ1 CSEN Y0 Y1 Y2 Y3 VDD VSS
 * --- address complements: 0.3/0.6 (PMOS L 0.18: off while the address is 0), each drives two
 * NAND3 inputs (about 3 fF) ---
@@ -14,7 +12,7 @@ XN0 A0B AQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP1 A1B AQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.18u
 XN1 A1B AQ1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* --- Y0: AQ1=0, AQ0=0 ---
+* ---- Y0: AQ1=0, AQ0=0 ----------------------------------------------------------------------------
 * NAND3: three 0.9u NMOS in series (a 0.3u inverter's pull-down), CSEN on top;
 * PMOS 0.6u each, raising YB at CSEN fall (the column-select turn-off edge)
 XPC0 YB0 CSEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -28,7 +26,7 @@ XNA0 NB0 A0B  VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 XPY0 Y0 YB0 VDD VDD sg13_lv_pmos w=2.6u l=0.18u
 XNY0 Y0 YB0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
-* --- Y1: AQ1=0, AQ0=1 (same sizes as Y0) ---
+* ---- Y1: AQ1=0, AQ0=1 (same sizes as Y0) ---------------------------------------------------------
 XPC1 YB1 CSEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPB1 YB1 A1B  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPA1 YB1 AQ0  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -38,7 +36,7 @@ XNA1 NB1 AQ0  VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 XPY1 Y1 YB1 VDD VDD sg13_lv_pmos w=2.6u l=0.18u
 XNY1 Y1 YB1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
-* --- Y2: AQ1=1, AQ0=0 (same sizes as Y0) ---
+* ---- Y2: AQ1=1, AQ0=0 (same sizes as Y0) ---------------------------------------------------------
 XPC2 YB2 CSEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPB2 YB2 AQ1  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPA2 YB2 A0B  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -48,7 +46,7 @@ XNA2 NB2 A0B  VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 XPY2 Y2 YB2 VDD VDD sg13_lv_pmos w=2.6u l=0.18u
 XNY2 Y2 YB2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
-* --- Y3: AQ1=1, AQ0=1 (same sizes as Y0) ---
+* ---- Y3: AQ1=1, AQ0=1 (same sizes as Y0) ---------------------------------------------------------
 XPC3 YB3 CSEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPB3 YB3 AQ1  VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPA3 YB3 AQ0  VDD VDD sg13_lv_pmos w=0.6u l=0.13u

@@ -1,28 +1,14 @@
-* colslice: one bit's column slice: four columns of PDYCP loads and park pairs, the data lines, the
-* transmission-gate column mux, the write driver and the current-mirror sense amplifier with its
-* full-swing restoring stage. sg13_lv only. Architecture sections 2-3; design review O1, O2, M5.
-*
-* Ports: BL0..BL3 BLB0..BLB3 (array columns 4b..4b+3), Y0..Y3 (column select = CSEN and decoded
-* A_Q[1:0], active high), PRE (precharge phase), PARKW (park: loads cut, lines held at VSS), SE (sense
-* enable), WDEN (write-driver enable), DIN (data in), SAO (bit read, full swing, high for a stored 1),
-* VDD VSS.
-*
+* ==================================================================================================
+* colslice.spice: one bit's column slice with PDYCP loads and sense amplifier
+* ==================================================================================================
 * Drawn (layout/colslice.py): the benches simulate its extraction, so no wire load is estimated here.
-*
-* Rest states:   PRE high (precharge): every column's loads on unless its Y is high; DL/DLB at VDD.
-*                access (PRE low): every load off (PDYCP); the selected column's TG joins BL/DL.
-*                park (PARKW high, PRE already low from the timing block): loads, DL precharge, write
-*                driver and SA tail all off; BL, BLB, DL, DLB held at VSS by NMOS only.
-* SA polarity: DL above DLB (BL stays high, BLB falls: a stored 1) -> OUT high -> N1 low -> SAO high.
-* While SE is low: MIR and OUT pulled to VDD, N1 held low, so SAO rests high and the tail draws nothing.
 
 .subckt colslice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 Y0 Y1 Y2 Y3 PRE PARKW SE WDEN DIN SAO VDD VSS
 
-* ------------------------------------------------------------------------------------------------
+* ---- columns -------------------------------------------------------------------------------------
 * Per column j: local Y inverse (TG PMOS gate and load gating), load gate XL_j = NAND(PRE, not Y_j)
 * (active low: loads on only in precharge and only while the column switch is off), the PDYCP load
 * pair and equaliser, the park pair, and the transmission gates to DL/DLB.
-* ------------------------------------------------------------------------------------------------
 * column 0
 * Y inverse: drives two 0.5u TG PMOS gates and one NAND input, about 2 fF: minimum-ish inverter
 XYI0P YB0 Y0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -33,9 +19,10 @@ XXL0PB XL0 YB0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XXL0NA XL0 PRE XL0M VSS sg13_lv_nmos w=0.3u l=0.13u
 XXL0NB XL0M YB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * PDYCP loads: 0.3u recharge a written-low bit line (about 12 fF) to VDD in about 1 ns at ss_cold,
-* far inside the 9 ns precharge half cycle; kept small for bit-line capacitance and leakage
-XLD0 BL0 XL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XLDB0 BLB0 XL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* far inside the 9 ns precharge half cycle; kept small for bit-line capacitance and leakage. L 0.18:
+* parked, each holds VDD across it against a grounded bit line, and this kit's PMOS leaks less long
+XLD0 BL0 XL0 VDD VDD sg13_lv_pmos w=0.3u l=0.18u
+XLDB0 BLB0 XL0 VDD VDD sg13_lv_pmos w=0.3u l=0.18u
 * equaliser: removes the residual read differential before the next word line
 XEQ0 BL0 XL0 BLB0 VDD sg13_lv_pmos w=0.3u l=0.13u
 * park pair: holds the lines at VSS against leakage only; minimum width for least bit-line load
@@ -56,8 +43,8 @@ XXL1PA XL1 PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XXL1PB XL1 YB1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XXL1NA XL1 PRE XL1M VSS sg13_lv_nmos w=0.3u l=0.13u
 XXL1NB XL1M YB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XLD1 BL1 XL1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XLDB1 BLB1 XL1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XLD1 BL1 XL1 VDD VDD sg13_lv_pmos w=0.3u l=0.18u
+XLDB1 BLB1 XL1 VDD VDD sg13_lv_pmos w=0.3u l=0.18u
 XEQ1 BL1 XL1 BLB1 VDD sg13_lv_pmos w=0.3u l=0.13u
 XPK1 BL1 PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPKB1 BLB1 PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -73,8 +60,8 @@ XXL2PA XL2 PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XXL2PB XL2 YB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XXL2NA XL2 PRE XL2M VSS sg13_lv_nmos w=0.3u l=0.13u
 XXL2NB XL2M YB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XLD2 BL2 XL2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XLDB2 BLB2 XL2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XLD2 BL2 XL2 VDD VDD sg13_lv_pmos w=0.3u l=0.18u
+XLDB2 BLB2 XL2 VDD VDD sg13_lv_pmos w=0.3u l=0.18u
 XEQ2 BL2 XL2 BLB2 VDD sg13_lv_pmos w=0.3u l=0.13u
 XPK2 BL2 PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPKB2 BLB2 PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -90,8 +77,8 @@ XXL3PA XL3 PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XXL3PB XL3 YB3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XXL3NA XL3 PRE XL3M VSS sg13_lv_nmos w=0.3u l=0.13u
 XXL3NB XL3M YB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XLD3 BL3 XL3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XLDB3 BLB3 XL3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XLD3 BL3 XL3 VDD VDD sg13_lv_pmos w=0.3u l=0.18u
+XLDB3 BLB3 XL3 VDD VDD sg13_lv_pmos w=0.3u l=0.18u
 XEQ3 BL3 XL3 BLB3 VDD sg13_lv_pmos w=0.3u l=0.13u
 XPK3 BL3 PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPKB3 BLB3 PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -100,10 +87,9 @@ XTP3 BL3 YB3 DL VDD sg13_lv_pmos w=0.5u l=0.13u
 XTNB3 BLB3 Y3 DLB VSS sg13_lv_nmos w=0.5u l=0.13u
 XTPB3 BLB3 YB3 DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* ------------------------------------------------------------------------------------------------
+* ---- data lines ----------------------------------------------------------------------------------
 * Data lines: precharged and equalised with PRE (so a write's full swing never reaches the next read),
 * and parked by PARKW.
-* ------------------------------------------------------------------------------------------------
 * PRE inverse for the PMOS precharge gates: drives three gates, about 2 fF
 XPIP PREB PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XPIN PREB PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -116,10 +102,9 @@ XDEQ DL PREB DLB VDD sg13_lv_pmos w=0.3u l=0.13u
 XDPK DL PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XDPKB DLB PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* ------------------------------------------------------------------------------------------------
+* ---- write driver --------------------------------------------------------------------------------
 * Write driver: with WDEN high, DL = DIN and DLB = not DIN at full rails; with WDEN low, all four
 * drivers off. Gate logic: PMOS gates GP = NAND(WDEN, data), NMOS gates GN = NOR(not WDEN, data).
-* ------------------------------------------------------------------------------------------------
 * local inverses of WDEN and DIN: each drives two small gates
 XWIP WDB WDEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XWIN WDB WDEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -154,7 +139,7 @@ XWNLB DLB GNLB VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XWPL DL GPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWPLB DLB GPLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* ------------------------------------------------------------------------------------------------
+* ---- sense amplifier -----------------------------------------------------------------------------
 * Sense amplifier: current mirror with NMOS input pair on DL/DLB (common mode at VDD), PMOS mirror
 * load (diode on the DL side, so OUT rises for DL above DLB), tail enabled by SE.
 * Headroom sets the sizes: with the gates at VDD the tail sits at VDD - Vgs_n and MIR at VDD - Vsg_p,
@@ -169,7 +154,6 @@ XWPLB DLB GPLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 *  - the restoring stage's spread over the first stage's gain (about 0.8 at VDD common mode)
 * measured 11.7 mV sigma, -15 mV mean at tt in a 100-draw scratch run. Pair and mirror devices are
 * separate instances: each draws its own mismatch.
-* ------------------------------------------------------------------------------------------------
 XSI1 MIR DL TAIL VSS sg13_lv_nmos w=1.0u l=0.5u
 XSI2 OUT DLB TAIL VSS sg13_lv_nmos w=1.0u l=0.5u
 XSM1 MIR MIR VDD VDD sg13_lv_pmos w=6.0u l=0.30u

@@ -1,12 +1,9 @@
-* dout_latch: output latch and pin driver for one bit (architecture, blocks; design review O1, M4).
-*
-*  - Input: a clocked (C2MOS) inverter from SAO, on while CAPT is high: X = not SAO.
-*  - Hold: a clocked NAND(Q, RST_N) feeds X back only while CAPT is low, so no keeper fights the
-*    input while the latch is transparent.
-*  - Reset: RST_N low pulls X high directly and cuts the input's pull-down, so DOUT goes low at once
-*    and stays low; no access reaches the latch during reset (ACC is cleared).
-*  - DOUT = not X through a driver sized for the 20 fF pin load of the specification.
-* DOUT holds its last read through writes, idle cycles and power-down (CAPT only pulses on reads).
+* ==================================================================================================
+* dout_latch.spice: output latch and pin driver for one bit
+* ==================================================================================================
+* The clocked input is on while CAPT is high and the clocked hold loop only while CAPT is low, so
+* nothing fights the input. RST_N low sets DOUT low at once and keeps it there.
+
 .subckt dl_inv A Y VDD VSS
 * small inverter: local CAPT complement
 XP Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u

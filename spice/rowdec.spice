@@ -1,28 +1,13 @@
-* rowdec: 4-to-16 row decoder and word-line drivers, static CMOS, sg13_lv.
-* WL r is high for A_Q[5:2] = r (AQ2 the LSB) while WLEN is high; every WL is held low while WLEN is
-* low. The decoder stays powered in power-down, so the word lines never float.
-*
-* Structure (architecture, rowdec):
-*   AQ2..AQ5 -> local inverters -> complements AnB (the true inputs come straight from the ctrl flops)
-*   low predecoder  PL0..PL3 = AQ3:AQ2 decoded, NAND2 + INV (settles before WLEN)
-*   high predecoder PH0..PH3 = AQ5:AQ4 decoded AND WLEN, NAND3 + INV (WLEN on the fast input)
-*   word-line driver r = 4h + l: NAND2(PH h, PL l) + INV -> WL r
-* Critical path WLEN -> WL: NAND3 -> INV -> NAND2 -> INV, four stages, about 0.25 ns at tt; the last
-* stage pulls WL up through two PMOS in series (PH inverter, then the word-line inverter).
-* Loads: WL = 32 access gates 0.18/0.15 (16 cells; 0.20/0.18 when these drivers were sized) + 8 fF wire, about 30 fF; PH/PL = four
-* NAND2 inputs + about 8 fF of wire over four rows.
-* Leakage: in power-down (WLEN low) every WL, PH and three of four PL sit low, so the PMOS of those
-* inverters are off with the full supply across them. At ff_hot a minimum-L PMOS leaks about
-* 4.3 nA/um, at L = 0.18u 1.3 nA/um for 26% less drive. Two measures:
-*  - the word-line inverters take their PMOS source from their group's PH line, not from VDD
-*    (PH-sourced drivers): 16 x 2.4u of PMOS see no supply in power-down;
-*  - every other inverter PMOS that is off in power-down (PH, PL, address complements) is drawn at
-*    L = 0.18u, widened about 1.3x for the drive.
-* NMOS stay at the 0.13u minimum (sg13_lv NMOS leak more at longer L) and sit in series stacks.
-* Series stacks: a NAND-n NMOS is about n times the width of the inverter NMOS of the same strength.
-* The input nearest the output node (top of the NMOS stack) is the late one: WLEN, then PH.
+* ==================================================================================================
+* rowdec.spice: 4-to-16 row decoder and word-line drivers
+* ==================================================================================================
+* Powered in power-down, so every word line is held low. WLEN enters the high predecoder on the
+* late input; WLEN to WL is four stages, about 0.25 ns at tt. Each word line carries 32 access
+* gates and about 8 fF of wire, about 30 fF. PMOS that are off in power-down take L 0.18 at 1.3x
+* width (4.3 against 1.3 nA/um at ff_hot), and the word-line inverters take their PMOS source from
+* their group's PH line, so no word-line PMOS sees the supply in power-down.
 
-* --- inverter, NAND2 and NAND3 cells, sized by parameters ---
+* ---- gates ---------------------------------------------------------------------------------------
 .subckt rowdec_inv A Y VDD VSS wn=0.3u wp=0.6u lp=0.18u
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l={lp}
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
@@ -62,7 +47,7 @@ XI3 AQ3 A3B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
 XI4 AQ4 A4B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
 XI5 AQ5 A5B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
 
-* --- low predecoder, AQ3:AQ2: off the critical path (settled before WLEN), modest sizes ---
+* ---- low predecoder, AQ3:AQ2: off the critical path (settled before WLEN), modest sizes ----------
 * NAND2 0.6/0.4 drives the inverter; the inverter 0.6/1.2 (PMOS L 0.18, three of four off in
 * power-down) drives four WL-NAND2 B inputs (4 x 2.1u of gate) + wire
 XPLN0 A2B A3B PLB0 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
@@ -74,7 +59,7 @@ XPLI1 PLB1 PL1 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
 XPLI2 PLB2 PL2 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
 XPLI3 PLB3 PL3 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
 
-* --- high predecoder, AQ5:AQ4 and WLEN: on the critical path ---
+* ---- high predecoder, AQ5:AQ4 and WLEN: on the critical path -------------------------------------
 * NAND3: three 1.5u NMOS in series (the pull-down of a 0.5u inverter) with WLEN on top; PMOS 1.2u
 * raise PHB at WLEN fall against the 5u/0.18 PMOS gate of the inverter (word-line turn-off edge). The inverter: PMOS 5.0u at L 0.18 (all four
 * off in power-down) drives four WL-NAND2 A inputs + 8 fF and is also the supply of the selected
@@ -89,7 +74,7 @@ XPHI1 PHB1 PH1 VDD VSS rowdec_inv wn=1.6u wp=5.0u lp=0.18u
 XPHI2 PHB2 PH2 VDD VSS rowdec_inv wn=1.6u wp=5.0u lp=0.18u
 XPHI3 PHB3 PH3 VDD VSS rowdec_inv wn=1.6u wp=5.0u lp=0.18u
 
-* --- word-line drivers: NAND2 (PH on top) 1.2/0.9 + PH-sourced inverter 1.2/2.4 per row ---
+* ---- word-line drivers: NAND2 (PH on top) 1.2/0.9 + PH-sourced inverter 1.2/2.4 per row ----------
 * NAND2: two 1.2u NMOS in series pull WLB down against the inverter's 3.6u of gate (effort about 3);
 * PMOS 0.9u raise WLB at WLEN fall (turn-off edge, before PRE may rise).
 * Inverter: PMOS 2.4u (minimum L: it has no supply in power-down) raises WL (about 30 fF) from PH;

@@ -1,6 +1,6 @@
-* sram_core: the transistor-level macro, every transistor that the power-down row counts
-* (architecture, section 1): timing, row and column decoders, the 16 x 16 array, four column
-* slices (bit b on array columns 4b..4b+3) and four output latches.
+* ==================================================================================================
+* sram_core.spice: transistor-level core of the macro
+* ==================================================================================================
 .include array.spice
 .include rowdec.spice
 .include coldec.spice

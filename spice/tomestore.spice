@@ -1,5 +1,8 @@
-* tomestore: the macro at its pins, the controller (sg13g2 standard cells, synthesised by
-* `make ctrl` into build/ctrl.spice) and the transistor-level core.
+* ==================================================================================================
+* tomestore.spice: macro top, controller cells and core
+* ==================================================================================================
+* The controller is build/ctrl.spice, synthesised by `make ctrl`.
+
 .include ../build/ctrl.spice
 .include sram_core.spice
 

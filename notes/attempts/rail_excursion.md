@@ -19,3 +19,13 @@ read rows' 20 points.
 - Next: a track order or a grounded shield that keeps Y off the bit lines while leaving the pair's
   kicks equal, or the selected column's loads released a little later than the column switch
   closes.
+
+## Attempt 2: bit lines closed up on the middle track, XL and Y moved off them
+
+- Tried: in layout/colslice.py each column's BL and BLB trunks move 50 nm towards the middle track
+  (a supply or a control that does not move in a read), and XL and Y move 50 nm away from them, to
+  the least Metal3 space on their other side, so the space from XL to BL and from Y to BLB grows
+  from 0.26 to 0.36 um. DRC and LVS still pass.
+- Figure: 159.5 mV at sf -40 C 1.32 V and 155.4 mV at tt -40 C 1.32 V (were 206.2 and 200.8 mV in
+  C1), extracted slice, old read bench (four reads), scratch run R1.
+- The row is now met at the two worst points of C1; the complete CI run gives all 20 points.
