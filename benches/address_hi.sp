@@ -1,9 +1,6 @@
-* address_hi: addressing, second half, and reset mid-write, on the whole macro at tt (design review O3; a gate of the
-* project's own). The array is set by .ic (benches/ic_address.inc) so that any two addresses one or
-* two bits apart hold different words; every word of 32 to 63 is read; then RST_N falls 1 ns into a write of row 9,
-* column 1, and after the wake the other three words of row 9 are read back (design review M2) (benches/stimulus.py, address_hi). The address and
-* half-select checks are four benches run side by side, so that none is the longest run of CI.
-* benches/check_reads.py prints bits_right and bits_wrong.
+* ==================================================================================================
+* address_hi.sp: addressing gate, words 32 to 63, reset mid-write
+* ==================================================================================================
 .include ../spice/tomestore.spice
 .include stim_address_hi.inc
 .include ic_address.inc

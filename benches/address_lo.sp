@@ -1,8 +1,6 @@
-* address_lo: addressing, first half, on the whole macro at tt (design review O3; a gate of the
-* project's own). The array is set by .ic (benches/ic_address.inc) so that any two addresses one or
-* two bits apart hold different words; every word of 0 to 31 is read (benches/stimulus.py, address_lo). The address and
-* half-select checks are four benches run side by side, so that none is the longest run of CI.
-* benches/check_reads.py prints bits_right and bits_wrong.
+* ==================================================================================================
+* address_lo.sp: addressing gate, words 0 to 31
+* ==================================================================================================
 .include ../spice/tomestore.spice
 .include stim_address_lo.inc
 .include ic_address.inc

@@ -1,8 +1,7 @@
-* avg: average supply current at 50 MHz, alternating read and write with changing addresses and
-* data (specification 2.3, avg_current, tt): the whole macro, the controller's standard cells and the
-* transistor-level core, on two supply sources at the same voltage so that the controller's share
-* (design review B3) is printed apart. Mean over 8 whole cycles after reset and wake
-* (benches/stimulus.py, average).
+* ==================================================================================================
+* avg.sp: average supply current, reads and writes alternating
+* ==================================================================================================
+* Controller and core on separate supplies, so the controller's share prints apart.
 .include ../spice/tomestore.spice
 .include stim_avg.inc
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Post script: checks each read of a whole-macro sequence of benches/stimulus.py against the
-waveforms its deck wrote (<bench>.txt in $SIGNOFF_DIR: time, CLK, DOUT0..3, VDD). DOUT is sampled
-5 ns after the CLK rise that started each read; a bit is right within 10 % of its rail.
-Usage: python3 benches/check_reads.py SEQUENCE FILE   (prints bits_right and bits_wrong)"""
+# ==================================================================================================
+# check_reads.py: judge the reads of a whole-macro sequence
+# ==================================================================================================
+"""Usage: python3 benches/check_reads.py SEQUENCE FILE"""
 import os
 import sys
 from pathlib import Path

@@ -1,24 +1,7 @@
-tomestore decode: row and column decoders alone, one-hot word lines and column selects for all 64 addresses
-* Project gate `decode` (design review O3), every corner. rowdec and coldec drive estimated loads:
-*  - each word line: 32 access gates 0.18/0.15 (16 cells; source and drain at VSS, the largest gate
-*    capacitance) and 9.6 fF of wire, as in spice/array.spice;
-*  - each column select: four slices' TG mux, 4 x (NMOS 0.5u + PMOS 1.0u + local inverter 0.3/0.6),
-*    and 10 fF of wire.
-* A_Q[5:0] counts 0..63, one address every 4 ns (binary order: every bit toggles, so an ignored or
-* swapped bit selects a second line). Within each 4 ns the address changes at 0 (100 ps edges),
-* WLEN and CSEN rise at 0.7 ns and fall at 2.7 ns, as in the real cycle (CLK rise at 0, fall
-* shortened from 10 ns to 2.7 ns).
-* Checks, on the waveforms resampled every 10 ps:
-*  - pulse window (1.5 to 2.7 ns of each address): the selected WL and Y stay above 90% of VDD,
-*    the 15 other WL and 3 other Y stay below 10%;
-*  - gap window (3.5 ns to 0.7 ns of the next address, across the address change): all 20 lines stay
-*    below 10% (no glitch while WLEN/CSEN are low); also before the first pulse.
-* Each line in each window is one sample: 20 + 64 x 20 x 2 = 2580 samples. Figures:
-*   onehot_errors  samples that break the rule (0 passes)
-*   t_wl_ps        WLEN rise to the slowest word-line rise, VDD/2 to VDD/2, over all 64 pulses
-*   t_y_ps         CSEN rise to the slowest column-select rise
-*   t_wloff_ps     WLEN fall to the slowest word-line fall (the PRE delay must exceed this)
-*   i_leak_na      decoders' static supply current with WLEN, CSEN and A_Q low (power-down state)
+* ==================================================================================================
+* decode.sp: one-hot word lines and column selects, all 64 addresses
+* ==================================================================================================
+* Each line in each window is one sample: 20 + 64 x 20 x 2 = 2580 samples.
 .include ../spice/rowdec.spice
 .include ../spice/coldec.spice
 

@@ -1,9 +1,8 @@
-* energy: read energy per access of the macro over that of the same macro with every column's loads
-* left on (specification 2.3, read_energy, stretch, tt). One controller (its own supply, not counted)
-* drives two cores from the same pins: core A is the product; core B is the same core with
-* benches/loads_on.spice on its bit lines (loads and equalisers held on). Four reads with changing
-* addresses and data (benches/stimulus.py, energy); each core's energy is its supply's charge times
-* VDD over those whole cycles, divided by the reads.
+* ==================================================================================================
+* energy.sp: read energy against every column's loads left on
+* ==================================================================================================
+* One controller drives two cores: core A is the product, core B carries
+* benches/loads_on.spice (loads and equalisers held on).
 .include ../spice/tomestore.spice
 .include sram_core_loads_on.spice
 .include stim_energy.inc

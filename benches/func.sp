@@ -1,7 +1,7 @@
-* func: the function sequence of the specification (2.4) on the whole macro with its controller
-* (transistor-level core and the controller's standard-cell netlist), from the pins alone.
-* Prints bits_right, bits_wrong and t_wake_ns through benches/func_check.py, which reads the
-* waveforms this deck writes (func.txt) and the expected reads from benches/stimulus.py.
+* ==================================================================================================
+* func.sp: function sequence on the whole macro
+* ==================================================================================================
+* The post script benches/func_check.py judges func.txt against benches/stimulus.py.
 .include ../spice/tomestore.spice
 .include stim_func.inc
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Post script of the func bench: judges the function sequence of the specification (2.4) from the
-waveforms that benches/func.sp wrote (func.txt in $SIGNOFF_DIR), and prints bits_right, bits_wrong,
-t_wake_ns and the simulation's time in minutes (sim_minutes). A protocol error voids the run: bits_right = 0 (the reason is printed)."""
+# ==================================================================================================
+# func_check.py: judge the function sequence from its waveforms
+# ==================================================================================================
+"""Post script of the func bench. A protocol error voids the run: bits_right = 0, reason printed."""
 import os
 import sys
 from pathlib import Path

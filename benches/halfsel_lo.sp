@@ -1,9 +1,6 @@
-* halfsel_lo: half-select stability, rows 0 to 7, on the whole macro at tt (design review O3; a gate of the
-* project's own). The array is set by .ic (benches/ic_address.inc) so that any two addresses one or
-* two bits apart hold different words; in each of rows 0 to 7 one word is written with its complement, and the
-* row's three other words, half-selected during that write, are read back (benches/stimulus.py, halfsel_lo). The address and
-* half-select checks are four benches run side by side, so that none is the longest run of CI.
-* benches/check_reads.py prints bits_right and bits_wrong.
+* ==================================================================================================
+* halfsel_lo.sp: half-select gate, rows 0 to 7
+* ==================================================================================================
 .include ../spice/tomestore.spice
 .include stim_halfsel_lo.inc
 .include ic_address.inc

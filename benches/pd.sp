@@ -1,9 +1,8 @@
-* pd: power-down current of the transistor-level macro without its controller (specification 2.3,
-* pd_current, ff_hot): sram_core holding a checkerboard (set by .ic, benches/ic_pd.inc), its inputs
-* at the levels the controller holds while parked (PARK high, ACC low, A_Q, DIN_Q and WE_Q held,
-* RST_N high) and its clock input CKO running at 50 MHz. The figure is the mean VDD current over
-* ten whole cycles, 200 to 400 ns, of a transient (never an operating point), after the park pair
-* has brought the bit lines down and the nodes have settled.
+* ==================================================================================================
+* pd.sp: core power-down current, CKO running
+* ==================================================================================================
+* Inputs sit where the parked controller holds them. The mean is taken over 200 to 400 ns of a
+* transient, after the park pair has pulled the bit lines down.
 .include ../spice/sram_core.spice
 .include ic_pd.inc
 

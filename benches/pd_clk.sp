@@ -1,9 +1,6 @@
-* pd_clk: power-down current of the whole macro, core and controller at transistor level, with CLK
-* running at 50 MHz (design review M1; a figure of the project's own, for the datasheet beside the
-* pd_current row, which counts the core alone). The array holds a checkerboard (.ic,
-* benches/ic_pd.inc); after reset and wake, PD is high from CLK rise 2 on, the bus quiet.
-* Printed: the mean supply current of the core (i_core_ua) and the controller (i_ctrl_ua) and their
-* sum (i_ua), over the five whole cycles from CLK rise 8 (benches/stimulus.py, pd_clk).
+* ==================================================================================================
+* pd_clk.sp: macro power-down current with the controller, CLK running
+* ==================================================================================================
 .include ../spice/tomestore.spice
 .include stim_pd_clk.inc
 .include ic_pd.inc

@@ -1,7 +1,7 @@
-* pd_split: the pd bench with the core's blocks on separate supplies
-* (benches/sram_core_split.spice): the power-down current of each block at the pd bench's
-* conditions (checkerboard held, parked, CKO at 50 MHz), as the mean of its supply current over
-* 200 to 400 ns. i_total_ua is their sum, for comparison with pd.i_pd_ua.
+* ==================================================================================================
+* pd_split.sp: power-down current block by block
+* ==================================================================================================
+* Each block of benches/sram_core_split.spice has its own supply, at the pd bench's conditions.
 .include ../spice/sram_core.spice
 .include sram_core_split.spice
 .include ic_pd.inc

@@ -1,8 +1,8 @@
-* read: CLK pin to DOUT through the controller, core timing, rows 15 and 0, column 3 and the latch
-* Word 63 holds 0011 and word 3 holds 0101 (benches/stimulus.py, read_path); they are read at CLK
-* rises 2 and 3 (v(clk) rises 3 and 4) over DOUT reset low, so the bits see a 1 after a 0 (bits 0
-* and 1, then bit 2), a 0 after a 1 (bit 1), a 1 after a 1 (bit 0) and a 0 after a 0 (bits 2 and 3,
-* then bit 3). t_read_ns is the slower of the two polarities that change DOUT.
+* ==================================================================================================
+* read.sp: critical read path from the CLK pin
+* ==================================================================================================
+* Word 63 (0011) and word 3 (0101) are read over DOUT reset low, so the bits see a 1 after a 0,
+* a 0 after a 1, a 1 after a 1 and a 0 after a 0. The slower polarity is the figure.
 .include ../spice/tomestore.spice
 .include stim_read.inc
 

@@ -1,26 +1,12 @@
 #!/usr/bin/env python3
-"""sense: the sense-margin bench (row sense_margin: sense.margin_sigmas >= 5 at 20 points).
-
-A command bench (signoff help spec, "Scripts"): signoff runs it once a point with SIGNOFF_HEADER
-(models, .temp, .param vdd), SIGNOFF_NETLIST (colslice: schematic or extracted), SIGNOFF_DIR, and
-SIGNOFF_PROCESS/_VDD/_TEMP set. It runs ngspice itself, one process at a time, num_threads=1:
-
- (a) nominal: benches/sense_path.sp, a read through the whole transistor-level core (its own
-     timing block, decoders, full array and four colslices), the controller's outputs ideal:
-     dv_se_mv = the smaller |DL - DLB| of the four slices when SE crosses VDD/2.
- (b) offset: NSA colslice instances in one deck, each its own mismatch draw: the header's MOS section
-     `cornerMOSlv.lib mos_<process>` is taken as `mos_<process>_mismatch`, and the deck's
-     `.option seed` is this bench's own fixed seed SEED (not the header's), so every run draws the
-     same devices. One DC sweep of DL about DLB = VDD (DL driven through column 0's transmission gate,
-     as in a read) finds each instance's input offset: the DL - DLB at which its restored output SAO
-     crosses VDD/2, so the restoring stage's spread is counted. sigma_mv is their standard deviation,
-     offset_mean_mv their mean (the systematic offset).
-
-margin_sigmas = dv_se_mv / sigma_mv, the specification's figure. margin_net_sigmas also takes the
-systematic offset off the differential first, (dv_se_mv - |offset_mean_mv|) / sigma_mv, and is
-printed beside it. Exits non-zero if a simulation fails, a read gives the wrong SAO, or an instance
-does not trip inside the sweep.
-"""
+# ==================================================================================================
+# sense.py: sense margin over the sense amplifier's offset sigma
+# ==================================================================================================
+"""Margin = DL - DLB at SE (a nominal read through the whole core, benches/sense_path.sp) over the
+sigma of the input offset of NSA slices, each its own mismatch draw, found by one DC sweep of DL.
+The header's `mos_<process>` section is taken as `mos_<process>_mismatch` with this bench's own
+fixed seed, so every run draws the same devices. Exits non-zero if a simulation fails, a read gives
+the wrong SAO, or an instance does not trip inside the sweep."""
 import os
 import re
 import subprocess

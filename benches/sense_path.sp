@@ -1,17 +1,8 @@
-* sense_path: part (a) of the sense-margin bench (benches/sense.py): the bit-line differential at the
-* sense amplifiers' inputs (DL - DLB, nominal devices) when SE crosses VDD/2 in a read.
-*
-* This file is the circuit and its drive only: benches/sense.py writes the top deck, which takes
-* $SIGNOFF_HEADER (models, .temp, .param vdd) and $SIGNOFF_NETLIST (colslice: schematic, or the drawn
-* slice's extraction) before it, so that colslice is the netlist's (ngspice keeps the first
-* definition of a subcircuit). The core is the whole transistor-level sram_core: its own timing block
-* makes WLEN, CSEN, SE from CKO, its decoders drive word line 3 and column select 1, and the full
-* array with its estimated wire loads is read through all four slices at once.
-* The controller's outputs are ideal here: A_Q holds word 13 (row 3, column 1), ACC is high, WE_Q and
-* PARK are low, and CKO rises at 2 ns with a 100 ps edge (the read bench times the whole path from
-* the CLK pin, controller included).
-* Data (by .ic, written by sense.py): row 3 holds 1, 0, 1, 0 in column 1 of slices 0..3 (both read
-* polarities at once), a checkerboard elsewhere.
+* ==================================================================================================
+* sense_path.sp: bit-line differential at sense enable, whole core
+* ==================================================================================================
+* benches/sense.py puts $SIGNOFF_HEADER and $SIGNOFF_NETLIST ahead of this file, so colslice is
+* the netlist's (ngspice keeps the first definition). The controller's outputs are ideal.
 .include ../spice/sram_core.spice
 
 VHALF vhalf 0 {vdd/2}

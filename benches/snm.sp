@@ -1,20 +1,10 @@
-tomestore snm: read static noise margin of the bit cell (word line and both bit lines at VDD)
-* Row read_snm: snm.snm_mv >= 60 mV at every corner at 1.08 V, 200 fixed-seed mismatch samples.
-* signoff supplies the models (with mismatch per sample), .temp, .param vdd and the cell bitcell.
-*
-* Method (Seevinck's rotated axes, done by the circuit itself):
-*  The largest square in a lobe of the butterfly has its diagonal on a 45-degree line y = x + c
-*  (x = Q, y = QB), one corner on each transfer curve. For every offset c the cell is solved twice:
-*   pass A: Q is forced to V(QB) - c (ideal VCVS onto the inner node); QB is the cell's own output
-*           of inverter PU2/PD2 loaded by access PG2, so Q_A(c) is where curve QB = f(Q) meets the line;
-*   pass B: QB is forced to V(Q) + c; Q is the cell's own output of PU1/PD1 loaded by PG1,
-*           so Q_B(c) is where curve Q = g(QB) meets the line.
-*  Both curves are monotone falling, so each line meets each once. The square's side along x is
-*  d(c) = Q_A(c) - Q_B(c): positive in the lobe with Q low (c > 0), negative in the other.
-*  SNM = min( max over c>0 of d, max over c<0 of -d ). The forcing source is switched in and out by
-*  a series resistor (1 mOhm on, 1 TOhm off), so both passes use the same instance and so the same
-*  mismatch draw of the cell's six devices; the source reaches the subcircuit's inner node by its
-*  flattened name xc.q / xc.qb.
+* ==================================================================================================
+* snm.sp: read static noise margin of the bit cell
+* ==================================================================================================
+* Seevinck's rotated axes, solved by the circuit: for each offset c of the line QB = Q + c the
+* cell is solved with Q forced (pass A) and with QB forced (pass B); d(c) = Q_A - Q_B is the
+* square's side. A series resistor (1 mOhm or 1 TOhm) switches the forcing source, so both
+* passes use the same mismatch draw of the six devices.
 .include ../spice/bitcell.spice
 
 VDD vdd 0 {vdd}

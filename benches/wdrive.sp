@@ -1,8 +1,8 @@
-* wdrive: the level at which the write driver holds a written-low bit line (design review R5, the
-* write_margin row's bound). One column slice writes a 0 into BL0 (DIN low, WDEN and Y0 high); one
-* cell on BL0 with its word line on and Q held at VDD by an ideal source, so that its access device
-* draws the largest current that a write can meet. bl_low_mv is BL0 there; dl_low_mv is the data
-* line, the driver's own share.
+* ==================================================================================================
+* wdrive.sp: write driver's low bit-line level
+* ==================================================================================================
+* The cell's Q is held at VDD by an ideal source, so its access device draws the largest
+* current a write can meet.
 VDD vdd 0 {vdd}
 VWD wden 0 {vdd}
 VY0 y0 0 {vdd}

@@ -1,14 +1,8 @@
-* wmargin: write margin of the bit cell, 200 cells each with its own mismatch draw (design review
-* R5). Word line and BL at VDD, every cell holding Q low (by .ic), then BLB ramped from VDD to VSS;
-* a cell is written where its storage nodes cross (QB falls below Q), and its flip level is the
-* BLB voltage there. The figure wm_min_mv is the lowest flip level of the 200 cells: the cell that
-* needs its bit line pulled lowest. A cell that never flips voids the measure, and the run fails.
-*
-* The sweep is a slow ramp, not a DC sweep: in one DC sweep of 200 bistable cells, the first flips
-* of a step took Newton's iterations far enough to tip the cells near their own flip level, and
-* 195 of 200 flipped at one step (scratch runs, sf_cold). At 0.54 mV/ns a flipping cell's nodes
-* cross within a few nanoseconds of its flip level, about 1 mV. The bit lines are ideal levels, not
-* driven through a buffer: they are the quantity swept.
+* ==================================================================================================
+* wmargin.sp: write margin of 200 mismatched cells
+* ==================================================================================================
+* A slow ramp, not a DC sweep: in one DC sweep of 200 bistable cells the first flips pulled
+* Newton's iterations far enough to tip most of the others at the same step.
 .include ../spice/bitcell.spice
 .include wmargin_cells.inc
 

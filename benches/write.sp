@@ -1,9 +1,7 @@
-* write: CLK rise at the pin to the written cell's storage node crossing VDD/2 (specification 2.3,
-* write_time), both polarities, on the whole macro with its controller. Word 63 (row 15, column 3:
-* array columns 3, 7, 11, 15 of row 15) is preset to 1010 by .ic and CLK rise 2 writes 0101 over it,
-* so bits 0 and 2 write a 1 (Q rises) and bits 1 and 3 a 0 (Q falls) (benches/stimulus.py,
-* write_path). The figure is the slowest bit of either polarity. t_lead_ps is WLEN's rise after the
-* last A_Q bit settles (design review O4).
+* ==================================================================================================
+* write.sp: write time from the CLK pin, both polarities
+* ==================================================================================================
+* Word 63 is preset to 1010 and written with 0101 once.
 .include ../spice/tomestore.spice
 .include stim_write.inc
 

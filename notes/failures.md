@@ -216,11 +216,18 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
 - **A control-block variable that swallowed a node name.** In an ngspice `.control` block,
   `$b.dl` is read as a variable named `b.dl`; the node lists of benches/read.sp are written out in
   full.
-- **Bit lines above VDD on the drawn slice (open).** Symptom: rail_excursion 204.5 mV at ss -40 C
-  1.32 V (bound 200). Cause: BL3 and BLB3 rise together to 1.52 V, 1.1 ns after the CLK rise, as the
-  column select Y3 rises beside BLB3 in the drawn tracks while the loads are already off; on the
-  schematic the same read gave 75 mV. Not fixed yet (signoff/pending). Run: read, ss_cold -40 C
-  1.32 V, extracted, with each node's maximum printed (scratch copy of the deck).
+- **Bit lines above VDD on the drawn slice.** Symptom: rail_excursion 204.5 mV at ss -40 C
+  1.32 V and 206.2 mV at sf -40 C 1.32 V (bound 200, run C1). Cause: BL3 and BLB3 rise together to
+  1.52 V, 1.1 ns after the CLK rise, as XL3 rises beside BL3 and the column select Y3 beside BLB3 in
+  the drawn tracks while the loads are already off (extracted coupling 2.65 fF and 2.17 fF); on the
+  schematic the same read gave 75 mV. Fix: the bit-line trunks close up on the column's middle
+  track (a line that does not move in a read) and XL and Y move away from them, so their space
+  grows from 0.26 to 0.36 um (layout/colslice.py, SHIFT). Run: read at sf -40 C 1.32 V and tt -40 C
+  1.32 V, extracted (W1): 159.5 and 155.4 mV (notes/attempts/rail_excursion.md, attempt 2).
+- **A control-block index read as a variable's.** Symptom: with per-bit expected values
+  `e$k[$b]`, the read bench printed dout_close_pct and sao_low_pct as vectors and a setup of
+  -264 ps. Cause: ngspice took `$k[$b]` as an element of the variable k. Fix: the vector is copied
+  first (`let enow = e$k`) and indexed as `enow[$b]`. Run: read, tt, five points (W2).
 
 ## Bench economy and CI's time (design review R6)
 
@@ -239,3 +246,15 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   read ran to 5.5 ns, and with chains C to E longer and the slice drawn, CAPT falls later than
   that at the slowest point. Fix: the read runs to 8 ns. Run: sense at the ss process, 4 points
   (S7): 21.5 to 28.5 sigma, 23.2 at ss 85 C 1.08 V.
+- **CI's time, second round.** Symptom: C1 took 4,532 s with the five function runs at 55 to 59
+  minutes each. Cause: every whole-macro bench costs about 0.15 s of CPU a time point, spent in the
+  compact models of about 2,700 devices, and the 20-point benches alone took about 270 core-minutes
+  beside the function runs. Fix: the read bench makes two reads whose bits see all four histories
+  (1 after 0, 0 after 1, 1 after 1, 0 after 0) instead of four reads, 110 ns instead of 150
+  (t_read at tt -40 C 1.32 V 1.8181 against 1.8134 ns, the same drawn slice); the write bench
+  writes 0101 over 1010 once, so both polarities come from one write, 90 ns instead of 130
+  (t_write at tt -40 C 1.32 V 1.2792 against 1.2775 ns); the sense bench's offset sweep takes 4 mV
+  steps instead of 1 mV, with each trip interpolated (sigma from the same sweeps of run S8 taken at
+  every fourth point: 10.604 against 10.613, 11.040 against 11.035, 11.323 against 11.316, 11.925
+  against 11.931 mV at the four tt points). Runs: read and write at tt (W2), sense at tt (S8).
+
