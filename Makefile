@@ -87,7 +87,7 @@ signoff: ctrl $(SLICE_GDS)
 	signoff run $(CONFIG)
 
 # every configuration in signoff/ runs, even when one of them fails
-CONFIGS := $(CONFIG) signoff/colslice.toml
+CONFIGS := signoff/colslice.toml $(CONFIG)
 test: ctrl $(SLICE_GDS) test-ctrl-rtl test-ctrl-gl test-rules
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
