@@ -4,6 +4,7 @@
 #   make ctrl        the controller's standard-cell netlist (build/ctrl.v, build/ctrl.spice)
 #   make stimulus    the benches' generated PWL and .ic includes (committed, from benches/stimulus.py)
 #   make layout      the drawn column slice (build/layout/colslice.gds) and its picture
+#   make flow        the controller through OpenROAD and the kit's DRC (flow/, in build/flow)
 #   make sim BENCH=read CORNER=ss_cold   one bench at one corner while designing
 #   make gates       the design review's long whole-macro gates (address, half-select) at tt, outside
 #                    CI; writes notes/gates.txt, the recorded result
@@ -55,6 +56,12 @@ test-ctrl-gl: build/ctrl.v build/sg13g2_stdcell_icarus.v
 	iverilog -g2012 -DGL -o build/tb_ctrl_gl.vvp $(CTRL_CELLV)/sg13g2_udp.v \
 	    build/sg13g2_stdcell_icarus.v build/ctrl.v tests/ctrl/ctrl_gl.sv tests/ctrl/tb_ctrl.sv
 	vvp -n build/tb_ctrl_gl.vvp
+
+# ---- controller through OpenROAD (flow/run.sh; the bench `flow` runs it in its own folder) -------
+.PHONY: flow
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
 
 # ---- drawn column slice ---------------------------------------------------------------------------
 # The kit's PCells need its KLayout Python path; the script adds it from PDK_ROOT.

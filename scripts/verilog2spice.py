@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""verilog2spice.py: turn a yosys gate netlist of sg13g2_stdcell cells into one SPICE file.
+"""verilog2spice.py: turn a gate netlist of sg13g2_stdcell cells into one SPICE file.
 
     verilog2spice.py NETLIST.v KIT.spice OUT.spice --top ctrl --ports "CLK RST_N ... VDD VSS"
 
@@ -9,11 +9,13 @@ kit subckts it uses, so a deck needs one .include. Supply pins VDD and VSS of ev
 the top's VDD and VSS. A cell pin the netlist leaves open (an unused Q_N) gets a net of its own.
 
 Port names: a bus bit NAME[i] becomes NAMEi, with the two core buses renamed as the macro's port
-list writes them (A_Q -> AQ, DIN_Q -> DQ). The --ports list fixes the order and must name exactly
-the netlist's ports plus VDD and VSS.
+list writes them (A_Q -> AQ, DIN_Q -> DQ). A bus port (the routed netlist of flow/ keeps them) is
+taken bit by bit from its declaration. The --ports list fixes the order and must name exactly the
+netlist's port bits plus VDD and VSS.
 
 The input must be flat and structural: cell instances only, no `assign` (the synthesis script
-removes them with insbuf), no constants (hilomap ties them to tie cells).
+removes them with insbuf), no constants (hilomap ties them to tie cells). It is the yosys netlist
+of `make ctrl` or the routed netlist of the flow (6_final.v, which has no fill cells).
 """
 
 import argparse
@@ -35,8 +37,22 @@ def tokenize(text):
     return [t[1:] if t.startswith("\\") else t for t in tok.findall(text)]
 
 
+def bus_widths(text, top):
+    """{port: (msb, lsb)} of the top module's vector port declarations."""
+    body = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(top), text, re.S)
+    widths = {}
+    if body:
+        for msb, lsb, names in re.findall(r"\b(?:input|output|inout)\s*\[\s*(\d+)\s*:\s*(\d+)\s*\]([^;]*);",
+                                          body.group(1)):
+            for name in names.replace(",", " ").split():
+                widths[name.lstrip("\\")] = (int(msb), int(lsb))
+    return widths
+
+
 def parse_netlist(path, top):
-    toks = tokenize(strip_comments(open(path).read()))
+    text = strip_comments(open(path).read())
+    widths = bus_widths(text, top)
+    toks = tokenize(text)
     i = 0
     ports, cells = [], []
     while i < len(toks):
@@ -52,7 +68,11 @@ def parse_netlist(path, top):
             assert toks[j] == "(", "module header"
             j += 1
             while toks[j] != ")":
-                if toks[j] != ",":
+                if toks[j] in widths:
+                    msb, lsb = widths[toks[j]]
+                    step = 1 if msb >= lsb else -1
+                    ports += ["%s[%d]" % (toks[j], bit) for bit in range(lsb, msb + step, step)]
+                elif toks[j] != ",":
                     ports.append(toks[j])
                 j += 1
             j += 2  # ) ;
@@ -164,7 +184,7 @@ def main():
 
     out = []
     out.append("* GENERATED FILE, do not edit: written by scripts/verilog2spice.py from %s" % a.netlist)
-    out.append("* (yosys gate netlist of rtl/ctrl.sv, sg13g2_stdcell). Cell pins in the kit SPICE order")
+    out.append("* (gate netlist of rtl/ctrl.sv, sg13g2_stdcell). Cell pins in the kit SPICE order")
     out.append("* of %s; the kit subckts used follow the top cell." % a.kit.split("libs.ref/")[-1])
     count = {}
     body = []

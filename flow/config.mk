@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------------------------
+# config.mk: ORFS settings of the controller, ihp-sg13g2
+# ------------------------------------------------------------------------------------------------
+# Read by $(FLOW_HOME)/Makefile through flow/run.sh, which sets TOMESTORE to the project's root.
+
+# ---- design -------------------------------------------------------------------------------------
+export DESIGN_NAME     = ctrl
+export DESIGN_NICKNAME = ctrl
+export PLATFORM        = ihp-sg13g2
+export VERILOG_FILES   = $(TOMESTORE)/rtl/ctrl.sv
+export SDC_FILE        = $(TOMESTORE)/flow/constraint.sdc
+export CTRL_SDC        = $(SDC_FILE)
+
+# The clock gates and output buffers of rtl/ctrl.sv are kit cells under this define.
+export VERILOG_DEFINES = -D SYNTHESIS
+
+# ---- Liberty, the kit's own ---------------------------------------------------------------------
+KIT_LIB               := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES   = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export LIB_FILES       = $(TYP_LIB_FILES)
+
+# ---- floorplan ----------------------------------------------------------------------------------
+export CORE_UTILIZATION  = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2.0
+export PDN_TCL           = $(TOMESTORE)/flow/pdn.tcl
+
+# The platform's own tracks miss the cells' grid.
+export MAKE_TRACKS       = $(TOMESTORE)/flow/tracks.tcl
+export FASTROUTE_TCL     = $(TOMESTORE)/flow/fastroute.tcl
+
+# ---- placement ----------------------------------------------------------------------------------
+# Timing-driven placement first removes every buffer, the RTL's sized output buffers too. At a
+# 20 ns period placement needs no timing drive, so it is off, and only the inputs get port buffers.
+export PLACE_DENSITY     = 0.70
+export GPL_TIMING_DRIVEN = 0
+export BUFFER_PORTS_ARGS = -inputs
+
+# ---- clock tree and repair ----------------------------------------------------------------------
+# Liberty's fanout limit of 8 binds the tree's leaves too.
+export CTS_CLUSTER_SIZE  = 8
+export CTS_BUF_DISTANCE  = 100
+export HOLD_SLACK_MARGIN = 0.1
+
+# Port budgets follow the built tree: the SDC is read again after CTS, then timing is repaired.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(TOMESTORE)/flow/post_cts.tcl
+
+# No decap cells. Placed before detailed routing, fill cells alone are clean.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
