@@ -45,8 +45,10 @@ the array, word lines and bit lines outside the slice carry estimated wire capac
 ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); **S6** are
 `signoff sim` runs of the read bench at the ff and ss processes on the same circuits; **S7** are
 `signoff sim` runs of the sense bench at all five processes with that window, on the same circuits;
-**G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md).
-`signoff/pending` lists what is not met or not built.
+**G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md);
+**F1** is `signoff sim signoff/tomestore.toml flow` on commit 81ae388 (the controller through
+OpenROAD, then the read bench at tt on its routed netlist). `signoff/pending` lists what is not
+met or not built.
 
 The rows of the specification are listed below.
 
@@ -62,7 +64,10 @@ The rows of the specification are listed below.
 | pd_current: core in power-down, CLK running | <= 1.0 uA | 0.752 uA | ff_hot | C1 |
 | avg_current: 50 MHz, read and write alternating | <= 150 uA | 127.3 uA: core 98.2, controller 29.1 | tt | C1 |
 | read_energy (stretch): over every column's loads on | <= 0.5 | 0.211 | tt | C1 |
-| model_read, ctrl_icarus, ctrl_verilator, flow_setup, flow_hold, flow_drc | | not built yet (pending) | | |
+| flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.97 ns | no corner | F1 |
+| flow_hold: worst hold slack, fast Liberty (1.32 V, -40 C), routed | >= 0 ns | 0.104 ns (CKO's rise against the registers' clock) | no corner | F1 |
+| flow_drc: the kit's KLayout decks on the controller's GDS | 0 | 0 | no corner | F1 |
+| model_read, ctrl_icarus, ctrl_verilator | | not built yet (pending) | | |
 
 The project's own rows (design review) are listed below.
 
@@ -110,11 +115,24 @@ on a rail by .ic (a fixed random power-up pattern of benches/stimulus.py, with e
 words on top), and the latches start reset: a bistable left to the operating point sits at its
 metastable point and stopped the transient when it tipped.
 
+**Controller layout.** The controller goes through the OpenROAD flow scripts on the kit's
+platform (flow/), timed at the kit's slow and fast Liberty with 5 % derates, inputs 10 ns before
+the CLK rise and 50 fF on each output but RDY (20 fF). It is routed without a violation on a
+49.96 x 49.96 um die (2,496 um2), with 1,337 um2 of cells at 71 % use and a supply grid of Metal1
+rails and TopMetal1 straps. The clock tree puts delay buffers ahead of CKO's clock gate so that CKO
+rises with the gated registers, and CKO reaches the core later than from the synthesised netlist.
+At tt, the read bench with the routed netlist gives a WLEN lead over A_Q of 492 ps (333 ps with the
+synthesised one) and a read access of 2.61 ns (2.33 ns). The other rows still simulate the
+synthesised netlist, without the tree. The flow reports the controller's library leakage as 47.9 nW
+at the fast Liberty (36 nA at 1.32 V and -40 C) and 87.7 nW at the slow one (81 nA at 1.08 V and
+125 C). The kit's density rules are not run on the block, since they hold over a whole die.
+
 ## Set-up
 
 The machine needs ngspice 45, Yosys (with its ABC), Icarus Verilog, Magic, Netgen, KLayout with its
-Python module, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default)
-and **signoff**, the project's sign-off tool (on PATH). `.ci/run` installs the Debian packages it
+Python module, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by
+default), Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default) and
+**signoff**, the project's sign-off tool (on PATH). `.ci/run` installs the Debian packages it
 needs and checks for the rest.
 
     make func     # the main job: the whole-macro function bench at the typical corner
@@ -131,7 +149,8 @@ The design review's address and half-select gates are whole-macro runs of 37 to 
 run outside CI, by `make gates`, so that CI stays inside its hour, and their last result is
 recorded in notes/gates.txt with the commit it ran on.
 
-Other targets: `make ctrl` (the controller's netlist in build/), `make layout` (the slice's GDS in
+Other targets: `make ctrl` (the controller's netlist in build/), `make flow` (the controller
+through OpenROAD and the kit's DRC, in build/flow), `make layout` (the slice's GDS in
 build/layout/ and its picture doc/colslice_layout.png), `make stimulus` (the benches' generated
 PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block benches at the
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
@@ -143,6 +162,7 @@ designing).
 |---|---|
 | spice/ | the macro's blocks, one hand-written subcircuit a file |
 | rtl/ctrl.sv | the power-down and wake sequencer |
+| flow/ | the controller's OpenROAD flow: settings, constraints, supply grid, run and report scripts |
 | scripts/ | the controller's synthesis script and its SPICE writer |
 | benches/ | the ngspice decks of every row, their post scripts and the stimulus generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
