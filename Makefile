@@ -1,8 +1,4 @@
-# ==================================================================================================
-# Makefile: tomestore views, tests and sign-off
-# ==================================================================================================
-# Only the last line SIGNOFF PASS of `signoff run` (on PATH) is signed off.
-SHELL      := /bin/bash
+# ===========================================================================================SHELL      := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 CONFIG     := signoff/tomestore.toml
@@ -47,6 +43,12 @@ test-ctrl-gl: build/ctrl.v build/sg13g2_stdcell_icarus.v
 	iverilog -g2012 -DGL -o build/tb_ctrl_gl.vvp $(CTRL_CELLV)/sg13g2_udp.v \
 	    build/sg13g2_stdcell_icarus.v build/ctrl.v tests/ctrl/ctrl_gl.sv tests/ctrl/tb_ctrl.sv
 	vvp -n build/tb_ctrl_gl.vvp
+
+# ---- controller through OpenROAD (flow/run.sh; the bench `flow` runs it in its own folder) -------
+.PHONY: flow
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
 
 # ---- drawn column slice ---------------------------------------------------------------------------
 # The kit's PCells need its KLayout Python path; the script adds it from PDK_ROOT. PYTHON_EXE is
