@@ -17,7 +17,7 @@ not see a fault. *Low* is a cost in power, area or run time within the limits.
 Runs are named as in the README. C1 is the complete ``.ci/run`` of commit 925a6e0 from a clean
 clone; S6 and S7 are ``signoff sim`` runs of the read and sense benches on the same circuits; G1 is
 ``make gates``; F1 is ``signoff sim`` of the bench flow (the routed controller) on commit 81ae388,
-and R1 the read bench at tt on commit 24582fb. Reports and run
+and W0 the read bench at tt on commit 24582fb. Reports and run
 folders are under ``build/`` and are not committed.
 
 2. Findings on the plan
@@ -63,7 +63,7 @@ the budgets (B). The table lists their findings.
      - Chain A starts at CKO, made by the same kind of clock gate as the flops' clocks.
      - Rows wlen_lead_read and wlen_lead_write (at least 150 ps, 20 points): 233.6 and 234.6 ps least (C1).
        On the routed controller, the read bench at tt: 492.4 ps (F1), against 333.4 ps with the
-       synthesised netlist (R1).
+       synthesised netlist (W0).
    * - M1
      - In power-down the controller's flops kept taking the 50 MHz clock (about 23 uA).
      - medium

@@ -47,7 +47,7 @@ ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); 
 `signoff sim` runs of the sense bench at all five processes with that window, on the same circuits;
 **G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md);
 **F1** is `signoff sim signoff/tomestore.toml flow` on commit 81ae388 (the controller through
-OpenROAD, then the read bench at tt on its routed netlist), and **R1** is `signoff sim
+OpenROAD, then the read bench at tt on its routed netlist), and **W0** is `signoff sim
 signoff/tomestore.toml read --corner tt` on commit 24582fb, the same bench on the synthesised
 netlist. `signoff/pending` lists what is not met or not built.
 
@@ -132,7 +132,7 @@ the CLK rise and 50 fF on each output but RDY (20 fF). It is routed without a vi
 rails and TopMetal1 straps. The clock tree puts delay buffers ahead of CKO's clock gate so that CKO
 rises with the gated registers, and CKO reaches the core later than from the synthesised netlist.
 At tt, the read bench with the routed netlist gives a WLEN lead over A_Q of 492 ps and a read
-access of 2.61 ns (F1), against 333 ps and 2.33 ns with the synthesised one (R1). The other rows still simulate the
+access of 2.61 ns (F1), against 333 ps and 2.33 ns with the synthesised one (W0). The other rows still simulate the
 synthesised netlist, without the tree. The flow reports the controller's library leakage as 47.9 nW
 at the fast Liberty (36 nA at 1.32 V and -40 C) and 87.7 nW at the slow one (81 nA at 1.08 V and
 125 C). The kit's density rules are not run on the block, since they hold over a whole die.
