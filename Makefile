@@ -74,6 +74,15 @@ rules: $(SLICE_GDS)
 test-rules:
 	$(PYTHON_EXE) tests/test_rules.py
 
+# four slices abutted at the core's pitch, a test layout for DRC at the slice boundaries
+ROW_GDS    := build/layout/colrow.gds
+
+.PHONY: colrow
+colrow: $(ROW_GDS)
+
+$(ROW_GDS): $(SLICE_GDS) layout/colrow.py
+	$(PYTHON_EXE) layout/colrow.py $(SLICE_GDS) $@
+
 # ---- benches' generated includes ---------------------------------------------------------------
 stimulus:
 	python3 benches/stimulus.py benches
