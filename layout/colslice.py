@@ -22,6 +22,8 @@ VIA     = 0.19
 END     = 0.145         # stub and wire end beyond a via centre
 EDGE    = 0.36          # row's last Metal1 to a channel's first level
 CLEAR   = 0.39          # stub pitch that Metal1 spacing needs
+PSD_GAP = 0.31          # pSD space, pSD.b
+SIDES   = (-WIDTH, 0.0, WIDTH)  # this slice and its two neighbours
 
 # ---- devices -------------------------------------------------------------------------------------
 # (name, kind, w, l, left, gate, right): left and right are the PCell's pads; a tap has only left
@@ -247,7 +249,8 @@ for row in rows:
 # level, and a Via2 onto its net's Metal3 trunk where the net reaches more than one channel.
 def levels_for(upper, lower, full):
     """Levels of a channel, top first, each [(x0, x1, net)]: a net above any net whose lower stub
-    stands within CLEAR of its upper stub, upper-row nets first, spans packed left to right."""
+    stands within CLEAR of its upper stub, upper-row nets first, spans packed left to right and
+    clear of the abutted neighbours' spans on the level too."""
     xs = {}
     for net, x in upper + lower:
         xs.setdefault(net, []).append(x)
@@ -255,8 +258,9 @@ def levels_for(upper, lower, full):
     for net, points in xs.items():
         points = points + ([TRUNK[net]] if net in TRUNK else [])
         x0, x1 = (0.0, WIDTH) if net in full else (min(points) - END, max(points) + END)
-        if x1 - x0 < 0.70:                               # Metal2 area
-            x0, x1 = (x0 + x1) / 2 - 0.35, (x0 + x1) / 2 + 0.35
+        if x1 - x0 < 0.70:                               # Metal2 area, inside the slice
+            middle = min(max((x0 + x1) / 2, 0.35), WIDTH - 0.35)
+            x0, x1 = middle - 0.35, middle + 0.35
         spans[net] = (x0, x1)
     above = {n: {a for a, xa in upper for b, xb in lower
                  if b == n and a != n and abs(xa - xb) < CLEAR} for n in xs}
@@ -271,7 +275,8 @@ def levels_for(upper, lower, full):
         level = []
         for net in ready:
             x0, x1 = spans[net]
-            if all(x1 + 0.25 <= a or b + 0.25 <= x0 for a, b, _ in level):
+            if all(x1 + 0.25 <= a + s or b + s + 0.25 <= x0
+                   for a, b, _ in level for s in SIDES):
                 level.append((x0, x1, net))
         placed |= {n for *_, n in level}
         levels.append(sorted(level))
@@ -376,13 +381,17 @@ for x, runs in spans.items():
 
 # ---- wells and implants --------------------------------------------------------------------------
 # One pSD band over each run of PMOS in a row: the PCells' own pSD would leave 0.21 um notches.
+# A band closer to the slice edge than pSD.b runs to it, to merge with the neighbour's band.
 for (name, gate_side, placed, height, *_), base in zip(rows, row_y):
     run = []
     for device, x in placed + [(None, None)]:
         if device and device[1] == "pmos":
             run.append((x, x + pcell(*device[1:4]).dbbox_per_layer(ACTIV).width()))
         elif run:
-            box(PSD, run[0][0] - 0.18, base - 0.30, run[-1][1] + 0.18, base + height + 0.30)
+            x0, x1 = run[0][0] - 0.18, run[-1][1] + 0.18
+            x0 = min(x0, 0.0) if x0 < PSD_GAP else x0
+            x1 = max(x1, WIDTH) if x1 > WIDTH - PSD_GAP else x1
+            box(PSD, x0, base - 0.30, x1, base + height + 0.30)
             run = []
 
 # N-well over each run of rows that hold PMOS or N taps, its edges halfway to the next row's Activ

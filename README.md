@@ -89,7 +89,10 @@ The project's own rows (design review) are listed below.
 The drawn slice (signoff/colslice.toml) is DRC-clean in the kit's KLayout deck and LVS-matched in
 netgen, 11.52 x 60.72 um (709 um2) at a 2.88 um bit-cell pitch, and its own row (SE to SAO on a
 read 0, at most 1.0 ns) is met at tt, ss_cold and ff_hot (C1). Its picture is
-doc/colslice_layout.png.
+doc/colslice_layout.png. Four slices abutted at the core's 11.52 um pitch (`make colrow`, a test
+layout build/layout/colrow.gds, never committed) are clean in the same deck, run by hand: only the
+full-width Metal2 levels of VDD, VSS, PRE, PARKW, SE, WDEN and Y0 to Y3, the N-well and the pSD
+bands that end within pSD.b of an edge join the neighbour.
 
 Two of the kit's rules are also measured on the slice by the project's own script
 (layout/rules.py, `make rules`). Every part of its N+ area outside a well lies within
@@ -162,7 +165,8 @@ recorded in notes/gates.txt with the commit it ran on.
 
 Other targets: `make ctrl` (the controller's netlist in build/), `make flow` (the controller
 through OpenROAD and the kit's DRC, in build/flow), `make layout` (the slice's GDS in
-build/layout/ and its picture doc/colslice_layout.png), `make stimulus` (the benches' generated
+build/layout/ and its picture doc/colslice_layout.png), `make colrow` (four slices abutted, in
+build/layout/colrow.gds), `make stimulus` (the benches' generated
 PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block benches at the
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
 designing).
