@@ -1,37 +1,13 @@
 `timescale 1ns/1ps
-// ctrl: power-down and wake sequencer of tomestore (architecture, section 5).
-//
-// States, moved at each CLK rise, held in two flops whose outputs are the PARK and RDY pins:
-//   PARKED  PARK=1 RDY=0   (reset state)
-//   WAKE    PARK=0 RDY=0   entered at E0, the edge that samples PD low while PARKED
-//   READY   PARK=0 RDY=1   entered at E1, the next edge, if PD is still low
-//   PD high at an edge in WAKE or READY -> PARKED at that edge.
-// Encoding: park_q = PD as sampled at the last edge; rdy_q = PD low at this edge and at the last
-// one. So next park = PD and next rdy = !PD & !park_q: no decode between flop and pin.
-//
-// Access: ACC = CE & RDY(before the edge) & !PD, registered. A_Q, DIN_Q and WE_Q load only at an
-// edge that accepts an access and hold otherwise.
-//
-// Power-down: every flop but the two state flops is behind a latch clock gate (sg13g2_lgcp_1):
-//   gate G1 (enable RDY): ACC. It still fires at the edge that samples PD high (RDY was 1), which
-//                         clears ACC; while RDY is low ACC is 0 and holds.
-//   gate G2 (enable CE & !PD & RDY): A_Q, DIN_Q, WE_Q (enable flops without a feedback mux).
-// The bus inputs reach the flops' D pins through an AND with RDY, so with RDY low neither a running
-// CLK nor a moving A, DIN, WE or CE toggles a node inside: only the state flops see the clock.
-//
-// Reset: RST_N low clears every flop at once (PARKED, ACC = 0, A_Q = DIN_Q = WE_Q = 0), no
-// synchroniser: its release is timed like any input (10 ns before a CLK rise), so the first edge
-// after release samples PD and RDY follows the PD rule after reset too.
-//
-// CKO: the core's timing-chain clock, from a clock gate of its own with its enable tied high, the
-// same cell as the one feeding the A_Q flops, so CKO carries the flops' insertion delay over
-// process, supply and temperature (design review O4).
-//
-// Outputs are driven through buffers (ctrl_obuf): the flop outputs see one gate load each, and
-// the pins drive up to ~50 fF of core gates (RDY 20 fF).
-//
-// Synthesis (`define SYNTHESIS): the helper modules below instantiate the kit's cells directly;
-// otherwise they are behavioural, for the RTL simulations (Icarus, Verilator).
+// =================================================================================================
+// ctrl.sv: power-down and wake sequencer of tomestore
+// =================================================================================================
+// Only the two state flops see the free-running CLK. Every other flop is behind a latch clock gate,
+// and the bus reaches their D pins through an AND with RDY, so a parked controller toggles nothing
+// else. RST_N has no synchroniser: its release is timed like any input. CKO comes from a clock gate
+// of its own with its enable tied high, the same cell as the A_Q flops' gate, so it carries their
+// insertion delay (design review O4). Under `define SYNTHESIS the helper modules below instantiate
+// the kit's cells directly.
 
 `default_nettype none
 
@@ -52,6 +28,8 @@ module ctrl (
     output wire       RDY
 );
     // ---- sequencer: the only flops on the free-running CLK -------------------------------------
+    // park_q is PD as sampled at the last edge; rdy_q is PD low at this edge and the last, so RDY
+    // rises at the first edge after the one that samples PD low, with no decode before the pins
     logic park_q, rdy_q;
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
