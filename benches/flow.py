@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # flow.py: controller through OpenROAD, then a read on it
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # A command bench: it must exit non-zero when the flow, its DRC or the read fails, and takes every
 # figure from a report that the tools wrote in $SIGNOFF_DIR.
 import json

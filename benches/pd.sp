@@ -35,7 +35,7 @@ CD2 DOUT2 0 20f
 CD3 DOUT3 0 20f
 
 .save i(VDD) v(VDD)
-.tran 0.5n 400n
+.tran 0.5n 400n 0 2n
 .control
 run
 meas tran iavg avg i(VDD) from=200n to=400n

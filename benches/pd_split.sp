@@ -49,7 +49,7 @@ CD3 DOUT3 0 20f
 
 .save i(VDDTIM) i(VDDROW) i(VDDCOL) i(VDDARR) i(VDDS0) i(VDDS1) i(VDDS2) i(VDDS3)
 + i(VDDL0) i(VDDL1) i(VDDL2) i(VDDL3)
-.tran 0.5n 400n
+.tran 0.5n 400n 0 2n
 .control
 run
 meas tran itim avg i(VDDTIM) from=200n to=400n

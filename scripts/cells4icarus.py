@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""cells4icarus.py: the kit's sg13g2_stdcell Verilog models in a form Icarus Verilog compiles.
+# ==================================================================================================
+# cells4icarus.py: kit cell models in a form Icarus compiles
+# ==================================================================================================
+"""Usage: cells4icarus.py KIT/sg13g2_stdcell.v OUT.v
 
-    cells4icarus.py KIT/sg13g2_stdcell.v OUT.v
-
-Icarus rejects the models' specify blocks (ifnone with edge-sensitive paths), and without them
-the delayed_* nets that $setuphold/$recrem drive stay undriven. This drops every specify block
-and drives each delayed_X straight from its pin X (zero-delay functional models), so a gate
-netlist of the controller can run the same testbench as its RTL.
+Icarus rejects the models' specify blocks (ifnone with edge-sensitive paths), and without them the
+delayed_* nets of $setuphold stay undriven: each specify block is dropped and each delayed_X is
+driven from its pin X.
 """
 import re
 import sys

@@ -1,21 +1,11 @@
 #!/usr/bin/env python3
-"""verilog2spice.py: turn a gate netlist of sg13g2_stdcell cells into one SPICE file.
+# ==================================================================================================
+# verilog2spice.py: gate netlist of kit cells to one SPICE file
+# ==================================================================================================
+"""Usage: verilog2spice.py NETLIST.v KIT.spice OUT.spice --top ctrl --ports "CLK RST_N ... VDD VSS"
 
-    verilog2spice.py NETLIST.v KIT.spice OUT.spice --top ctrl --ports "CLK RST_N ... VDD VSS"
-
-The output holds `.subckt TOP <ports>` with one X line per cell, each cell's pins in the order of
-the kit's SPICE subckt (read from KIT.spice, never from the Liberty), then verbatim copies of the
-kit subckts it uses, so a deck needs one .include. Supply pins VDD and VSS of every cell connect to
-the top's VDD and VSS. A cell pin the netlist leaves open (an unused Q_N) gets a net of its own.
-
-Port names: a bus bit NAME[i] becomes NAMEi, with the two core buses renamed as the macro's port
-list writes them (A_Q -> AQ, DIN_Q -> DQ). A bus port (the routed netlist of flow/ keeps them) is
-taken bit by bit from its declaration. The --ports list fixes the order and must name exactly the
-netlist's port bits plus VDD and VSS.
-
-The input must be flat and structural: cell instances only, no `assign` (the synthesis script
-removes them with insbuf), no constants (hilomap ties them to tie cells). It is the yosys netlist
-of `make ctrl` or the routed netlist of the flow (6_final.v, which has no fill cells).
+Cell pins follow the kit's SPICE subckt order, never the Liberty's, and the kit subckts used are
+copied after the top. The input must be flat: cell instances only, no assign, no constants.
 """
 
 import argparse

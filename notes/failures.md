@@ -223,11 +223,11 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   schematic the same read gave 75 mV. Fix: the bit-line trunks close up on the column's middle
   track (a line that does not move in a read) and XL and Y move away from them, so their space
   grows from 0.26 to 0.36 um (layout/colslice.py, SHIFT). Run: read at sf -40 C 1.32 V and tt -40 C
-  1.32 V, extracted (W1): 159.5 and 155.4 mV (notes/attempts/rail_excursion.md, attempt 2).
+  1.32 V, extracted (E4): 159.5 and 155.4 mV (notes/attempts/rail_excursion.md, attempt 2).
 - **A control-block index read as a variable's.** Symptom: with per-bit expected values
   `e$k[$b]`, the read bench printed dout_close_pct and sao_low_pct as vectors and a setup of
   -264 ps. Cause: ngspice took `$k[$b]` as an element of the variable k. Fix: the vector is copied
-  first (`let enow = e$k`) and indexed as `enow[$b]`. Run: read, tt, five points (W2).
+  first (`let enow = e$k`) and indexed as `enow[$b]`. Run: read, tt, five points (E5).
 
 ## Bench economy and CI's time (design review R6)
 
@@ -254,7 +254,7 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   (t_read at tt -40 C 1.32 V 1.8181 against 1.8134 ns, the same drawn slice); the write bench
   writes 0101 over 1010 once, so both polarities come from one write, 90 ns instead of 130
   (t_write at tt -40 C 1.32 V 1.2792 against 1.2775 ns); the sense bench's offset sweep takes 4 mV
-  steps instead of 1 mV, with each trip interpolated (sigma from the same sweeps of run S8 taken at
+  steps instead of 1 mV, with each trip interpolated (sigma from the same sweeps of run S10 taken at
   every fourth point: 10.604 against 10.613, 11.040 against 11.035, 11.323 against 11.316, 11.925
-  against 11.931 mV at the four tt points). Runs: read and write at tt (W2), sense at tt (S8).
+  against 11.931 mV at the four tt points). Runs: read and write at tt (E5), sense at tt (S10).
 

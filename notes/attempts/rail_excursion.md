@@ -27,5 +27,5 @@ read rows' 20 points.
   the least Metal3 space on their other side, so the space from XL to BL and from Y to BLB grows
   from 0.26 to 0.36 um. DRC and LVS still pass.
 - Figure: 159.5 mV at sf -40 C 1.32 V and 155.4 mV at tt -40 C 1.32 V (were 206.2 and 200.8 mV in
-  C1), extracted slice, old read bench (four reads), scratch run W1.
+  C1), extracted slice, old read bench (four reads), scratch run E4.
 - The row is now met at the two worst points of C1; the complete CI run gives all 20 points.
