@@ -10,6 +10,8 @@
 #                    CI; writes notes/gates.txt, the recorded result
 #   make crossings   the blocks' short benches at the crossings of the ranges that no row reaches
 #                    (logs in build/crossings/; results recorded in notes/crossings.md)
+#   make waveforms   the datasheet's timing diagrams (doc/timing_*.png) from short runs at tt
+#   make datasheet RUN=C2 WAVES=W1   doc/datasheet.rst from the reports of a whole sign-off run
 # signoff (on PATH) is the project's sign-off tool; only its last line SIGNOFF PASS is signed off.
 SHELL      := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -97,7 +99,7 @@ signoff: ctrl $(SLICE_GDS)
 
 # every configuration in signoff/ runs, even when one of them fails
 CONFIGS := $(CONFIG) signoff/colslice.toml
-test: ctrl $(SLICE_GDS) test-ctrl-rtl test-ctrl-gl test-rules
+test: ctrl $(SLICE_GDS) test-ctrl-rtl test-ctrl-gl test-rules test-datasheet
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 # ---- the design review's long gates, outside CI (recorded in notes/gates.txt) --------------------
@@ -126,6 +128,24 @@ crossings: ctrl $(SLICE_GDS)
 	signoff sim $(CONFIG) decode --corner ss_cold --at vdd=1.32 --out build/crossings/decode_ss_high | tee build/crossings/decode_ss_high.log
 	signoff sim signoff/colslice.toml slice_sense --corner ff_hot --at vdd=1.08 --out build/crossings/slice_ff_low | tee build/crossings/slice_ff_low.log
 	signoff sim signoff/colslice.toml slice_sense --corner ss_cold --at vdd=1.32 --out build/crossings/slice_ss_high | tee build/crossings/slice_ss_high.log
+
+# ---- datasheet ----------------------------------------------------------------------------------
+# The diagrams come from their own short decks (benches/wave_*.sp), which no row uses, so `signoff
+# run` leaves them out. The datasheet takes every figure from the reports in build/signoff/ of the
+# run named by RUN; DATASHEET_FLAGS may add --ctrl-area, --layout-run or --partial.
+RUN   ?=
+WAVES ?=
+DATASHEET_FLAGS ?=
+
+.PHONY: waveforms datasheet test-datasheet
+waveforms: ctrl $(SLICE_GDS)
+	python3 doc/waveforms.py
+
+datasheet: ctrl
+	python3 doc/datasheet.py --run "$(RUN)" --waves "$(WAVES)" $(DATASHEET_FLAGS)
+
+test-datasheet:
+	python3 tests/test_datasheet.py
 
 clean:
 	rm -rf build

@@ -326,9 +326,28 @@ def pd_clk():
     return s
 
 
+def wake():
+    """The datasheet's power-down and wake diagram: reset, word 0 written with 0101 and word 1 with
+    1010, word 1 read, PD high at four rises with CLK running, then PD low; E0 samples it, RDY
+    rises at E1 and word 0 is read at E2, so every bit of DOUT changes on the first read."""
+    s = Seq("wave_wake")
+    s.arrays = ["xdut.xcore.xarr"]
+    s.preset = {0: ~CB & 0xF, 1: CB}
+    short_reset(s)
+    s.write(0, CB)
+    s.write(1, ~CB & 0xF)
+    s.read(1)
+    s.idle(4, PD=1)
+    s.e0 = len(s.edges)
+    s.idle(2, PD=0)
+    s.read(0)
+    s.idle(1)
+    return s
+
+
 SEQUENCES = {"pd_clk": pd_clk, "address_lo": address_lo, "address_hi": address_hi,
              "halfsel_lo": halfsel_lo, "halfsel_hi": halfsel_hi, "func": function, "avg": average, "energy": energy, "read": read_path,
-             "write": write_path}
+             "write": write_path, "wave_wake": wake}
 
 
 def powerup(preset):

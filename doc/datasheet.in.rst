@@ -1,0 +1,228 @@
+=====================================
+tomestore: 64 x 4 SRAM, IHP SG13G2
+=====================================
+
+1. Description
+==============
+
+tomestore is a 64-word by 4-bit single-port synchronous SRAM hard macro for IHP SG13G2. It runs from
+one supply of 1.08 to 1.32 V over -40 to 85 C with a 50 MHz clock. It is designed to read in at most
+5 ns and to keep its contents through power-down on less than 1 uA, and section 4 gives the figures.
+Every device of the core is an sg13_lv MOS transistor. The power-down and wake sequencer is built
+from the kit's sg13g2 standard cells.
+
+The 256 bits sit in one bank of 16 rows by 16 columns of 6T cells sized to logic design rules.
+A[5:2] selects the row and A[1:0] the column within each bit's group of four, so the four bits of a
+word are four columns apart. The bit lines are precharged by power-down Y-controlled PMOS loads
+(PDYCP). A column's loads conduct only while the clock is low, the word line is off and the column
+is not selected, so no column draws current through its cells during an access. In power-down a park
+pair in every column cuts the loads and holds both bit lines at VSS. Each output bit has its own
+current-mirror sense amplifier and output latch.
+
+The design contains no feedback amplifier and no self-biased block. The sense amplifier's tail is
+switched by SE and its current mirror is open loop, so no stability or start-up figure applies.
+
+The block diagram below shows the controller and the transistor-level core.
+
+::
+
+    CLK RST_N CE WE A[5:0] DIN[3:0] PD                      DOUT[3:0]   RDY
+      |                                                          ^       ^
+    +-v---------------- ctrl (sg13g2 standard cells) -----------+-------+---+
+    | PARKED / WAKE / READY sequencer, enable flops, clock gates while parked |
+    +--+--------+---------+----------+---------+------------------------------+
+       | A_Q    | ACC WE_Q PARK      | DIN_Q   | CKO, RST_N
+    +--v--------v---------v----------v---------v-------- sram_core -----------+
+    | timing   CLKI = CKO or PARK; delay chains: WLEN, CSEN, SE, CAPT; PRE     |
+    |          after the word line falls; PARKW = PARK and word line off       |
+    | rowdec   2-to-4 predecoders, 16 NAND2 + INV word-line drivers            |
+    | coldec   A_Q[1:0] and CSEN -> Y[3:0]                                     |
+    | array    16 x 16 6T bitcells; bit b of column k on array column 4b + k   |
+    | colslice x4: PDYCP load pairs, park pairs, data-line precharge, TG mux,  |
+    |          write driver, current-mirror sense amplifier + restoring stage  |
+    | dout_latch x4: C2MOS latch on CAPT, reset by RST_N, 20 fF pin driver     |
+    +--------------------------------------------------------------------------+
+
+2. Pins
+=======
+
+The macro's pins are listed in the table below. Every input is sampled at the rising edge of CLK,
+except the assertion of RST_N, which acts at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Clock, 50 MHz. An access starts at a rising edge.
+   * - RST_N
+     - input
+     - Reset, active low. Its assertion parks the macro, cancels any access and sets DOUT low at
+       once. Its release is sampled like any other input.
+   * - CE
+     - input
+     - Chip enable. An access is made at a rising edge that samples CE high and PD low while RDY
+       is high.
+   * - WE
+     - input
+     - Write enable. High selects a write, low a read.
+   * - A[5:0]
+     - input
+     - Word address. A[5:2] is the row and A[1:0] the column within each bit's group.
+   * - DIN[3:0]
+     - input
+     - Write data.
+   * - PD
+     - input
+     - Power-down request, active high. The contents are kept while it is high.
+   * - DOUT[3:0]
+     - output
+     - Read data. It holds the last word read through writes, idle cycles and power-down, and is
+       low after reset.
+   * - RDY
+     - output
+     - Ready. Accesses are accepted only while it is high.
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V.
+   * - VSS
+     - ground
+     - 0 V.
+
+3. Operation
+============
+
+3.1 Read
+--------
+
+A read is made at a rising edge of CLK that samples CE high and WE low. The bit lines are precharged
+while CLK is low. At the rising edge the word line and the column select rise, the sense amplifier
+is enabled from a delay chain, and the output latch takes the sensed bit and drives DOUT. DOUT then
+holds until the next read. Figure 1 shows four reads at the typical corner (run @@WAVES@@). The
+first and third reads change every bit of DOUT, and the arrows give their access times in that run.
+
+.. figure:: timing_read.png
+
+   Figure 1. Reads of words 63, 59, 3 and 7. BL3, BLB3 and SE are inside the macro.
+
+3.2 Write
+---------
+
+A write is made at a rising edge of CLK that samples CE and WE high. DIN is written into the
+addressed word, and DOUT keeps its last read value. Figure 2 shows two writes at the typical corner
+(run @@WAVES@@). The arrows give the time from the rising edge to the cell node crossing mid-rail.
+
+.. figure:: timing_write.png
+
+   Figure 2. Writes of 1111 and 0000 into word 63. WL15 and the cell nodes are inside the macro.
+
+3.3 Power-down and wake
+-----------------------
+
+A rising edge of CLK that samples PD high parks the macro, and RDY falls at that edge. The
+controller then cuts every bit-line load, holds the bit lines at VSS, keeps the word lines low and
+stops the clock of the core and of its own access flops. CLK may keep running.
+
+The rising edge that samples PD low is called E0. RDY rises at the next rising edge (E1), and the
+first access is accepted at the edge after it (E2), 40 ns after E0 at 50 MHz. Accesses presented
+while RDY is low are ignored, and so is one presented at the edge that samples PD high. Figure 3
+shows a power-down of four cycles and the first read after it at the typical corner (run @@WAVES@@).
+The arrow gives the time from E0 to the new word on DOUT.
+
+.. figure:: timing_wake.png
+
+   Figure 3. Words 0 and 1 written, word 1 read, four cycles of power-down, then word 0 read
+   at E2. PARK is the controller's output to the core.
+
+3.4 Reset
+---------
+
+RST_N low parks the macro at once, clears any access in progress and sets DOUT low. Its release is
+sampled like any input, so the first rising edge after the release is E0 and the macro wakes as it
+does after power-down. After the release DOUT and RDY are always at a valid logic level.
+
+3.5 Input timing
+----------------
+
+The figures of this datasheet were taken with every input changing 10 ns before the rising edge of
+CLK that samples it and held until 10 ns after it. Each input was driven through a kit buffer
+(sg13g2_buf_1) with 100 ps edges. The recovery and removal times of RST_N are therefore 10 ns.
+Shorter setup, hold, recovery and removal times were not characterised. Each output was loaded with
+20 fF.
+
+4. Electrical characteristics
+=============================
+
+4.1 Corners
+-----------
+
+The transistor-level figures are simulated in ngspice 45 at the corners below. The read access,
+write and sense margin rows are also run at 1.08 and 1.32 V and at -40 and 85 C on each corner's
+process, and a corner's figure is then the worst of those four points. The read noise margin is
+taken at 1.08 V as the lowest of 200 fixed-seed mismatch samples.
+
+@@conditions@@
+
+4.2 Specification
+-----------------
+
+The table below gives every row of the specification with its limit and its figure at each corner.
+An empty cell is a corner at which the row does not apply. The tag says what was simulated. It is
+*extracted* where the bench holds the drawn column slice as extracted from its layout (the rest of
+the core stays schematic with estimated wire loads), *schematic* where the bench holds no drawn
+block, and *model* for rows of the timed SystemVerilog model. The controller's slack and DRC rows
+come from its routed layout in OpenROAD and the kit's KLayout deck. A stretch row is a goal beyond
+the specification.
+
+@@specification@@
+
+4.3 Design margins
+------------------
+
+The design is also held to the margins in the table below. They cover the decoders, the output
+latch, the word line's lead over the address, the excursions of the read path beyond the rails, the
+write margin, the power-down current under mismatch and with the controller, and the drawn slice on
+its own.
+
+@@design@@
+
+4.4 Power-down current with the controller
+------------------------------------------
+
+The power-down row counts the transistor-level core alone. The table below adds the controller's
+leakage, summed from the kit's fast library over the cells of its netlist. That library is
+characterised at -40 C, so its figure is lower than the controller's leakage at 85 C. The last row
+simulates the controller at transistor level with the core and includes the switching of the flops
+that stay clocked in power-down.
+
+@@power_down@@
+
+5. Area and layout
+==================
+
+The area of each part of the macro is given in the table below. Only the column slice is drawn. The
+array is estimated from the slice's column pitch and the row pitch assumed for the bit-line wire
+load. The decoders, the timing block and the output latches are estimated at the drawn slice's area
+per transistor (@@PER_DEVICE@@ um2). The controller's area is that of its routed block.
+
+@@area@@
+
+Figure 4 shows the drawn column slice.
+@@layout_checks@@
+
+.. figure:: colslice_layout.png
+
+   Figure 4. The column slice, 11.52 um wide, four columns of the array.
+
+6. Not run
+==========
+
+@@not_run@@
+
+The array, the decoders, the timing block and the output latches are not drawn, and no figure
+includes their layout parasitics beyond the estimated wire loads. The macro was run at 50 MHz
+only.

@@ -1,0 +1,3 @@
+* The cells of bench snm
+.subckt bitcell A
+.ends
