@@ -428,7 +428,7 @@ def not_run_table(runs):
     body = []
     for run in runs:
         for row, corners, reason in run.not_run:
-            every = len(corners) == len(run.corners_of(row)) > 1
+            every = set(corners) == {corner["name"] for corner in run.corners}
             body.append([about(row), "every corner" if every else ", ".join(corners), reason])
     if not body:
         return ["Every row gave a figure at each of its corners."]
