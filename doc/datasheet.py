@@ -161,14 +161,21 @@ def list_table(header, body, widths):
 
 
 class Run:
-    """One configuration's run: its rows, figures, tags and the reasons of what gave no figure."""
+    """One configuration's run: its rows, figures, tags and the reasons of what gave no figure. A
+    partial run may come from several folders of signoff sim, whose figures are taken together."""
 
-    def __init__(self, config, folder, name, partial, pending, layout_run):
+    def __init__(self, config, folders, name, partial, pending, layout_run):
+        if len(folders) > 1 and not partial:
+            raise Missing("several report folders make a partial run: give --partial")
         self.corners, self.rows = read_config(config)
-        self.values = read_values(folder / "spec" / "values.csv")
-        self.report = read_report(folder, partial)
-        self.reasons = report_reasons(self.report)
-        self.extracted = extracted_benches(folder)
+        self.values, self.reasons, self.extracted = {}, {}, set()
+        for folder in folders:
+            for row, corners in read_values(folder / "spec" / "values.csv").items():
+                for corner, numbers in corners.items():
+                    self.values.setdefault(row, {}).setdefault(corner, []).extend(numbers)
+            self.report = read_report(folder, partial)
+            self.reasons.update(report_reasons(self.report))
+            self.extracted |= extracted_benches(folder)
         self.name, self.partial, self.pending, self.layout_run = name, partial, pending, layout_run
         self.config = Path(config).stem
         self.not_run = []
@@ -329,12 +336,12 @@ def read_area(argument):
     return float(found[-1])
 
 
-def routed_area(argument, macro, folder):
+def routed_area(argument, macro, folders):
     """The controller's routed area and where it came from: the command line, else the run's flow bench."""
     if argument is not None:
         source = "given" if re.fullmatch(r"[-+0-9.eE]+", argument) else f"from {argument}"
         return read_area(argument), f"routed block, {source}"
-    for log in sorted((folder / "spec" / "flow").glob("*/run.log")):
+    for log in sorted(log for folder in folders for log in (folder / "spec" / "flow").glob("*/run.log")):
         if re.search(r"(?m)^\s*die_area_um2\s*=", log.read_text(errors="replace")):
             return read_area(str(log)), f"routed block, run {macro.name}"
     return None, ""
@@ -442,7 +449,8 @@ def main(argv):
     parser.add_argument("--run", required=True, help="name of the run that made the reports, e.g. C2")
     parser.add_argument("--waves", required=True, help="name of the run of `make waveforms` that drew the diagrams")
     parser.add_argument("--layout-run", help="name of the colslice run, if it is not --run")
-    parser.add_argument("--macro", default=f"build/signoff/{MACRO}", help="the macro's report folder")
+    parser.add_argument("--macro", nargs="+", default=[f"build/signoff/{MACRO}"],
+                        help="the macro's report folder, or with --partial several")
     parser.add_argument("--layout", default=f"build/signoff/{SLICE}", help="the slice's report folder")
     parser.add_argument("--ctrl-area", help="the controller's routed area in um2, or a log that prints die_area_um2")
     parser.add_argument("--partial", action="store_true", help="accept a run that left rows out, such as signoff sim")
@@ -452,8 +460,9 @@ def main(argv):
     if not args.run.strip() or not args.waves.strip():
         raise Missing("--run and --waves need a name")
     pending = read_pending(ROOT / "signoff" / "pending")
-    macro = Run(ROOT / "signoff" / f"{MACRO}.toml", ROOT / args.macro, args.run, args.partial, pending, False)
-    layout = Run(ROOT / "signoff" / f"{SLICE}.toml", ROOT / args.layout, args.layout_run or args.run,
+    folders = [ROOT / folder for folder in args.macro]
+    macro = Run(ROOT / "signoff" / f"{MACRO}.toml", folders, args.run, args.partial, pending, False)
+    layout = Run(ROOT / "signoff" / f"{SLICE}.toml", [ROOT / args.layout], args.layout_run or args.run,
                  False, pending, True)
     netlist = ROOT / "build" / "ctrl.v"
 
@@ -462,7 +471,7 @@ def main(argv):
     specified = [row for row in macro.rows if row["name"] in limits]
     own = [row for row in macro.rows if row["name"] not in limits]
     slice_rows = [row for row in layout.rows if row["name"] not in LAYOUT_ROWS]
-    area_table, per_device = area(layout, netlist, *routed_area(args.ctrl_area, macro, ROOT / args.macro))
+    area_table, per_device = area(layout, netlist, *routed_area(args.ctrl_area, macro, folders))
     parts = {
         "conditions": corners_table(macro),
         "specification": rows_table(macro.body(specified, corners), corners),

@@ -77,7 +77,7 @@ config = ROOT / "signoff" / "tomestore.toml"
 corners = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
 def run(partial):
-    return datasheet.Run(config, CASES / "run", "T1", partial, pending, False)
+    return datasheet.Run(config, [CASES / "run"], "T1", partial, pending, False)
 
 def row(macro, name):
     return next(entry for entry in macro.rows if entry["name"] == name)
@@ -101,15 +101,20 @@ check("reason_report", "transient stopped" in reasons["wake_up"], reasons)
 check("tag_model", datasheet.tag({"figure": "model.read_error_pct"}, set(), False) == "model")
 check("tag_layout_run", datasheet.tag({"figure": "slice_sense.t_sense_ns"}, set(), True) == "extracted")
 
-check("routed_given", datasheet.routed_area("2100.5", macro, CASES / "run") == (2100.5, "routed block, given"))
-check("routed_from_run", datasheet.routed_area(None, macro, CASES / "run") == (1234.5, "routed block, run T1"))
-check("routed_none", datasheet.routed_area(None, macro, CASES / "spice") == (None, ""))
+check("routed_given", datasheet.routed_area("2100.5", macro, [CASES / "run"]) == (2100.5, "routed block, given"))
+check("routed_from_run", datasheet.routed_area(None, macro, [CASES / "run"]) == (1234.5, "routed block, run T1"))
+check("routed_none", datasheet.routed_area(None, macro, [CASES / "spice"]) == (None, ""))
 
 whole = run(False)
 refused("row_without_reason", lambda: whole.body([row(whole, "read_access")], corners))
-refused("values_folder_missing", lambda: datasheet.Run(config, CASES / "spice", "T1", False, pending, False))
-refused("report_missing", lambda: datasheet.Run(config, CASES / "run_noreport", "T1", False, pending, False))
-check("report_partial", datasheet.Run(config, CASES / "run_noreport", "T1", True, pending, False).report == {})
+refused("values_folder_missing", lambda: datasheet.Run(config, [CASES / "spice"], "T1", False, pending, False))
+refused("report_missing", lambda: datasheet.Run(config, [CASES / "run_noreport"], "T1", False, pending, False))
+check("report_partial", datasheet.Run(config, [CASES / "run_noreport"], "T1", True, pending, False).report == {})
+refused("folders_whole", lambda: datasheet.Run(config, [CASES / "run", CASES / "run_noreport"], "T1", False,
+                                               pending, False))
+both = datasheet.Run(config, [CASES / "run", CASES / "run_noreport"], "T1", True, pending, False)
+check("folders_merged", sorted(both.values["read_access"]["tt"]) == [2.5, 2.5, 3.25, 3.25]
+      and both.extracted == {"read"}, both.values["read_access"])
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
