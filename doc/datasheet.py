@@ -162,21 +162,23 @@ def list_table(header, body, widths):
 
 class Run:
     """One configuration's run: its rows, figures, tags and the reasons of what gave no figure. A
-    partial run may come from several folders of signoff sim, whose figures are taken together."""
+    partial run may come from several named folders of signoff sim, whose figures are taken together."""
 
-    def __init__(self, config, folders, name, partial, pending, layout_run):
+    def __init__(self, config, folders, partial, pending, layout_run):
         if len(folders) > 1 and not partial:
             raise Missing("several report folders make a partial run: give --partial")
         self.corners, self.rows = read_config(config)
-        self.values, self.reasons, self.extracted = {}, {}, set()
-        for folder in folders:
+        self.values, self.sources, self.reasons, self.extracted = {}, {}, {}, set()
+        for name, folder in folders:
             for row, corners in read_values(folder / "spec" / "values.csv").items():
+                self.sources.setdefault(row, set()).add(name)
                 for corner, numbers in corners.items():
                     self.values.setdefault(row, {}).setdefault(corner, []).extend(numbers)
             self.report = read_report(folder, partial)
             self.reasons.update(report_reasons(self.report))
             self.extracted |= extracted_benches(folder)
-        self.name, self.partial, self.pending, self.layout_run = name, partial, pending, layout_run
+        self.name = " and ".join(dict.fromkeys(name for name, _ in folders))
+        self.partial, self.pending, self.layout_run = partial, pending, layout_run
         self.config = Path(config).stem
         self.not_run = []
 
@@ -190,7 +192,7 @@ class Run:
             if reason:
                 return reason
         if self.partial:
-            return f"run {self.name} did not include it"
+            return f"{'runs' if ' and ' in self.name else 'run'} {self.name} did not include it"
         raise Missing(f"row {row['name']} has no figure in run {self.name} and no reason in the report or "
                       "signoff/pending")
 
@@ -217,8 +219,11 @@ class Run:
             measured = any(cell not in ("", "not run") for cell in figures)
             tagged = tag(row, self.extracted, self.layout_run) if measured else "not run"
             body.append([about(row), UNITS.get(row.get("unit"), row.get("unit", "")), limit(row)] + figures +
-                        [tagged, self.name])
+                        [tagged, self.run_of(row)])
         return body
+
+    def run_of(self, row):
+        return ", ".join(sorted(self.sources.get(row["name"], ()))) or self.name
 
     def tag_of(self, row):
         return tag(row, self.extracted, self.layout_run)
@@ -367,13 +372,13 @@ def power_down(macro, netlist):
               f"cell_leakage_power of the {cells} cells of build/ctrl.v")
     body = [["Core in power-down, CLK running (pd_current, ff_hot)",
              number(core) if core is not None else "not run",
-             f"{macro.tag_of(core_row)}, run {macro.name}" if core is not None else f"run {macro.name}"],
+             f"{macro.tag_of(core_row)}, run {macro.run_of(core_row)}" if core is not None else "not run"],
             ["Controller leakage, library figure", f"{leak_ua:.4f}", source],
             ["Macro in power-down, core and controller leakage",
              number(core + leak_ua) if core is not None else "not run", "sum of the two rows above"],
             ["Core and controller at transistor level, CLK running (pd_clk, ff_hot)",
              number(with_clock) if with_clock is not None else "not run",
-             f"{macro.tag_of(clock_row)}, run {macro.name}" if with_clock is not None else f"run {macro.name}"]]
+             f"{macro.tag_of(clock_row)}, run {macro.run_of(clock_row)}" if with_clock is not None else "not run"]]
     return list_table(["Quantity", "Current (uA)", "Source"], body, [40, 12, 48])
 
 
@@ -449,8 +454,8 @@ def main(argv):
     parser.add_argument("--run", required=True, help="name of the run that made the reports, e.g. C2")
     parser.add_argument("--waves", required=True, help="name of the run of `make waveforms` that drew the diagrams")
     parser.add_argument("--layout-run", help="name of the colslice run, if it is not --run")
-    parser.add_argument("--macro", nargs="+", default=[f"build/signoff/{MACRO}"],
-                        help="the macro's report folder, or with --partial several")
+    parser.add_argument("--macro", nargs="+", default=[f"build/signoff/{MACRO}"], metavar="[NAME=]FOLDER",
+                        help="the macro's report folder; with --partial several, each named by its run")
     parser.add_argument("--layout", default=f"build/signoff/{SLICE}", help="the slice's report folder")
     parser.add_argument("--ctrl-area", help="the controller's routed area in um2, or a log that prints die_area_um2")
     parser.add_argument("--partial", action="store_true", help="accept a run that left rows out, such as signoff sim")
@@ -460,9 +465,10 @@ def main(argv):
     if not args.run.strip() or not args.waves.strip():
         raise Missing("--run and --waves need a name")
     pending = read_pending(ROOT / "signoff" / "pending")
-    folders = [ROOT / folder for folder in args.macro]
-    macro = Run(ROOT / "signoff" / f"{MACRO}.toml", folders, args.run, args.partial, pending, False)
-    layout = Run(ROOT / "signoff" / f"{SLICE}.toml", [ROOT / args.layout], args.layout_run or args.run,
+    folders = [(named[0], ROOT / named[1]) if len(named := folder.split("=", 1)) == 2 else (args.run, ROOT / folder)
+               for folder in args.macro]
+    macro = Run(ROOT / "signoff" / f"{MACRO}.toml", folders, args.partial, pending, False)
+    layout = Run(ROOT / "signoff" / f"{SLICE}.toml", [(args.layout_run or args.run, ROOT / args.layout)],
                  False, pending, True)
     netlist = ROOT / "build" / "ctrl.v"
 
@@ -471,7 +477,7 @@ def main(argv):
     specified = [row for row in macro.rows if row["name"] in limits]
     own = [row for row in macro.rows if row["name"] not in limits]
     slice_rows = [row for row in layout.rows if row["name"] not in LAYOUT_ROWS]
-    area_table, per_device = area(layout, netlist, *routed_area(args.ctrl_area, macro, folders))
+    area_table, per_device = area(layout, netlist, *routed_area(args.ctrl_area, macro, [path for _, path in folders]))
     parts = {
         "conditions": corners_table(macro),
         "specification": rows_table(macro.body(specified, corners), corners),
@@ -486,7 +492,8 @@ def main(argv):
     source = ROOT / args.source
     if not source.is_file():
         raise Missing(f"{source} is missing")
-    runs = f"run {args.run}" if layout.name == args.run else f"runs {args.run} and {layout.name}"
+    names = list(dict.fromkeys([name for name, _ in folders] + [layout.name]))
+    runs = f"run {names[0]}" if len(names) == 1 else f"runs {', '.join(names[:-1])} and {names[-1]}"
     out = [f".. Generated by doc/datasheet.py from {args.source}, the sign-off reports of {runs} and the",
            f".. diagrams of run {args.waves}; do not edit.", ""]
     for line in source.read_text().splitlines():
@@ -502,7 +509,7 @@ def main(argv):
             raise Missing(f"{source}: unknown slot in {line.strip()!r}")
         out.append(line)
     (ROOT / args.output).write_text("\n".join(out) + "\n")
-    print(f"datasheet: {args.output} from run {args.run}; "
+    print(f"datasheet: {args.output} from {runs}; "
           f"{sum(len(run.not_run) for run in (macro, layout))} rows not run")
     return 0
 

@@ -77,7 +77,7 @@ config = ROOT / "signoff" / "tomestore.toml"
 corners = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
 def run(partial):
-    return datasheet.Run(config, [CASES / "run"], "T1", partial, pending, False)
+    return datasheet.Run(config, [("T1", CASES / "run")], partial, pending, False)
 
 def row(macro, name):
     return next(entry for entry in macro.rows if entry["name"] == name)
@@ -107,14 +107,15 @@ check("routed_none", datasheet.routed_area(None, macro, [CASES / "spice"]) == (N
 
 whole = run(False)
 refused("row_without_reason", lambda: whole.body([row(whole, "read_access")], corners))
-refused("values_folder_missing", lambda: datasheet.Run(config, [CASES / "spice"], "T1", False, pending, False))
-refused("report_missing", lambda: datasheet.Run(config, [CASES / "run_noreport"], "T1", False, pending, False))
-check("report_partial", datasheet.Run(config, [CASES / "run_noreport"], "T1", True, pending, False).report == {})
-refused("folders_whole", lambda: datasheet.Run(config, [CASES / "run", CASES / "run_noreport"], "T1", False,
-                                               pending, False))
-both = datasheet.Run(config, [CASES / "run", CASES / "run_noreport"], "T1", True, pending, False)
+refused("values_folder_missing", lambda: datasheet.Run(config, [("T1", CASES / "spice")], False, pending, False))
+refused("report_missing", lambda: datasheet.Run(config, [("T1", CASES / "run_noreport")], False, pending, False))
+check("report_partial", datasheet.Run(config, [("T1", CASES / "run_noreport")], True, pending, False).report == {})
+folders = [("T1", CASES / "run"), ("T2", CASES / "run_noreport")]
+refused("folders_whole", lambda: datasheet.Run(config, folders, False, pending, False))
+both = datasheet.Run(config, folders, True, pending, False)
 check("folders_merged", sorted(both.values["read_access"]["tt"]) == [2.5, 2.5, 3.25, 3.25]
       and both.extracted == {"read"}, both.values["read_access"])
+check("folders_named", both.run_of(read) == "T1, T2" and both.name == "T1 and T2", (both.run_of(read), both.name))
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

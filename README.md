@@ -47,8 +47,9 @@ ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); 
 `signoff sim` runs of the sense bench at all five processes with that window, on the same circuits;
 **G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md).
 The datasheet as committed was made from **S8**, `signoff sim signoff/tomestore.toml read --corner
-tt`, and **L1**, `signoff run signoff/colslice.toml`, with the diagrams of **W1**, `make waveforms`,
-all on the circuits of commit 4ec2dc0; it lists every row that those runs did not hold as not run.
+tt`, **S9**, `signoff sim signoff/tomestore.toml pd pd_clk --corner ff_hot --samples 0`, and **L1**,
+`signoff run signoff/colslice.toml`, with the diagrams of **W1**, `make waveforms`, all on the
+circuits of commit 4ec2dc0; it lists every row that those runs did not hold as not run.
 `signoff/pending` lists what is not met or not built.
 
 The rows of the specification are listed below.
