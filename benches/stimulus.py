@@ -344,9 +344,37 @@ def wake():
     return s
 
 
+def wave_read():
+    """The datasheet's read diagram: words 63 and 59 hold 1111 and words 3 and 7 hold 0000, read
+    at rises 2 to 5, so every bit shows a 1 after a 0 and a 0 after a 1."""
+    s = Seq("wave_read")
+    s.arrays = ["xdut.xcore.xarr"]
+    short_reset(s)
+    s.preset = {63: 0xF, 59: 0xF, 3: 0x0, 7: 0x0}
+    s.mem = dict(s.preset)
+    for a in (63, 59, 3, 7):
+        s.read(a)
+    return s
+
+
+def wave_write():
+    """The datasheet's write diagram: 1111 over 0000 into word 63 at rise 2, a read of word 3 at
+    rise 3, then 0000 over 1111 at rise 4."""
+    s = Seq("wave_write")
+    s.arrays = ["xdut.xcore.xarr"]
+    short_reset(s)
+    s.preset = {63: 0x0, 3: 0x0}
+    s.mem = dict(s.preset)
+    s.write(63, 0xF)
+    s.read(3)
+    s.write(63, 0x0)
+    return s
+
+
 SEQUENCES = {"pd_clk": pd_clk, "address_lo": address_lo, "address_hi": address_hi,
              "halfsel_lo": halfsel_lo, "halfsel_hi": halfsel_hi, "func": function, "avg": average, "energy": energy, "read": read_path,
-             "write": write_path, "wave_wake": wake}
+             "write": write_path, "wave_read": wave_read, "wave_write": wave_write,
+             "wave_wake": wake}
 
 
 def powerup(preset):

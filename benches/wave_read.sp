@@ -1,6 +1,8 @@
-* wave_read: reads at the pins for the datasheet's read diagram
+* ==================================================================================================
+* wave_read.sp: reads at the pins for the read diagram
+* ==================================================================================================
 .include ../spice/tomestore.spice
-.include stim_read.inc
+.include stim_wave_read.inc
 
 VDD VDD 0 {vdd}
 VHALF vhalf 0 {vdd/2}

@@ -1,4 +1,6 @@
-* wave_wake: power-down and wake for the datasheet's wake diagram
+* ==================================================================================================
+* wave_wake.sp: power-down and wake for the wake diagram
+* ==================================================================================================
 .include ../spice/tomestore.spice
 .include stim_wave_wake.inc
 

@@ -1,6 +1,8 @@
-* wave_write: writes at the pins for the datasheet's write diagram
+* ==================================================================================================
+* wave_write.sp: writes at the pins for the write diagram
+* ==================================================================================================
 .include ../spice/tomestore.spice
-.include stim_write.inc
+.include stim_wave_write.inc
 
 VDD VDD 0 {vdd}
 VHALF vhalf 0 {vdd/2}
