@@ -49,7 +49,7 @@ ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); 
 **F1** is `signoff sim signoff/tomestore.toml flow` on commit 81ae388 (the controller through
 OpenROAD, then the read bench at tt on its routed netlist), and **W0** is `signoff sim
 signoff/tomestore.toml read --corner tt` on commit 24582fb, the same bench on the synthesised
-netlist. **W1** is `make waveforms` (the datasheet's timing diagrams, at tt). `signoff/pending`
+netlist. **W2** is `make waveforms` (the datasheet's timing diagrams, at tt) on commit 51f9ce9. `signoff/pending`
 lists what is not met or not built.
 
 The rows of the specification are listed below.
@@ -171,7 +171,7 @@ build/layout/colrow.gds), `make stimulus` (the benches' generated
 PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block benches at the
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
 designing), `make waveforms` (the datasheet's timing diagrams doc/timing_*.png, from the short decks
-benches/wave_*.sp at tt, which no row uses and CI does not run) and `make datasheet RUN=C2 WAVES=W1`
+benches/wave_*.sp at tt, which no row uses and CI does not run) and `make datasheet RUN=C2 WAVES=W2`
 (doc/datasheet.rst from doc/datasheet.in.rst and the reports of a whole sign-off run in
 build/signoff/; `make test` checks its generator on the cases in tests/cases/datasheet/).
 
