@@ -15,10 +15,7 @@ CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
 .save v(CLK) v(RST_N) v(PD) v(RDY) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
-* Looser than the other benches' reltol 2e-4, and steps up to 2 ns in the quiet half cycles: this
-* run's figures are the bits read and the wake time, which move by under 1 % (notes/failures.md)
-.option reltol=5e-4
-.tran 0.4n {t_stop} 0 2n
+.tran 0.4n {t_stop}
 .control
 run
 set wr_singlescale

@@ -27,7 +27,7 @@ CRDY RDY 0 20f
 + v(xdut.xcore.xs2.n1) v(xdut.xcore.xs2.out) v(xdut.xcore.xs2.mir)
 + v(xdut.xcore.bl15) v(xdut.xcore.blb15) v(xdut.xcore.xs3.dl) v(xdut.xcore.xs3.dlb)
 + v(xdut.xcore.xs3.n1) v(xdut.xcore.xs3.out) v(xdut.xcore.xs3.mir)
-.tran 0.2n {t_stop} 0 1n
+.tran 0.2n {t_stop}
 .control
 run
 let vh = v(vhalf)[0]

@@ -17,7 +17,7 @@ CRDY RDY 0 20f
 .save v(clk) v(vhalf) v(xdut.aq0) v(xdut.aq1) v(xdut.aq2) v(xdut.aq3) v(xdut.aq4) v(xdut.aq5) v(xdut.xcore.wlen)
 + v(xdut.xcore.xarr.xr15.xc3.q) v(xdut.xcore.xarr.xr15.xc7.q) v(xdut.xcore.xarr.xr15.xc11.q)
 + v(xdut.xcore.xarr.xr15.xc15.q)
-.tran 0.2n {t_stop} 0 1n
+.tran 0.2n {t_stop}
 .control
 run
 let vh = v(vhalf)[0]

@@ -258,3 +258,13 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   every fourth point: 10.604 against 10.613, 11.040 against 11.035, 11.323 against 11.316, 11.925
   against 11.931 mV at the four tt points). Runs: read and write at tt (E5), sense at tt (S10).
 
+- **Looser integration for the function run stopped it.** Symptom: with reltol 1e-3 the function
+  run at tt stopped at 1.524 us with "Timestep too small" at the CLK pin driver's inner node, and
+  with reltol 5e-4 and steps up to 2 ns it stopped the same way at sf_cold at 1.104 us, on a CLK
+  rise. At tt, reltol 5e-4 alone ran to the end with 192 bits and a wake of 42.417 against
+  42.397 ns, in 2,469 against 3,377 s of CPU. Cause: not found; the step collapses on a CLK edge
+  once the tolerance is loose. Fix: none kept; every whole-macro bench stays at reltol 2e-4 and
+  its own time step. The pd and pd_split benches alone take steps up to 2 ns in their settled
+  window (0.72035 against 0.71983 uA at ff_hot, 117 against 142 s of CPU; pd_current's only
+  corner). Runs: the function deck of commit d7c421f at tt and at four corners, run by hand and by
+  `signoff sim` (P1), and the pd deck at ff_hot (P2).
