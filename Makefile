@@ -5,6 +5,8 @@
 #   make stimulus    the benches' generated PWL and .ic includes (committed, from benches/stimulus.py)
 #   make layout      the drawn column slice (build/layout/colslice.gds) and its picture
 #   make sim BENCH=read CORNER=ss_cold   one bench at one corner while designing
+#   make model-sim   the timed model's bench at one corner (CORNER=tt): block decks, model, transistors
+#   make test-ctrl-model   the controller's self-checking bench on the timed model, Icarus and Verilator
 #   make gates       the design review's long whole-macro gates (address, half-select) at tt, outside
 #                    CI; writes notes/gates.txt, the recorded result
 #   make crossings   the blocks' short benches at the crossings of the ranges that no row reaches
@@ -55,6 +57,18 @@ test-ctrl-gl: build/ctrl.v build/sg13g2_stdcell_icarus.v
 	iverilog -g2012 -DGL -o build/tb_ctrl_gl.vvp $(CTRL_CELLV)/sg13g2_udp.v \
 	    build/sg13g2_stdcell_icarus.v build/ctrl.v tests/ctrl/ctrl_gl.sv tests/ctrl/tb_ctrl.sv
 	vvp -n build/tb_ctrl_gl.vvp
+
+# the controller's self-checking bench around the timed model (model/), in Icarus and in Verilator,
+# as bench ctrl_sim runs it; non-zero on a failure (logs in build/ctrl_sim/)
+.PHONY: test-ctrl-model
+test-ctrl-model:
+	@figures=$$(bash benches/ctrl_sim.sh) && echo "$$figures" && ! echo "$$figures" | grep -qv ' = 0$$'
+
+# ---- timed model -----------------------------------------------------------------------------------
+# its block decks at one corner, its parameters, its read in Icarus against the transistor read
+.PHONY: model-sim
+model-sim: ctrl $(SLICE_GDS)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # ---- drawn column slice ---------------------------------------------------------------------------
 # The kit's PCells need its KLayout Python path; the script adds it from PDK_ROOT.

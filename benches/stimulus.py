@@ -41,6 +41,7 @@ class Seq:
         self.arrays = []         # array instances whose power-up contents the include sets
         self.preset = {}         # words the bench sets before the run (others: powerup)
         self.release = None      # RST_N held low from 0 to this time (short benches)
+        self.stop = None         # end of the run, if not half a period after the last edge
 
     def edge(self, **kw):
         """Present inputs for the next edge; unspecified pins keep their levels."""
@@ -71,7 +72,7 @@ class Seq:
         return k
 
     def end_time(self):
-        return t_edge(len(self.edges)) + 0.5 * PERIOD
+        return self.stop or t_edge(len(self.edges)) + 0.5 * PERIOD
 
     def pwl(self, pin):
         """PWL points of one input pin: each change starts SETUP before its edge; an event off
@@ -236,6 +237,36 @@ def write_path():
     return s
 
 
+def model_read():
+    """The model bench's transistor read: word 63 (row 15, column 3, preset to 1111) at rise 2, a 1
+    after DOUT's reset 0, then word 3 (row 0, column 3, preset to 0000) at rise 3, a 0 after a 1.
+    The run ends 8 ns after rise 3."""
+    s = Seq("model_read")
+    s.arrays = ["xdut.xcore.xarr"]
+    short_reset(s)
+    s.preset = {63: 0xF, 3: 0x0}
+    s.mem = dict(s.preset)
+    s.read(63)
+    s.read(3)
+    s.stop = t_edge(3) + 8e-9
+    return s
+
+
+def model_modes():
+    """The controller's cycles for the model bench, one of each mode: a read at rise 2 (A from 0 to
+    63, so every A_Q bit rises), a write at rise 3 (word 0, DIN 1111: every A_Q bit falls and every
+    DIN_Q bit rises), an idle cycle at rise 4, then PD high from rise 5 (parked with CLK running).
+    The run ends 1 ns after rise 7."""
+    s = Seq("model_modes")
+    short_reset(s)
+    s.read(63, check=False)
+    s.write(0, 0xF)
+    s.idle(1)
+    s.idle(3, PD=1)
+    s.stop = t_edge(7) + 1e-9
+    return s
+
+
 def addr_data(a):
     """Contents of the address bench: any two addresses one or two bits apart hold different
     words (the map's kernel is {000000, 000111, 111000, 111111}, weight 3 or more)."""
@@ -328,7 +359,7 @@ def pd_clk():
 
 SEQUENCES = {"pd_clk": pd_clk, "address_lo": address_lo, "address_hi": address_hi,
              "halfsel_lo": halfsel_lo, "halfsel_hi": halfsel_hi, "func": function, "avg": average, "energy": energy, "read": read_path,
-             "write": write_path}
+             "write": write_path, "model_read": model_read, "model_modes": model_modes}
 
 
 def powerup(preset):
