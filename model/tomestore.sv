@@ -98,12 +98,15 @@ module tomestore #(
     localparam real T_READ     = later(T_READ_1, T_READ_0);
 
     // margins that the core needs: the low predecode settled before the gated high one rises (or
-    // another row's word line pulses), enough signal at sense enable, and a read 0 through VDD/2
-    // on SAO before the output latch closes (row model_latch_setup asks for it settled, with margin)
+    // another row's word line pulses), enough signal at sense enable, and a read 0 through the
+    // output latch to DOUT's VDD/2 before the latch closes. With chain C at three pairs, a read 0
+    // whose SAO had settled 60 ps before the latch closed (the bound of row model_latch_setup is
+    // 100 ps) was lost in the whole macro at tt, its DOUT still high.
     localparam real T_DECODE_LEAD = T_PH - T_DECODED;
     localparam real T_LATCH_SETUP = T_CLOSE - (T_SE + T_SE_SAO_SETTLE);
     localparam bit  WRITE_SOUND   = T_DECODE_LEAD > 0.0;
-    localparam bit  READ_SOUND    = WRITE_SOUND && DV_SE_MV >= DV_SENSE_MIN_MV && T_SAO < T_CLOSE;
+    localparam bit  READ_SOUND    = WRITE_SOUND && DV_SE_MV >= DV_SENSE_MIN_MV
+                                    && T_SAO + T_CAPT_DOUT_FALL < T_CLOSE;
 
     // ---- write, precharge, wake ----------------------------------------------------------------
     localparam real T_WRITE    = later(T_WL, T_WLEN + T_WLEN_WDEN) + T_WL_WRITE;

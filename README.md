@@ -45,7 +45,9 @@ the array, word lines and bit lines outside the slice carry estimated wire capac
 ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); **S6** are
 `signoff sim` runs of the read bench at the ff and ss processes on the same circuits; **S7** are
 `signoff sim` runs of the sense bench at all five processes with that window, on the same circuits;
-**G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md).
+**G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md);
+**M1** are `signoff sim` runs of the model bench at tt, ss_cold and ff_hot and of ctrl_sim, on the
+circuits of C1.
 `signoff/pending` lists what is not met or not built.
 
 The rows of the specification are listed below.
@@ -62,7 +64,9 @@ The rows of the specification are listed below.
 | pd_current: core in power-down, CLK running | <= 1.0 uA | 0.752 uA | ff_hot | C1 |
 | avg_current: 50 MHz, read and write alternating | <= 150 uA | 127.3 uA: core 98.2, controller 29.1 | tt | C1 |
 | read_energy (stretch): over every column's loads on | <= 0.5 | 0.211 | tt | C1 |
-| model_read, ctrl_icarus, ctrl_verilator, flow_setup, flow_hold, flow_drc | | not built yet (pending) | | |
+| model_read: timed model's read access against transistors | <= 15 % | 0.46 % (tt), 0.72 % (ss_cold), 0.44 % (ff_hot); sf_cold and fs_hot not run | every corner | M1 |
+| ctrl_icarus, ctrl_verilator: controller's bench on the timed model | 0 failures | 0 and 0, of about 29,000 checks each | no corner | M1 |
+| flow_setup, flow_hold, flow_drc | | not built yet (pending) | | |
 
 The project's own rows (design review) are listed below.
 
@@ -112,8 +116,8 @@ metastable point and stopped the transient when it tipped.
 
 ## Set-up
 
-The machine needs ngspice 45, Yosys (with its ABC), Icarus Verilog, Magic, Netgen, KLayout with its
-Python module, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default)
+The machine needs ngspice 45, Yosys (with its ABC), Icarus Verilog, Verilator 5 (with its timing
+support), Magic, Netgen, KLayout with its Python module, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default)
 and **signoff**, the project's sign-off tool (on PATH). `.ci/run` installs the Debian packages it
 needs and checks for the rest.
 
@@ -135,7 +139,8 @@ Other targets: `make ctrl` (the controller's netlist in build/), `make layout` (
 build/layout/ and its picture doc/colslice_layout.png), `make stimulus` (the benches' generated
 PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block benches at the
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
-designing).
+designing), `make model-sim CORNER=ss_cold` (the timed model's bench at one corner) and
+`make test-ctrl-model` (the controller's bench on the timed model, Icarus and Verilator).
 
 ## Layout of the repository
 
@@ -146,7 +151,9 @@ designing).
 | scripts/ | the controller's synthesis script and its SPICE writer |
 | benches/ | the ngspice decks of every row, their post scripts and the stimulus generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ctrl/ | the controller's self-checking Icarus test (RTL and gate level) |
+| model/ | the timed SystemVerilog model: the controller's RTL and a behavioural core |
+| tests/ctrl/ | the controller's self-checking tests: alone (RTL and gate level) and on the timed model |
+| tests/faults/ | the planted faults' patches |
 | layout/ | the drawn column slice's script and its picture script |
 | doc/ | the design review (design_review.rst) and the layout picture |
 | notes/ | design failures met on the way, the recorded gates and crossings |
