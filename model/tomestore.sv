@@ -99,14 +99,14 @@ module tomestore #(
 
     // margins that the core needs: the low predecode settled before the gated high one rises (or
     // another row's word line pulses), enough signal at sense enable, and a read 0 through the
-    // output latch to DOUT's VDD/2 before the latch closes. With chain C at three pairs, a read 0
-    // whose SAO had settled 60 ps before the latch closed (the bound of row model_latch_setup is
-    // 100 ps) was lost in the whole macro at tt, its DOUT still high.
+    // output latch to DOUT's VDD/2 before the latch closes (a read 1 leaves SAO at its resting
+    // high). With chain C at three pairs, a read 0 whose SAO had settled 60 ps before the latch
+    // closed (the bound of row model_latch_setup is 100 ps) was lost in the whole macro at tt.
     localparam real T_DECODE_LEAD = T_PH - T_DECODED;
     localparam real T_LATCH_SETUP = T_CLOSE - (T_SE + T_SE_SAO_SETTLE);
     localparam bit  WRITE_SOUND   = T_DECODE_LEAD > 0.0;
-    localparam bit  READ_SOUND    = WRITE_SOUND && DV_SE_MV >= DV_SENSE_MIN_MV
-                                    && T_SAO + T_CAPT_DOUT_FALL < T_CLOSE;
+    localparam bit  READ_SOUND    = WRITE_SOUND && DV_SE_MV >= DV_SENSE_MIN_MV;
+    localparam bit  READ_0_SOUND  = T_SAO + T_CAPT_DOUT_FALL < T_CLOSE;
 
     // ---- write, precharge, wake ----------------------------------------------------------------
     localparam real T_WRITE    = later(T_WL, T_WLEN + T_WLEN_WDEN) + T_WL_WRITE;
@@ -135,7 +135,8 @@ module tomestore #(
 
     tomestore_core #(
         .T_WLEN(T_WLEN), .T_READ_1(T_READ_1), .T_READ_0(T_READ_0), .T_WRITE(T_WRITE),
-        .T_RECHARGE(T_RECHARGE), .T_UNPARK(T_UNPARK), .WRITE_SOUND(WRITE_SOUND), .READ_SOUND(READ_SOUND),
+        .T_RECHARGE(T_RECHARGE), .T_UNPARK(T_UNPARK),
+        .WRITE_SOUND(WRITE_SOUND), .READ_SOUND(READ_SOUND), .READ_0_SOUND(READ_0_SOUND),
         .I_READ_UA(I_READ_UA), .I_WRITE_UA(I_WRITE_UA), .I_IDLE_UA(I_IDLE_UA), .I_PD_UA(I_PD_UA)
     ) u_core (
         .CKO(cko), .RST_N(RST_N), .ACC(acc), .WE_Q(we_q), .PARK(park), .A_Q(a_q), .DIN_Q(din_q),

@@ -2,24 +2,26 @@
 // tomestore_core.sv: behavioural core of the timed model
 // ==================================================================================================
 // Driven by the controller's outputs as the transistor-level core is. Times are from the CLK rise
-// (CKO carries no delay in the controller's RTL), summed from the stages by model/tomestore.sv.
+// (CKO carries no delay in the controller's RTL), summed from the stages by model/tomestore.sv; the
+// defaults are the typical corner's sums.
 
 `timescale 1ns/1ps
 `default_nettype none
 
 module tomestore_core #(
-    parameter real T_WLEN      = 0.85,   // CLK rise to WLEN: ACC, WE_Q, A_Q and DIN_Q are taken here
-    parameter real T_READ_1    = 2.25,   // CLK rise to DOUT, a 1 after a 0
-    parameter real T_READ_0    = 2.33,   // CLK rise to DOUT, a 0 after a 1
-    parameter real T_WRITE     = 1.60,   // CLK rise to the written cells' flip
-    parameter real T_RECHARGE  = 2.26,   // CLK fall to the bit lines precharged after an access
-    parameter real T_UNPARK    = 1.34,   // CLK fall after the wake edge to the bit lines precharged
-    parameter bit  WRITE_SOUND = 1'b1,   // the decode's margin holds (model/tomestore.sv)
-    parameter bit  READ_SOUND  = 1'b1,   // so do the sense amplifier's and the output latch's
-    parameter real I_READ_UA   = 100.0,
-    parameter real I_WRITE_UA  = 100.0,
-    parameter real I_IDLE_UA   = 25.0,
-    parameter real I_PD_UA     = 4.2,
+    parameter real T_WLEN       = 0.848, // CLK rise to WLEN: ACC, WE_Q, A_Q and DIN_Q are taken here
+    parameter real T_READ_1     = 2.249, // CLK rise to DOUT, a 1 after a 0
+    parameter real T_READ_0     = 2.330, // CLK rise to DOUT, a 0 after a 1
+    parameter real T_WRITE      = 1.608, // CLK rise to the written cells' flip
+    parameter real T_RECHARGE   = 2.243, // CLK fall to the bit lines precharged after an access
+    parameter real T_UNPARK     = 1.319, // CLK fall after the wake edge to the bit lines precharged
+    parameter bit  WRITE_SOUND  = 1'b1,  // the decode's margin holds (model/tomestore.sv)
+    parameter bit  READ_SOUND   = 1'b1,  // so does the sense amplifier's
+    parameter bit  READ_0_SOUND = 1'b1,  // a read 0 reaches DOUT before the output latch closes
+    parameter real I_READ_UA    = 149.3,
+    parameter real I_WRITE_UA   = 122.8,
+    parameter real I_IDLE_UA    = 29.1,
+    parameter real I_PD_UA      = 4.2,
     parameter int  POWERUP_SEED = 1      // the array's contents at power-up
 ) (
     input  wire       CKO,
@@ -101,6 +103,10 @@ module tomestore_core #(
             end else begin
                 i_vdd_ua = I_READ_UA;
                 data = READ_SOUND ? mem[word] : 4'bxxxx;
+                if (!READ_0_SOUND)
+                    for (int b = 0; b < 4; b++)
+                        if (data[b] === 1'b0)
+                            data[b] = 1'bx;
                 if (T_READ_1 <= T_READ_0) begin
                     #(T_READ_1 - T_WLEN) load(data, 1'b1, 1'b1, seen);
                     #(T_READ_0 - T_READ_1) load(data, 1'b0, 1'b0, seen);

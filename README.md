@@ -114,6 +114,19 @@ on a rail by .ic (a fixed random power-up pattern of benches/stimulus.py, with e
 words on top), and the latches start reset: a bistable left to the operating point sits at its
 metastable point and stopped the transient when it tipped.
 
+**Timed model.** model/tomestore.sv is the controller's RTL with a behavioural core whose read,
+write and wake are sums of stages, each a figure of a block deck (benches/model_*.sp) run at the
+same corner by the model bench: CLK to the core clock, chain A to WLEN, chain B to SE, chain C to
+CAPT and the latch and pin driver on the read's critical path, with the row decoder, the slice's
+sense amplifier and its cells beside them. A read 0 takes the later of CAPT and the restored SAO.
+The core reads unknown data when a read 0 would not reach DOUT before the latch closes, when the
+bit lines were not precharged at the CLK rise, or when the low predecode settles after the gated
+one rises. Supply current per mode is the sum of each block's charge in one cycle of that mode, at
+50 MHz. At tt the model reads in 2.249 ns (a 1 after a 0) and 2.330 ns (a 0 after a 1) against
+2.239 and 2.337 ns on transistors, wakes in 42.33 ns (43.41 at ss_cold), and draws 136 uA in
+alternating reads and writes against the avg bench's 127.3 uA, since its cycles change every
+address and data bit.
+
 ## Set-up
 
 The machine needs ngspice 45, Yosys (with its ABC), Icarus Verilog, Verilator 5 (with its timing
