@@ -54,6 +54,18 @@ flow:
 	rm -rf build/flow
 	flow/run.sh build/flow
 
+# the controller's self-checking bench around the timed model (model/), in Icarus and in Verilator,
+# as bench ctrl_sim runs it; non-zero on a failure (logs in build/ctrl_sim/)
+.PHONY: test-ctrl-model
+test-ctrl-model:
+	@figures=$$(bash benches/ctrl_sim.sh) && echo "$$figures" && ! echo "$$figures" | grep -qv ' = 0$$'
+
+# ---- timed model -----------------------------------------------------------------------------------
+# its block decks at one corner, its parameters, its read in Icarus against the transistor read
+.PHONY: model-sim
+model-sim: ctrl $(SLICE_GDS)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # ---- drawn column slice ---------------------------------------------------------------------------
 # The kit's PCells need its KLayout Python path; the script adds it from PDK_ROOT. PYTHON_EXE is
 # exported for signoff's bench rules, which runs layout/rules.py with it.
