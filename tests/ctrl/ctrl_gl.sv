@@ -1,5 +1,6 @@
-// ctrl_gl: bus-port wrapper around the gate netlist build/ctrl.v (whose ports are split into bits),
-// so tb_ctrl runs unchanged on the synthesised cells (kit Verilog models): make test-ctrl-gl.
+// ==================================================================================================
+// ctrl_gl.sv: bus-port wrapper around the controller's gate netlist
+// ==================================================================================================
 `timescale 1ns/1ps
 module ctrl_gl (
     input  wire       CLK, RST_N, CE, WE,

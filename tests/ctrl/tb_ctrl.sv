@@ -1,12 +1,7 @@
-// tb_ctrl: quick self-checking RTL test of rtl/ctrl.sv (Icarus Verilog, -g2012).
-// 50 MHz CLK; inputs change 10 ns before the rise that samples them (at the CLK fall), as in the
-// specification's benches. A reference model beside the DUT predicts PARK, RDY, ACC, A_Q, DIN_Q and
-// WE_Q at every rise; outputs are compared 1 ns after each rise and never may be X after reset.
-// Walks: reset (asynchronous assert mid-cycle), wake by the PD rule, accesses, power-down with CLK
-// running and a moving bus (no toggle of a gated clock allowed), wake again with accesses presented
-// at E0 and E1 (RDY low: refused), first access at E2, reset mid-access, and a random stretch.
-// Prints "N passed, N failed" and exits non-zero on a failure. With -DGL it runs on the gate
-// netlist build/ctrl.v through tests/ctrl/ctrl_gl.sv (make test-ctrl-gl).
+// ==================================================================================================
+// tb_ctrl.sv: self-checking test of the controller alone
+// ==================================================================================================
+// Runs on the RTL, or with -DGL on the gate netlist build/ctrl.v through ctrl_gl.
 `timescale 1ns/1ps
 module tb_ctrl;
     logic CLK = 0, RST_N = 1, CE = 0, WE = 0, PD = 0;
