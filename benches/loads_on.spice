@@ -1,8 +1,8 @@
-* loads_on: the reference of the read_energy row (specification 2.3): added to a copy of the core, it
-* makes "the same macro with every column's loads left on". Per column, a load pair and an
-* equaliser of the same sizes as colslice's PDYCP devices, with their gates tied to VSS, so every bit
-* line is held up through every phase of every cycle as in a static-load array. A bench part, never
-* a mode of the product.
+* ==================================================================================================
+* loads_on.spice: static loads on every bit line, energy reference
+* ==================================================================================================
+* Gates tied to VSS, so every bit line is held up in every phase. A bench part, never a mode of
+* the product.
 .subckt loads_on_col BL BLB VDD VSS
 * same sizes as colslice's XLD, XLDB and XEQ (0.3/0.13)
 XLD BL VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -1,6 +1,7 @@
-* sram_core_loads_on: the read_energy row's reference core (specification 2.3): the same instances as
-* spice/sram_core.spice, plus benches/loads_on.spice on every bit line, so every column's loads stay
-* on. A bench part, never a mode of the product; keep its instance lines equal to sram_core's.
+* ==================================================================================================
+* sram_core_loads_on.spice: energy reference core with every column's loads on
+* ==================================================================================================
+* Its instance lines equal spice/sram_core.spice's.
 .include loads_on.spice
 
 .subckt sram_core_loads_on CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS

@@ -1,6 +1,7 @@
-* sram_core_split: the pd_split bench's copy of spice/sram_core.spice, each block on its own
-* supply, so that the bench can read the power-down current block by block. A bench part, never a
-* mode of the product; keep its instance lines equal to sram_core's but for the supply nets.
+* ==================================================================================================
+* sram_core_split.spice: core with each block on its own supply
+* ==================================================================================================
+* Its instance lines equal spice/sram_core.spice's but for the supply nets.
 .subckt sram_core_split CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DOUT0 DOUT1 DOUT2 DOUT3
 + VDDTIM VDDROW VDDCOL VDDARR VDDS0 VDDS1 VDDS2 VDDS3 VDDL0 VDDL1 VDDL2 VDDL3 VSS
 XTIM CKO ACC WE_Q PARK PRE PARKW WLEN CSEN SE WDEN CAPT VDDTIM VSS timing

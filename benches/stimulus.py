@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
-"""Pin stimulus of the whole-macro benches, and what each read must return.
-
-Bench conditions (specification, 2.2): CLK 20 ns period, 50 % duty, 100 ps edges (10 to 90 %);
-every other input changes 10 ns before the CLK rise that samples it, with 100 ps edges. CLK rise k
-of a run is at t(k) = T0 + k * PERIOD.
-
-Each sequence is a list of edges; edge k holds the inputs that CLK rise k samples. The module
-writes one PWL include a sequence (benches/stim_<name>.inc, generated: `make stimulus`), and the
-post scripts import it to know the expected reads. A read's expected word is the model's memory
-contents (a dict) at the time of the access, as the specification's sequence defines them.
-"""
+# ==================================================================================================
+# stimulus.py: pin stimulus of the whole-macro benches and expected reads
+# ==================================================================================================
+"""Edge k of a sequence holds the inputs that CLK rise k samples, at t(k) = T0 + k * PERIOD;
+each input changes SETUP before it. `make stimulus` writes benches/stim_<name>.inc; the post
+scripts import this module for the expected reads."""
 import random
 import sys
 from pathlib import Path
