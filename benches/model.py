@@ -153,7 +153,7 @@ def icarus(params):
         f.write(log)
     want = ['t_read_1_ns', 't_read_0_ns', 't_read_ns', 't_write_ns', 't_wake_ns', 'i_read_ua',
             'i_write_ua', 'i_idle_ua', 'i_pd_ua', 'i_avg_ua', 't_latch_setup_ps', 't_decode_lead_ps',
-            'model_bits_wrong']
+            'model_bits_wrong_1', 'model_bits_wrong_0', 'model_bits_wrong']
     got = values(log)
     missing = [key for key in want if key not in got]
     if missing:
@@ -236,16 +236,17 @@ def main():
     errors = {}
     for polarity in ('1', '0'):
         key = f't_read_{polarity}_ns'
-        if key in transistors:
+        if key in transistors and model[f'model_bits_wrong_{polarity}'] == 0:
             errors[polarity] = abs(model[key] - transistors[key]) / transistors[key] * 100
             print(f'read_error_{polarity}_pct = {errors[polarity]:.3f}')
-    # A read that the transistors lose has no access time, so read_error_pct is left unprinted and
-    # row model_read fails for want of it.
+    # A read that the transistors or the model lose has no access time, so read_error_pct is left
+    # unprinted and row model_read fails for want of it.
     if len(errors) == 2:
         print(f'read_error_pct = {max(errors.values()):.3f}')
     else:
-        print(f'model: the transistors read {transistors["bits_wrong"]:.0f} bits wrong, so '
-              'read_error_pct has no value', file=sys.stderr)
+        print(f'model: the transistors read {transistors["bits_wrong"]:.0f} bits wrong and the model '
+              f'{model["model_bits_wrong_1"] + model["model_bits_wrong_0"]:.0f}, so read_error_pct '
+              'has no value', file=sys.stderr)
 
 
 if __name__ == '__main__':

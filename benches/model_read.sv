@@ -11,7 +11,7 @@
 `timescale 1ns/1ps
 
 module model_read;
-    logic       CLK = 1'b0, RST_N = 1'b0, CE = 1'b0, WE = 1'b0, PD = 1'b0;
+    logic       CLK = 1'b0, RST_N = 1'b1, CE = 1'b0, WE = 1'b0, PD = 1'b0;
     logic [5:0] A = '0;
     logic [3:0] DIN = '0;
     wire  [3:0] DOUT;
@@ -60,7 +60,7 @@ module model_read;
     endtask
 
     real t_read_1, t_read_0, t_read_6, t_wake, t_write, i_read, i_write, i_idle, i_pd;
-    int  wrong = 0;
+    int  wrong = 0, wrong_1 = 0, wrong_0 = 0;
 
     // the supply current of a cycle of each mode, 5 ns after its CLK rise
     initial begin
@@ -71,16 +71,16 @@ module model_read;
     end
 
     initial begin
-        #1.0;                                    // after the core's power-up contents
+        #1.0 RST_N = 1'b0;                       // after the core's power-up contents
         dut.u_core.mem[63] = 4'b1111;
         dut.u_core.mem[3]  = 4'b0000;
         dut.u_core.mem[6]  = 4'b0101;
         #9.0 RST_N = 1'b1;                       // released 10 ns before rise 0 (E0)
 
         present(2, 1, 0, 0, 6'd63, 4'h0);
-        settle(2, 4'b1111, t_read_1, wrong);
+        settle(2, 4'b1111, t_read_1, wrong_1);
         present(3, 1, 0, 0, 6'd3, 4'h0);
-        settle(3, 4'b0000, t_read_0, wrong);
+        settle(3, 4'b0000, t_read_0, wrong_0);
         present(4, 1, 1, 0, 6'd5, 4'b1010);
         #(rise(4) + 10.0 - $realtime);
         t_write = word_moved > rise(4) ? word_moved - rise(4) : -1.0;
@@ -104,7 +104,9 @@ module model_read;
         $display("i_avg_ua = %.3f", (i_read + i_write) / 2);
         $display("t_latch_setup_ps = %.1f", dut.T_LATCH_SETUP * 1e3);
         $display("t_decode_lead_ps = %.1f", dut.T_DECODE_LEAD * 1e3);
-        $display("model_bits_wrong = %0d", wrong);
+        $display("model_bits_wrong_1 = %0d", wrong_1);
+        $display("model_bits_wrong_0 = %0d", wrong_0);
+        $display("model_bits_wrong = %0d", wrong + wrong_1 + wrong_0);
         $finish;
     end
 endmodule

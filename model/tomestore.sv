@@ -101,7 +101,9 @@ module tomestore #(
     // another row's word line pulses), enough signal at sense enable, and a read 0 through the
     // output latch to DOUT's VDD/2 before the latch closes (a read 1 leaves SAO at its resting
     // high). With chain C at three pairs, a read 0 whose SAO had settled 60 ps before the latch
-    // closed (the bound of row model_latch_setup is 100 ps) was lost in the whole macro at tt.
+    // closed (the bound of row model_latch_setup is 100 ps) was lost in the whole macro at tt. The
+    // test errs on the safe side: in that circuit the whole macro still read its 0 at ss_cold and
+    // sf_cold (SAO settled 152 and 85 ps before the latch closed), where the model reads unknown.
     localparam real T_DECODE_LEAD = T_PH - T_DECODED;
     localparam real T_LATCH_SETUP = T_CLOSE - (T_SE + T_SE_SAO_SETTLE);
     localparam bit  WRITE_SOUND   = T_DECODE_LEAD > 0.0;

@@ -46,7 +46,7 @@ ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); 
 `signoff sim` runs of the read bench at the ff and ss processes on the same circuits; **S7** are
 `signoff sim` runs of the sense bench at all five processes with that window, on the same circuits;
 **G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md);
-**M1** are `signoff sim` runs of the model bench at tt, ss_cold and ff_hot and of ctrl_sim, on the
+**M1** are `signoff sim` runs of the model bench at the five corners and of ctrl_sim, on the
 circuits of C1.
 `signoff/pending` lists what is not met or not built.
 
@@ -64,7 +64,7 @@ The rows of the specification are listed below.
 | pd_current: core in power-down, CLK running | <= 1.0 uA | 0.752 uA | ff_hot | C1 |
 | avg_current: 50 MHz, read and write alternating | <= 150 uA | 127.3 uA: core 98.2, controller 29.1 | tt | C1 |
 | read_energy (stretch): over every column's loads on | <= 0.5 | 0.211 | tt | C1 |
-| model_read: timed model's read access against transistors | <= 15 % | 0.46 % (tt), 0.72 % (ss_cold), 0.44 % (ff_hot); sf_cold and fs_hot not run | every corner | M1 |
+| model_read: timed model's read access against transistors | <= 15 % | 0.72 % worst (ss_cold); 0.11 % best (fs_hot) | every corner | M1 |
 | ctrl_icarus, ctrl_verilator: controller's bench on the timed model | 0 failures | 0 and 0, of about 29,000 checks each | no corner | M1 |
 | flow_setup, flow_hold, flow_drc | | not built yet (pending) | | |
 
@@ -78,6 +78,7 @@ The project's own rows (design review) are listed below.
 | sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.16 % at most | 20 points | C1 |
 | wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 233.6 and 234.6 ps least | 20 points | C1 |
 | latch_setup: SAO settled before the latch closes | >= 100 ps | 277.7 ps least | 20 points | C1 |
+| model_latch_setup: the model's read 0 settled on SAO before the latch closes | >= 100 ps | 272.6 ps least (ff_hot) | every corner | M1 |
 | dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.23 % at most | 20 points | C1 |
 | rail_excursion: read-path nodes beyond either rail | <= 200 mV | 206.2 mV, missed at 4 of 20 points (pending) | 20 points | C1 |
 | pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.807 uA | ff_hot | C1 |
@@ -123,9 +124,11 @@ The core reads unknown data when a read 0 would not reach DOUT before the latch 
 bit lines were not precharged at the CLK rise, or when the low predecode settles after the gated
 one rises. Supply current per mode is the sum of each block's charge in one cycle of that mode, at
 50 MHz. At tt the model reads in 2.249 ns (a 1 after a 0) and 2.330 ns (a 0 after a 1) against
-2.239 and 2.337 ns on transistors, wakes in 42.33 ns (43.41 at ss_cold), and draws 136 uA in
-alternating reads and writes against the avg bench's 127.3 uA, since its cycles change every
-address and data bit.
+2.239 and 2.337 ns on transistors, wakes in 42.33 ns (43.41 at ss_cold and 41.76 at ff_hot,
+against 43.53 and 41.80 in the function runs), and draws 136 uA in alternating reads and writes
+against the avg bench's 127.3 uA, since its cycles change every address and data bit. Parked at
+ff_hot it draws 6.45 uA, controller included, against 6.39 uA in the pd_clk bench. The model bench
+takes about 5 minutes a corner on one core, most of it the whole macro's read.
 
 ## Set-up
 
