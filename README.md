@@ -81,6 +81,7 @@ The project's own rows (design review) are listed below.
 | sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.16 % at most | 20 points | C1 |
 | wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 233.6 and 234.6 ps least | 20 points | C1 |
 | latch_setup: SAO settled before the latch closes | >= 100 ps | 277.7 ps least | 20 points | C1 |
+| model_latch_setup: the model's read 0 settled on SAO before the latch closes | >= 100 ps | 272.6 ps least (ff_hot) | every corner | M1 |
 | dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.23 % at most | 20 points | C1 |
 | rail_excursion: read-path nodes beyond either rail | <= 200 mV | 206.2 mV, missed at 4 of 20 points (pending) | 20 points | C1 |
 | pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.807 uA | ff_hot | C1 |
