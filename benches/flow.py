@@ -124,7 +124,7 @@ def read_run():
         match = re.match(r'\s*\.include\s+(\S+)', line, re.I)
         if not match:
             deck.append(line)
-        elif match.group(1).endswith('tomestore.spice'):
+        elif re.search(r'tomestore(_cp)?\.spice$', match.group(1)):
             flat_core(os.path.join(ROOT, 'benches', match.group(1)), routed, deck)
         else:
             deck.append(f'.include {os.path.join(ROOT, "benches", match.group(1))}')

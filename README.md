@@ -49,7 +49,8 @@ ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); 
 **F1** is `signoff sim signoff/tomestore.toml flow` on commit 81ae388 (the controller through
 OpenROAD, then the read bench at tt on its routed netlist), and **W0** is `signoff sim
 signoff/tomestore.toml read --corner tt` on commit 24582fb, the same bench on the synthesised
-netlist. **W2** is `make waveforms` (the datasheet's timing diagrams, at tt) on commit 51f9ce9. `signoff/pending`
+netlist. **CP1** are `signoff sim` runs of the read, write and model benches at tt on the whole
+and on the critical-path array, on the circuits of commit 1fef865. **W2** is `make waveforms` (the datasheet's timing diagrams, at tt) on commit 51f9ce9. `signoff/pending`
 lists what is not met or not built.
 
 The rows of the specification are listed below.
@@ -130,6 +131,31 @@ on a rail by .ic (a fixed random power-up pattern of benches/stimulus.py, with e
 words on top), and the latches start reset: a bistable left to the operating point sits at its
 metastable point and stopped the transient when it tipped.
 
+**Critical-path array.** The read, write and model benches access rows 0 and 15 alone, so they run
+the macro on benches/tomestore_cp.spice, whose array keeps those two rows whole and, in the other
+14, each cell's two access devices with the cell's nodes tied to the rails of its power-up value,
+beside every word-line and bit-line wire load. The bit lines see the same leakage and capacitance
+as in the whole array. At tt the read bench gave the same figures to four digits on both arrays
+(read 2.9662 ns at 85 C 1.08 V, latch setup 339.29 ps, bit-line excursion 160.17 mV), as did the
+write bench (2.0558 ns) and the model bench (read error 0.464 %), in about half to two thirds of
+the time (runs CP1, notes/failures.md). The function, current, energy and decode benches keep the
+whole array.
+
+**Timed model.** model/tomestore.sv is the controller's RTL with a behavioural core whose read,
+write and wake are sums of stages, each a figure of a block deck (benches/model_*.sp) run at the
+same corner by the model bench: CLK to the core clock, chain A to WLEN, chain B to SE, chain C to
+CAPT and the latch and pin driver on the read's critical path, with the row decoder, the slice's
+sense amplifier and its cells beside them. A read 0 takes the later of CAPT and the restored SAO.
+The core reads unknown data when a read 0 would not reach DOUT before the latch closes, when the
+bit lines were not precharged at the CLK rise, or when the low predecode settles after the gated
+one rises. Supply current per mode is the sum of each block's charge in one cycle of that mode, at
+50 MHz. At tt the model reads in 2.249 ns (a 1 after a 0) and 2.330 ns (a 0 after a 1) against
+2.239 and 2.337 ns on transistors, wakes in 42.33 ns (43.41 at ss_cold and 41.76 at ff_hot,
+against 43.53 and 41.80 in the function runs), and draws 136 uA in alternating reads and writes
+against the avg bench's 127.3 uA, since its cycles change every address and data bit. Parked at
+ff_hot it draws 6.45 uA, controller included, against 6.39 uA in the pd_clk bench. The model bench
+takes about 5 minutes a corner on one core, most of it the whole macro's read (runs M1).
+
 **Controller layout.** The controller goes through the OpenROAD flow scripts on the kit's
 platform (flow/), timed at the kit's slow and fast Liberty with 5 % derates, inputs 10 ns before
 the CLK rise and 50 fF on each output but RDY (20 fF). It is routed without a violation on a
@@ -144,7 +170,7 @@ at the fast Liberty (36 nA at 1.32 V and -40 C) and 87.7 nW at the slow one (81 
 
 ## Set-up
 
-The machine needs ngspice 45, Yosys (with its ABC), Icarus Verilog, Magic, Netgen, KLayout with its
+The machine needs ngspice 45, Yosys (with its ABC), Icarus Verilog, Verilator 5, Magic, Netgen, KLayout with its
 Python module, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by
 default), Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default) and
 **signoff**, the project's sign-off tool (on PATH). `.ci/run` installs the Debian packages it
@@ -171,7 +197,8 @@ build/layout/ and its picture doc/colslice_layout.png), `make colrow` (four slic
 build/layout/colrow.gds), `make stimulus` (the benches' generated
 PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block benches at the
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
-designing), `make waveforms` (the datasheet's timing diagrams doc/timing_*.png, from the short decks
+designing), `make model-sim CORNER=ss_cold` (the timed model's bench at one corner), `make
+test-ctrl-model` (the controller's bench on the timed model, Icarus and Verilator), `make waveforms` (the datasheet's timing diagrams doc/timing_*.png, from the short decks
 benches/wave_*.sp at tt, which no row uses and CI does not run) and `make datasheet RUN=C2 WAVES=W2`
 (doc/datasheet.rst from doc/datasheet.in.rst and the reports of a whole sign-off run in
 build/signoff/; `make test` checks its generator on the cases in tests/cases/datasheet/).
@@ -186,7 +213,8 @@ build/signoff/; `make test` checks its generator on the cases in tests/cases/dat
 | scripts/ | the controller's synthesis script and its SPICE writer |
 | benches/ | the ngspice decks of every row, their post scripts and the stimulus generator |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ctrl/ | the controller's self-checking Icarus test (RTL and gate level) |
+| model/ | the timed SystemVerilog model: the controller's RTL and a behavioural core |
+| tests/ctrl/ | the controller's self-checking tests: alone (RTL and gate level) and on the timed model |
 | tests/test_rules.py | the rule script's tests; tests/rules_cases.py draws their layouts into tests/cases/ |
 | layout/ | the drawn column slice's script, its picture script and the rule measurement |
 | doc/ | the datasheet (datasheet.rst, generated by datasheet.py from datasheet.in.rst), its timing diagrams (waveforms.py), the design review (design_review.rst) and the layout picture |

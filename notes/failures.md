@@ -257,14 +257,30 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   steps instead of 1 mV, with each trip interpolated (sigma from the same sweeps of run S10 taken at
   every fourth point: 10.604 against 10.613, 11.040 against 11.035, 11.323 against 11.316, 11.925
   against 11.931 mV at the four tt points). Runs: read and write at tt (E5), sense at tt (S10).
+- **CI's time, third round.** Symptom: after the second round the 20-point read and write benches
+  still filled the three cores left beside the function runs. Cause: each simulates the whole
+  array, though a read or write bench touches rows 0 and 15 alone. Fix: the read, write and model
+  benches run the macro on a critical-path array (benches/array_cp.spice, written by
+  benches/stimulus.py): rows 0 and 15 whole, and in rows 1 to 14 each cell's two access devices,
+  their inner terminals on the rails of the cell's power-up value, so every bit line keeps its
+  leakage, junction and wire load. The stimulus generator refuses a bench word outside the whole
+  rows. Whole against critical-path array at tt (5 points, same machine load): read 2.966161
+  against 2.966161 ns at 85 C 1.08 V, read_access_typ 2.336196 both, capture hold 282.94 both,
+  latch setup 339.285 against 339.287 ps, DOUT at the latch's closing 0.2444 % both, bit-line
+  excursion 160.1707 against 160.1709 mV, in 406 against 222 s of wall time; write 2.055825 ns
+  both (least 1.2793 against 1.2791 ns), in 226 against 150 s; the model bench's read error 0.464 %
+  both, model_read's transistor read 2.23861 and 2.336 ns both. Runs: CP1.
 
-- **Looser integration for the function run stopped it.** Symptom: with reltol 1e-3 the function
-  run at tt stopped at 1.524 us with "Timestep too small" at the CLK pin driver's inner node, and
-  with reltol 5e-4 and steps up to 2 ns it stopped the same way at sf_cold at 1.104 us, on a CLK
-  rise. At tt, reltol 5e-4 alone ran to the end with 192 bits and a wake of 42.417 against
-  42.397 ns, in 2,469 against 3,377 s of CPU. Cause: not found; the step collapses on a CLK edge
-  once the tolerance is loose. Fix: none kept; every whole-macro bench stays at reltol 2e-4 and
-  its own time step. The pd and pd_split benches alone take steps up to 2 ns in their settled
-  window (0.72035 against 0.71983 uA at ff_hot, 117 against 142 s of CPU; pd_current's only
-  corner). Runs: the function deck of commit d7c421f at tt and at four corners, run by hand and by
-  `signoff sim` (P1), and the pd deck at ff_hot (P2).
+- **Looser integration for the function run stopped it.** Symptom: with reltol 1e-3 the function run
+  at tt stopped at 1.524 us with "Timestep too small" at the CLK pin driver's inner node, and with
+  reltol 5e-4 and steps up to 2 ns it stopped the same way at sf_cold at 1.104 us, on a CLK rise.
+  Tried again with reltol 5e-4 alone, it stopped at sf_cold at 624.3 ns (node xdrv_clk.net1, the CLK
+  pin buffer's inner node) after 823 s (P3), and reltol 2e-4 with trtol 14 and steps up to 2 ns
+  stopped there at 79.94 ns, on a CLK rise, after 93 s (P4). At tt, reltol 5e-4 alone ran to the end
+  with 192 bits and a wake of 42.417 against 42.397 ns, in 2,469 against 3,377 s of CPU. Cause: not
+  found; the step collapses on or a few nanoseconds after a CLK rise once the tolerance is loose.
+  Fix: none kept; every whole-macro bench stays at reltol 2e-4 and its own time step. The pd and
+  pd_split benches alone take steps up to 2 ns in their settled window (0.72035 against 0.71983 uA
+  at ff_hot, 117 against 142 s of CPU; pd_current's only corner). Runs: the function deck of commit
+  d7c421f at tt and at four corners, run by hand and by `signoff sim` (P1), the pd deck at ff_hot
+  (P2), and the function deck of commit 1fef865 at sf_cold (P3, P4).
