@@ -346,7 +346,9 @@ def routed_area(argument, macro, folders):
     if argument is not None:
         source = "given" if re.fullmatch(r"[-+0-9.eE]+", argument) else f"from {argument}"
         return read_area(argument), f"routed block, {source}"
-    for log in sorted(log for folder in folders for log in (folder / "spec" / "flow").glob("*/run.log")):
+    logs = (log for folder in folders for name in ("run.log", "command.log")
+            for log in (folder / "spec" / "flow").glob(f"*/{name}"))
+    for log in sorted(logs):
         if re.search(r"(?m)^\s*die_area_um2\s*=", log.read_text(errors="replace")):
             return read_area(str(log)), f"routed block, run {macro.name}"
     return None, ""

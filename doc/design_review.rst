@@ -17,8 +17,9 @@ not see a fault. *Low* is a cost in power, area or run time within the limits.
 Runs are named as in the README. C1 is the complete ``.ci/run`` of commit 925a6e0 from a clean
 clone; S6 and S7 are ``signoff sim`` runs of the read and sense benches on the same circuits; G1 is
 ``make gates``; F1 is ``signoff sim`` of the bench flow (the routed controller) on commit 81ae388,
-and W0 the read bench at tt on commit 24582fb. Reports and run
-folders are under ``build/`` and are not committed.
+and W0 the read bench at tt on commit 24582fb. C2 is the complete ``.ci/run`` of commit
+a825c56 from a clean clone. Reports and run folders are under ``build/`` and are not
+committed.
 
 2. Findings on the plan
 =======================
@@ -127,17 +128,20 @@ kit's mismatch sections. The table lists the findings and what this round did ab
      - medium
      - A bench with each block on its own supply (benches/pd_split.sp) showed the 256 cells at
        516 of 945 nA. The cell was resized (pull-down 0.36/0.13, access 0.18/0.13, pull-up
-       0.15/0.34), and the off PMOS of the output latch and of the timing block's 4x buffers
-       moved to L 0.18. A source-biased array was tried and not adopted (notes/failures.md).
-     - pd_current: 0.752 uA (C1), plan 0.75 uA. Row pd_mismatch (three draws, at most
-       0.85 uA): 0.807 uA (C1). The nominal figure is 2 nA over the review's 0.75 uA budget (pending).
+       0.15/0.34), and the off PMOS of the output latch, of the timing block's 4x buffers and
+       of the slice's PDYCP loads moved to L 0.18. A source-biased array was tried and not
+       adopted (notes/failures.md).
+     - pd_current: 0.720 uA (C2), budget 0.75 uA. Row pd_mismatch (three draws, at most
+       0.85 uA): 0.774 uA (C2).
    * - R2
      - The restoring stage's N1 undershot to -0.395 V when SE fell.
      - medium
      - Only the bottom sink device switches with SE; the upper four sit at VDD. Holders up to
-       2 um on SEB left N1 at -0.32 to -0.41 V and were not kept.
-     - Row rail_excursion (at most 200 mV, 20 points): 206.2 mV worst, missed at 4 of 20 points (C1). N1 stays within
-       41 mV of VSS. The bound is missed by the bit lines of the drawn slice (pending).
+       2 um on SEB left N1 at -0.32 to -0.41 V and were not kept. On the drawn slice XL and Y
+       kicked the floating bit lines above VDD (206.2 mV in C1): the bit-line tracks now close up
+       on the column's quiet middle track, and XL and Y move off them (0.26 to 0.36 um).
+     - Row rail_excursion (at most 200 mV, 20 points): 164.8 mV worst (C2). N1 stays within
+       41 mV of VSS (C1).
    * - R3
      - Four points stopped with "timestep too small", so read_access, write_time and sense_margin
        had no figure there.
@@ -146,8 +150,10 @@ kit's mismatch sections. The table lists the findings and what this round did ab
        tipped later. Every whole-macro bench now sets the whole array by .ic, and the sense and pd
        benches reset the output latches. Full pivoting, the earlier remedy, broke the operating
        point at -40 C and was dropped.
-     - Every point of every row gives a figure: read_access 3.67 ns worst, write_time
-       2.63 ns worst, sense_margin 21.5 sigma worst at 19 points; the 20th (ss, 85 C, 1.08 V) ended its window before CAPT fell, and gave 23.2 sigma once the window was lengthened (S7) (C1).
+     - Every point of every row gives a figure: read_access 3.68 ns worst, write_time
+       2.62 ns worst, sense_margin 19.1 sigma worst, all at their 20 points (C2). In C1 the
+       sense point at ss, 85 C, 1.08 V ended its window before CAPT fell; the window was
+       lengthened (S7).
    * - R4
      - The benches drove the pins from ideal PWL sources.
      - medium
@@ -160,13 +166,21 @@ kit's mismatch sections. The table lists the findings and what this round did ab
      - A write-margin bench: 200 cells with their own mismatch on shared lines, the low bit line
        ramped down slowly. Bound 220 mV: twice the level at which the write driver holds a
        written-low bit line at sf_cold (bench wdrive).
-     - Row write_margin (sf_cold, ss_cold, two draws of 200 cells): 254.7 mV least (C1).
+     - Row write_margin (sf_cold, ss_cold, two draws of 200 cells): 254.7 mV least (C2).
    * - R6
      - ``.ci/run`` took 5,448 s against 3,600.
      - medium
      - Address and half-select gates moved to ``make gates``; shorter resets and windows in the
-       short benches; reltol 2e-4 (figures within 0.5 %).
-     - C1 took 4,532 s, still over the hour: the function runs take 55 to 59 minutes each on the extracted slice (pending).
+       short benches; reltol 2e-4 (figures within 0.5 %). Then two reads in the read bench and
+       one write in the write bench that still give every bit history and both polarities, and
+       4 mV steps in the sense bench's offset sweep (figures within 0.5 %, notes/failures.md).
+       The read, write and model benches then run on a critical-path array, rows 0 and 15 whole
+       and the access devices of the others (the same figures to four digits, in half to two
+       thirds of the time, runs CP1). Looser tolerances for the function run stopped it near a
+       CLK rise and were not kept.
+     - C2 took 3,891 s with the timed model, the controller's bench and flow and four planted
+       faults added: still over the hour, since each function run takes 50 to 53 minutes of one
+       core (pending).
    * - R7
      - The output latch opened before the restoring stage resolved a read 0, so a 0 after a 0
        glitched DOUT to 39 % of VDD.
@@ -175,10 +189,12 @@ kit's mismatch sections. The table lists the findings and what this round did ab
        A read at tt lost its 0 outright on the drawn slice with the six pairs fitted to the
        schematic.
      - Rows latch_setup (at least 100 ps) and dout_close (at most 10 % of VDD), 20 points:
-       277.7 ps least and 0.23 % at most (C1).
+       275.7 ps least and 0.29 % at most (C2).
    * - R8
      - The read bench could not see R7.
      - medium
-     - The read bench reads a 1 after a 0, a 1 after a 1, a 0 after a 1 and a 0 after a 0, and
-       prints the setup, DOUT's level when the latch closes, and DOUT's largest glitch.
-     - The rows of R7 (C1).
+     - The read bench reads a 1 after a 0, a 1 after a 1, a 0 after a 1 and a 0 after a 0 (two
+       reads whose bits take every history), and prints the setup, DOUT's level when the latch
+       closes, and DOUT's largest glitch. A planted fault (chain C cut to three pairs) fails the
+       timed model's latch setup.
+     - The rows of R7 (C2).

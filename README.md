@@ -41,57 +41,57 @@ sram_core, tomestore), each device with the reason for its size beside it.
 
 Figures are at transistor level with the column slice extracted (C only) from its drawn layout;
 the array, word lines and bit lines outside the slice carry estimated wire capacitance. Run
-**C1** is the complete `.ci/run` of commit 925a6e0 from a clean clone on 8 cores (4,532 s; it
-ended SIGNOFF FAIL on the sense point below, whose window was then lengthened); **S6** are
-`signoff sim` runs of the read bench at the ff and ss processes on the same circuits; **S7** are
-`signoff sim` runs of the sense bench at all five processes with that window, on the same circuits;
-**G1** is `make gates` and **X1** is `make crossings` (notes/gates.txt, notes/crossings.md);
-**F1** is `signoff sim signoff/tomestore.toml flow` on commit 81ae388 (the controller through
-OpenROAD, then the read bench at tt on its routed netlist), and **W0** is `signoff sim
-signoff/tomestore.toml read --corner tt` on commit 24582fb, the same bench on the synthesised
-netlist. **CP1** are `signoff sim` runs of the read, write and model benches at tt on the whole
-and on the critical-path array, on the circuits of commit 1fef865. **W2** is `make waveforms` (the datasheet's timing diagrams, at tt) on commit 51f9ce9. `signoff/pending`
-lists what is not met or not built.
+**C2** is the complete `.ci/run` of commit a825c56 from a clean clone on 8 cores (3,891 s, both
+configurations SIGNOFF PASS). **G1** is `make gates` and **X1** is `make crossings`
+(notes/gates.txt, notes/crossings.md); **F1** is `signoff sim signoff/tomestore.toml flow` on
+commit 81ae388 (the controller through OpenROAD, then the read bench at tt on its routed netlist),
+and **W0** is `signoff sim signoff/tomestore.toml read --corner tt` on commit 24582fb, the same
+bench on the synthesised netlist. **CP1** are `signoff sim` runs of the read, write and model
+benches at tt on the whole and on the critical-path array, on the circuits of commit 1fef865.
+**S11** are `signoff sim` runs of the sense bench at ss_cold on commits 24582fb and d7c421f.
+**W2** is `make waveforms` (the datasheet's timing diagrams, at tt) on commit 51f9ce9.
+`signoff/pending` lists what is not met or not built.
 
 The rows of the specification are listed below.
 
 | row (specification, 2.3) | limit | figure | where | run |
 |---|---|---|---|---|
-| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | C1 |
-| read_access: CLK to DOUT | <= 5.0 ns | 3.67 ns worst (ss, 85 C, 1.08 V); 1.55 ns best | 20 points | C1 |
-| read_access_typ (stretch, extracted) | <= 3.5 ns | 2.33 ns | tt | C1 |
-| write_time: CLK to cell node | <= 3.0 ns | 2.63 ns worst (ss, 85 C, 1.08 V) | 20 points | C1 |
-| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 43.53 ns worst (ss_cold); 41.80 best (ff_hot) | every corner | C1 |
-| read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C1 |
-| sense_margin: differential at SE over offset sigma | >= 5 | 21.5 sigma worst (ss, -40 C, 1.08 V) at 19 points; at ss 85 C 1.08 V the bench's read window ended before CAPT fell, so C1 has no figure there; with the window lengthened, all 20 points met, 21.5 sigma worst, 23.2 at that point (S7) | 20 points | C1, S7 |
-| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.752 uA | ff_hot | C1 |
-| avg_current: 50 MHz, read and write alternating | <= 150 uA | 127.3 uA: core 98.2, controller 29.1 | tt | C1 |
-| read_energy (stretch): over every column's loads on | <= 0.5 | 0.211 | tt | C1 |
-| flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.97 ns | no corner | F1 |
-| flow_hold: worst hold slack, fast Liberty (1.32 V, -40 C), routed | >= 0 ns | 0.104 ns (CKO's rise against the registers' clock) | no corner | F1 |
-| flow_drc: the kit's KLayout decks on the controller's GDS | 0 | 0 | no corner | F1 |
-| model_read, ctrl_icarus, ctrl_verilator | | not built yet (pending) | | |
+| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | C2 |
+| read_access: CLK to DOUT | <= 5.0 ns | 3.68 ns worst (ss, 85 C, 1.08 V); 1.55 ns best (ff, -40 C, 1.32 V) | 20 points | C2 |
+| read_access_typ (stretch, extracted) | <= 3.5 ns | 2.34 ns | tt | C2 |
+| write_time: CLK to cell node | <= 3.0 ns | 2.62 ns worst (ss, 85 C, 1.08 V) | 20 points | C2 |
+| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 43.53 ns worst (ss_cold); 41.80 best (ff_hot) | every corner | C2 |
+| read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C2 |
+| sense_margin: differential at SE over offset sigma | >= 5 | 19.1 sigma worst (ss, -40 C, 1.08 V), 21.5 before the slice's leakage and track changes (S11); 29.5 best | 20 points | C2 |
+| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.720 uA | ff_hot | C2 |
+| avg_current: 50 MHz, read and write alternating | <= 150 uA | 126.9 uA: core 97.7, controller 29.1 | tt | C2 |
+| read_energy (stretch): over every column's loads on | <= 0.5 | 0.209 | tt | C2 |
+| model_read: timed model against transistors, read access error | <= 15 % | 1.22 % worst (ss_cold); 0.34 % best (fs_hot) | every corner | C2 |
+| ctrl_icarus, ctrl_verilator: the controller's bench, failures | 0 | 0 and 0 | no corner | C2 |
+| flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.97 ns | no corner | C2 |
+| flow_hold: worst hold slack, fast Liberty (1.32 V, -40 C), routed | >= 0 ns | 0.104 ns (CKO's rise against the registers' clock) | no corner | C2 |
+| flow_drc: the kit's KLayout decks on the controller's GDS | 0 | 0 | no corner | C2 |
 
 The project's own rows (design review) are listed below.
 
 | row | bound | figure | where | run |
 |---|---|---|---|---|
-| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C1 |
+| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C2 |
 | address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | 0 bits wrong of 128, 140, 96 and 96 (reset mid-write included) | tt | G1 |
-| capt_hold: SE falls after the latch closes | >= 150 ps | 241.6 ps least | 20 points | C1 |
-| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.16 % at most | 20 points | C1 |
-| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 233.6 and 234.6 ps least | 20 points | C1 |
-| latch_setup: SAO settled before the latch closes | >= 100 ps | 277.7 ps least | 20 points | C1 |
-| model_latch_setup: the model's read 0 settled on SAO before the latch closes | >= 100 ps | 272.6 ps least (ff_hot) | every corner | M1 |
-| dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.23 % at most | 20 points | C1 |
-| rail_excursion: read-path nodes beyond either rail | <= 200 mV | 206.2 mV, missed at 4 of 20 points (pending) | 20 points | C1 |
-| pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.807 uA | ff_hot | C1 |
-| write_margin: lowest flip level of 200 cells, 1.08 V | >= 220 mV | 254.7 mV | sf_cold, ss_cold | C1 |
-| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 6.39 uA: core 0.75, controller 5.64 | ff_hot | C1 |
+| capt_hold: SE falls after the latch closes | >= 150 ps | 241.7 ps least | 20 points | C2 |
+| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.16 % at most | 20 points | C2 |
+| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 233.7 and 234.3 ps least | 20 points | C2 |
+| latch_setup: SAO settled before the latch closes | >= 100 ps | 275.7 ps least | 20 points | C2 |
+| model_latch_setup: the model's read 0 settled on SAO before the latch closes | >= 100 ps | 274.1 ps least (ff_hot) | every corner | C2 |
+| dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.29 % at most | 20 points | C2 |
+| rail_excursion: read-path nodes beyond either rail | <= 200 mV | 164.8 mV worst (sf, -40 C, 1.32 V) | 20 points | C2 |
+| pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.774 uA | ff_hot | C2 |
+| write_margin: lowest flip level of 200 cells, 1.08 V | >= 220 mV | 254.7 mV | sf_cold, ss_cold | C2 |
+| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 6.35 uA: core 0.71, controller 5.64 | ff_hot | C2 |
 
 The drawn slice (signoff/colslice.toml) is DRC-clean in the kit's KLayout deck and LVS-matched in
 netgen, 11.52 x 60.72 um (709 um2) at a 2.88 um bit-cell pitch, and its own row (SE to SAO on a
-read 0, at most 1.0 ns) is met at tt, ss_cold and ff_hot (C1). Its picture is
+read 0, at most 1.0 ns) is met at tt, ss_cold and ff_hot: 0.53, 0.72 and 0.44 ns (C2). Its picture is
 doc/colslice_layout.png. Four slices abutted at the core's 11.52 um pitch (`make colrow`, a test
 layout build/layout/colrow.gds, never committed) are clean in the same deck, run by hand: only the
 full-width Metal2 levels of VDD, VSS, PRE, PARKW, SE, WDEN and Y0 to Y3, the N-well and the pSD
@@ -150,11 +150,11 @@ The core reads unknown data when a read 0 would not reach DOUT before the latch 
 bit lines were not precharged at the CLK rise, or when the low predecode settles after the gated
 one rises. Supply current per mode is the sum of each block's charge in one cycle of that mode, at
 50 MHz. At tt the model reads in 2.249 ns (a 1 after a 0) and 2.330 ns (a 0 after a 1) against
-2.239 and 2.337 ns on transistors, wakes in 42.33 ns (43.41 at ss_cold and 41.76 at ff_hot,
-against 43.53 and 41.80 in the function runs), and draws 136 uA in alternating reads and writes
-against the avg bench's 127.3 uA, since its cycles change every address and data bit. Parked at
-ff_hot it draws 6.45 uA, controller included, against 6.39 uA in the pd_clk bench. The model bench
-takes about 5 minutes a corner on one core, most of it the whole macro's read (runs M1).
+2.239 and 2.336 ns on transistors, wakes in 42.33 ns (43.39 at ss_cold and 41.76 at ff_hot,
+against 43.53 and 41.80 in the function runs), and draws 136.3 uA in alternating reads and writes
+against the avg bench's 126.9 uA, since its cycles change every address and data bit. Parked at
+ff_hot it draws 6.42 uA, controller included, against 6.35 uA in the pd_clk bench. The model bench
+takes 3.1 to 3.6 minutes a corner on one core, about a third of it the macro's read (C2).
 
 **Controller layout.** The controller goes through the OpenROAD flow scripts on the kit's
 platform (flow/), timed at the kit's slow and fast Liberty with 5 % derates, inputs 10 ns before
@@ -183,12 +183,12 @@ needs and checks for the rest.
 `make test` ends with `signoff run` on each configuration in signoff/ (tomestore.toml, the macro;
 colslice.toml, the drawn slice). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, with its reason and best figure,
-and `.ci/run` prints that list and its own time. CI took 4,532 s in C1, over the 3,600 s planned:
-the five function runs alone take 55 to 59 minutes each with the drawn slice extracted (pending:
-ci_time).
+and `.ci/run` prints that list and its own time. CI took 3,891 s in C2, over the 3,600 s planned:
+each of the five function runs takes 50 to 53 minutes of one core with the drawn slice extracted,
+and the planted faults run only after every row (pending: ci_time, notes/attempts/ci_time.md).
 
 The design review's address and half-select gates are whole-macro runs of 37 to 45 cycles; they
-run outside CI, by `make gates`, so that CI stays inside its hour, and their last result is
+run outside CI, by `make gates`, so that they do not lengthen CI, and their last result is
 recorded in notes/gates.txt with the commit it ran on.
 
 Other targets: `make ctrl` (the controller's netlist in build/), `make flow` (the controller

@@ -270,6 +270,16 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   excursion 160.1707 against 160.1709 mV, in 406 against 222 s of wall time; write 2.055825 ns
   both (least 1.2793 against 1.2791 ns), in 226 against 150 s; the model bench's read error 0.464 %
   both, model_read's transistor read 2.23861 and 2.336 ns both. Runs: CP1.
+  The complete `.ci/run` then took 3,891 s against 4,532 s in C1, still over the hour: the
+  function runs end 53 minutes in and the planted faults add 9 minutes after every row (run C2,
+  notes/attempts/ci_time.md).
+
+- **Sense margin lower after the slice's leakage and track changes.** Symptom: sense_margin's least
+  figure fell from 21.5 sigma in C1 to 19.1 in C2, at ss -40 C 1.08 V. Cause: the bit-line
+  differential at SE fell from 218.6 to 195.8 mV there while the offset sigma stayed at 10.15 and
+  10.25 mV; the drop came with commit d7c421f, which moved the bit-line tracks beside the middle
+  track and the slice's loads to L 0.18 (the two were not run apart). Fix: none; the row's bound is
+  5 sigma. Runs: sense at ss_cold on commits 24582fb and d7c421f (S11).
 
 - **Looser integration for the function run stopped it.** Symptom: with reltol 1e-3 the function run
   at tt stopped at 1.524 us with "Timestep too small" at the CLK pin driver's inner node, and with

@@ -29,3 +29,5 @@ read rows' 20 points.
 - Figure: 159.5 mV at sf -40 C 1.32 V and 155.4 mV at tt -40 C 1.32 V (were 206.2 and 200.8 mV in
   C1), extracted slice, old read bench (four reads), scratch run E4.
 - The row is now met at the two worst points of C1; the complete CI run gives all 20 points.
+- Complete run: 164.8 mV worst at sf -40 C 1.32 V, met at all 20 points (run C2, the `.ci/run` of
+  commit a825c56 from a clean clone).

@@ -1,0 +1,62 @@
+# ci_time: attempts
+
+Plan of the specification (section 1) and of the design review (R6): `.ci/run` passes from a clean
+clone within 60 minutes on 8 cores, with the whole-macro function sequence one run a corner and
+never shortened, each ngspice run on one thread.
+
+## Attempt 1: gates moved out, shorter short benches, reltol 2e-4
+
+- Tried: the address and half-select gates moved to `make gates` (notes/gates.txt); the short
+  whole-macro benches start from a reset that ends at the first CLK rise; avg runs 8 measured
+  cycles instead of 32, energy reads four preset words, pd_clk settles six cycles and measures
+  five; the simulator tolerance reltol 2e-4 instead of 1e-4 (figures within 0.5 %, table in
+  signoff/tomestore.toml).
+- Figure: 4,532 s (run C1, commit 925a6e0, from a clean clone on 8 cores), from 5,448 s in the
+  first complete run.
+- Why it missed: the five function runs took 55 to 59 minutes each on the extracted slice, and
+  the 20-point read, write and sense benches filled the three other cores until about 70 minutes,
+  so the later whole-macro rows started late.
+
+## Attempt 2: fewer simulated nanoseconds in the 20-point benches
+
+- Tried: the read bench makes two reads whose bits see all four histories (110 ns instead of
+  150), the write bench writes 0101 over 1010 once (90 ns instead of 130), the sense bench's
+  offset sweep takes 4 mV steps with each trip interpolated. Figures side by side in
+  notes/failures.md (runs E5, S10).
+- Figure: no complete CI run was made on this step alone; its benches ran about 30 % shorter at
+  tt (E5, S10). It went into attempt 3's run.
+- Why it missed: the 20-point benches still simulate the whole array, at about 0.15 s of CPU a
+  time point, and fill the three cores beside the function runs.
+
+## Attempt 3: critical-path array for read, write and model; looser integration tried and dropped
+
+- Tried: the read, write and model benches run the macro on a critical-path array (rows 0 and 15
+  whole, the other rows' access devices only; figures identical at tt, run CP1). For the function
+  run itself, looser integration: reltol 1e-3, reltol 5e-4, and reltol 2e-4 with trtol 14 and
+  steps up to 2 ns; each stopped with "timestep too small" at sf_cold or tt on or soon after a CLK
+  rise (runs P1, P3, P4, notes/failures.md), so none was kept.
+- Figure: 3,891 s (run C2, commit a825c56, from a clean clone on 8 cores), from 4,532 s in C1; the
+  function runs took 50.5 to 52.8 minutes each (ss_cold 52.78 minutes of one core, as `.ci/run`
+  prints).
+- Why it missed: the function runs started 33 s after CI began and ended 53.3 minutes in; the
+  other rows' 176 core-minutes (the read, write and sense benches at 20 points, snm, the model at
+  five corners, avg, energy, pd, pd_clk, decode, flow, the mismatch runs) ended 2.8 minutes after
+  them; then the planted faults ran for 8.7 minutes, most of it the model bench of chain_c_short
+  at five corners, two at a time by the run folders' times (run C2's build/signoff/tomestore).
+
+## Analysis
+
+The function run at tt takes 26,480 time points, about 290 a cycle: about 245 in the 3 ns after each
+CLK edge, where the word line, bit lines, sense amplifier and latches move, and about 24 at the 0.4
+ns step that its stimulus allows between edges. At about 0.12 to 0.15 s of CPU a point, spent in the
+compact models of about 2,700 devices, one function run costs 50 to 60 minutes of one core (C1, C2),
+and a cap of the step at 2 ns between edges could save at most 6.5 % of its points. The
+specification keeps the function sequence whole and one run a corner, and the project runs each
+ngspice process on one thread; the looser tolerances that would cut the points stop the run near a
+CLK rise. So CI's critical path is one function run (52.8 minutes in C2) plus CI's set-up, the other
+rows' tail and the planted faults, which run after every row. The other rows take 176 core-minutes,
+more than the 159 that three cores give beside the function runs; and the faults' model bench takes
+about 3 minutes a corner, so the faults alone add at least 3 minutes. With the function sequence
+kept whole at reltol 2e-4 on one thread a run, CI would take about 57 minutes at best, with no
+margin in the hour against the machine's load; C2's 64.9 minutes are the best figure. The item stays
+in signoff/pending until the rest of the specification is built.
