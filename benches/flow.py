@@ -10,12 +10,13 @@ import re
 import subprocess
 import sys
 
+import spicerun
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = os.environ['SIGNOFF_HEADER']
 NETLIST = os.environ['SIGNOFF_NETLIST']
 RUN = os.environ['SIGNOFF_DIR']
-PDK = os.environ.get('PDK_ROOT', '/opt/pdk') + '/ihp-sg13g2'
-KIT_SPICE = PDK + '/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
+KIT_SPICE = spicerun.PDK + '/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
 
 WORK = os.path.join(RUN, 'flow')
 RESULTS = os.path.join(WORK, 'results/ihp-sg13g2/ctrl/base')
@@ -29,8 +30,7 @@ PORTS = ('CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD AQ0 AQ1 AQ2 A
 
 
 def fail(message):
-    print(f'flow: {message}', file=sys.stderr)
-    sys.exit(1)
+    spicerun.fail('flow', message)
 
 
 def read(path):
@@ -139,22 +139,9 @@ def read_run():
             fail(f'{cell} is not in the kit SPICE')
         deck.append(match.group(0))
 
-    path = os.path.join(RUN, 'read_routed.sp')
-    with open(path, 'w') as f:
-        f.write('\n'.join(deck) + '\n')
-    with open(os.path.join(RUN, '.spiceinit'), 'w') as f:
-        osdi = PDK + '/libs.tech/ngspice/osdi/'
-        f.write('\n'.join(['set num_threads=1', 'set ng_nomodcheck', 'set numdgt=10'] +
-                          [f'osdi {osdi}{model}.osdi' for model in ('psp103', 'psp103_nqs', 'r3_cmc', 'mosvar')]) + '\n')
-    done = subprocess.run(['ngspice', '-b', path], cwd=RUN, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(RUN, 'read_routed.log'), 'w') as f:
-        f.write(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r'^\s*Error|failed!|no such vector|simulation\(s\) aborted|Timestep too small', line, re.I)]
-    if done.returncode != 0 or bad:
-        fail(f'read on the routed netlist: ngspice failed ({done.returncode}): ' + ' | '.join(bad[:3]))
-    figures = dict(re.findall(r'(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$', log))
+    spicerun.spiceinit(RUN)
+    log = spicerun.ngspice('flow', RUN, 'read_routed', '\n'.join(deck) + '\n')
+    figures = spicerun.values(log)
     for key in ('t_lead_ps', 't_read_ns'):
         if key not in figures:
             fail(f'read on the routed netlist printed no {key}; see {RUN}/read_routed.log')

@@ -19,35 +19,17 @@ import sys
 
 import numpy as np
 
+import spicerun
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = os.environ['SIGNOFF_HEADER']
 NETLIST = os.environ['SIGNOFF_NETLIST']
 RUN = os.environ['SIGNOFF_DIR']
-PDK = os.environ.get('PDK_ROOT', '/opt/pdk') + '/ihp-sg13g2'
-STDCELL = PDK + '/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
+STDCELL = spicerun.PDK + '/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
 
 
 def fail(msg):
-    print(f'model: {msg}', file=sys.stderr)
-    sys.exit(1)
-
-
-def spiceinit():
-    """The kit's OSDI models and one thread, beside the decks (ngspice reads ./.spiceinit)."""
-    osdi = PDK + '/libs.tech/ngspice/osdi/'
-    lines = ['set num_threads=1', 'set ng_nomodcheck', 'set numdgt=10']
-    lines += [f'osdi {osdi}{m}.osdi' for m in ('psp103', 'psp103_nqs', 'r3_cmc', 'mosvar')]
-    with open(os.path.join(RUN, '.spiceinit'), 'w') as f:
-        f.write('\n'.join(lines) + '\n')
-
-
-def values(text):
-    out = {}
-    for line in text.splitlines():
-        m = re.match(r'^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$', line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    spicerun.fail('model', msg)
 
 
 def deck(name, want, params=None):
@@ -56,19 +38,8 @@ def deck(name, want, params=None):
     lines = [f'* {name}: block deck of the model bench', f'.include {HEADER}', f'.include {NETLIST}',
              f'.include {STDCELL}', f'.include {ROOT}/benches/{name}.sp']
     lines += [f'.param {key}={value:.6g}n' for key, value in (params or {}).items()]
-    path = os.path.join(RUN, name + '.sp')
-    with open(path, 'w') as f:
-        f.write('\n'.join(lines + ['.end']) + '\n')
-    r = subprocess.run(['ngspice', '-b', path], cwd=RUN, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    with open(os.path.join(RUN, name + '.log'), 'w') as f:
-        f.write(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r'^\s*Error|failed|no such vector|simulation\(s\) aborted|Timestep too small',
-                        line, re.I)]
-    if r.returncode != 0 or bad:
-        fail(f'{name}: ngspice failed ({r.returncode}): ' + ' | '.join(bad[:3]))
-    got = values(log)
+    log = spicerun.ngspice('model', RUN, name, '\n'.join(lines + ['.end']) + '\n')
+    got = spicerun.values(log)
     missing = [key for key in want if key not in got]
     if missing:
         fail(f'{name}: no figure {", ".join(missing)} in {name}.log')
@@ -154,7 +125,7 @@ def icarus(params):
     want = ['t_read_1_ns', 't_read_0_ns', 't_read_ns', 't_write_ns', 't_wake_ns', 'i_read_ua',
             'i_write_ua', 'i_idle_ua', 'i_pd_ua', 'i_avg_ua', 't_latch_setup_ps', 't_decode_lead_ps',
             'model_bits_wrong_1', 'model_bits_wrong_0', 'model_bits_wrong']
-    got = values(log)
+    got = spicerun.values(log)
     missing = [key for key in want if key not in got]
     if missing:
         fail(f'model_read.sv: no figure {", ".join(missing)} in model_sv.log')
@@ -162,7 +133,7 @@ def icarus(params):
 
 
 def main():
-    spiceinit()
+    spicerun.spiceinit(RUN)
 
     # ---- block decks ---------------------------------------------------------------------------
     ctrl = deck('model_ctrl', ['t_clk_cko_ns', 't_clk_cko_fall_ns', 't_clk_aq_ns', 't_clk_acc_ns',

@@ -9,8 +9,8 @@ fixed seed, so every run draws the same devices. Exits non-zero if a simulation 
 the wrong SAO, or an instance does not trip inside the sweep."""
 import os
 import re
-import subprocess
-import sys
+
+import spicerun
 
 SEED = 7411          # this bench's own fixed mismatch seed (replaces the header's)
 NSA = 100            # sense amplifiers (colslice instances) in the offset deck
@@ -23,46 +23,14 @@ NETLIST = os.environ['SIGNOFF_NETLIST']
 RUN = os.environ['SIGNOFF_DIR']
 PROCESS = os.environ['SIGNOFF_PROCESS']
 VDD = float(os.environ['SIGNOFF_VDD'])
-PDK = os.environ.get('PDK_ROOT', '/opt/pdk') + '/ihp-sg13g2'
 
 
 def fail(msg):
-    print(f'sense: {msg}', file=sys.stderr)
-    sys.exit(1)
-
-
-def spiceinit():
-    """The kit's OSDI models and one thread, beside the decks (ngspice reads ./.spiceinit)."""
-    osdi = PDK + '/libs.tech/ngspice/osdi/'
-    lines = ['set num_threads=1', 'set ng_nomodcheck', 'set numdgt=10']
-    lines += [f'osdi {osdi}{m}.osdi' for m in ('psp103', 'psp103_nqs', 'r3_cmc', 'mosvar')]
-    with open(os.path.join(RUN, '.spiceinit'), 'w') as f:
-        f.write('\n'.join(lines) + '\n')
+    spicerun.fail('sense', msg)
 
 
 def ngspice(deck, name):
-    path = os.path.join(RUN, name + '.sp')
-    with open(path, 'w') as f:
-        f.write(deck)
-    r = subprocess.run(['ngspice', '-b', path], cwd=RUN, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    with open(os.path.join(RUN, name + '.log'), 'w') as f:
-        f.write(log)
-    bad = [l for l in log.splitlines()
-           if re.search(r'^\s*Error|failed!|no such vector|simulation\(s\) aborted|Timestep too small',
-                        l, re.I)]
-    if r.returncode != 0 or bad:
-        fail(f'{name}: ngspice failed ({r.returncode}): ' + ' | '.join(bad[:3]))
-    return log
-
-
-def values(log):
-    out = {}
-    for l in log.splitlines():
-        m = re.match(r'^\s*(\w+)\s*=\s*([-+0-9.eE]+)', l)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    return spicerun.ngspice('sense', RUN, name, deck)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -91,9 +59,9 @@ def part_a():
     ctl += ['.endc']
     deck = '\n'.join(['* sense part (a): bit-line differential at SE (nominal devices)',
                       f'.include {HEADER}', f'.include {NETLIST}',
-                      f'.include {PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice',
+                      f'.include {spicerun.PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice',
                       f'.include {ROOT}/benches/sense_path.sp'] + ic + ctl + ['.end']) + '\n'
-    v = values(ngspice(deck, 'sense_path'))
+    v = spicerun.values(ngspice(deck, 'sense_path'))
     dvs = []
     for b in range(4):
         dv = v[f'dv{b}'] * (1 if stored[b] else -1)      # positive when the right way
@@ -159,7 +127,7 @@ def part_b():
 
 
 def main():
-    spiceinit()
+    spicerun.spiceinit(RUN)
     dv, tsao, low = part_a()
     mu, sigma, omin, omax = part_b()
     print(f'dv_se_mv = {dv:.2f}')
