@@ -37,7 +37,9 @@ never shortened, each ngspice run on one thread.
   rise (runs P1, P3, P4, notes/failures.md), so none was kept.
 - Figure: 3,891 s (run C2, commit a825c56, from a clean clone on 8 cores), from 4,532 s in C1; the
   function runs took 50.5 to 52.8 minutes each (ss_cold 52.78 minutes of one core, as `.ci/run`
-  prints).
+  prints). C3, the `.ci/run` of commit eaa5cdb (the command benches on one shared ngspice
+  runner, every figure equal to C2's), took 4,177 s with the function runs at 53.1 to 56.7
+  minutes: the same work takes some 7 % longer from one run to the next on this machine.
 - Why it missed: the function runs started 33 s after CI began and ended 53.3 minutes in; the
   other rows' 176 core-minutes (the read, write and sense benches at 20 points, snm, the model at
   five corners, avg, energy, pd, pd_clk, decode, flow, the mismatch runs) ended 2.8 minutes after
