@@ -182,11 +182,12 @@ needs and checks for the rest.
                   # then signoff run
 
 `make test` ends with `signoff run` on each configuration in signoff/ (tomestore.toml, the macro;
-colslice.toml, the drawn slice). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`, with its reason and best figure,
-and `.ci/run` prints that list and its own time. CI took 3,891 s in C2 and 4,177 s in C3, over the 3,600 s
-planned: each of the five function runs takes 50 to 57 minutes of one core with the drawn slice extracted,
-and the planted faults run only after every row (pending: ci_time, notes/attempts/ci_time.md).
+colslice.toml, the drawn slice). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`, with its reason and best figure, and
+`.ci/run` prints that list and its own time. CI took 3,891 s in C2 and 4,177 s in C3, over the 3,600
+s planned: each of the five function runs takes 50 to 57 minutes of one core with the drawn slice
+extracted, and the planted faults run only after every row (pending: ci_time,
+notes/attempts/ci_time.md).
 
 The design review's address and half-select gates are whole-macro runs of 37 to 45 cycles; they
 run outside CI, by `make gates`, so that they do not lengthen CI, and their last result is
