@@ -133,12 +133,13 @@ words on top), and the latches start reset: a bistable left to the operating poi
 metastable point and stopped the transient when it tipped.
 
 **Critical-path array.** The read, write and model benches access rows 0 and 15 alone, so they run
-the macro on benches/tomestore_cp.spice, whose array keeps those two rows whole and, in the other
-14, each cell's two access devices with the cell's nodes tied to the rails of its power-up value,
-beside every word-line and bit-line wire load. The bit lines see the same leakage and capacitance
-as in the whole array. At tt the read bench gave the same figures to four digits on both arrays
-(read 2.9662 ns at 85 C 1.08 V, latch setup 339.29 ps, bit-line excursion 160.17 mV), as did the
-write bench (2.0558 ns) and the model bench (read error 0.464 %), in about half to two thirds of
+the macro on benches/tomestore_cp.spice (written by benches/stimulus.py from spice/tomestore.spice
+and spice/sram_core.spice, instance for instance), whose array keeps those two rows whole and, in
+the other 14, each cell's two access devices with the cell's nodes tied to the rails of its power-up
+value, beside every word-line and bit-line wire load. The bit lines see the same leakage and
+capacitance as in the whole array. At tt the read bench gave the same figures to four digits on both
+arrays (read 2.9662 ns at 85 C 1.08 V, latch setup 339.29 ps, bit-line excursion 160.17 mV), as did
+the write bench (2.0558 ns) and the model bench (read error 0.464 %), in about half to two thirds of
 the time (runs CP1, notes/failures.md). The function, current, energy and decode benches keep the
 whole array.
 
