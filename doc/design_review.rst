@@ -18,8 +18,8 @@ Runs are named as in the README. C1 is the complete ``.ci/run`` of commit 925a6e
 clone; S6 and S7 are ``signoff sim`` runs of the read and sense benches on the same circuits; G1 is
 ``make gates``; F1 is ``signoff sim`` of the bench flow (the routed controller) on commit 81ae388,
 and W0 the read bench at tt on commit 24582fb. C2 is the complete ``.ci/run`` of commit a825c56 from
-a clean clone, and C3 that of commit eaa5cdb (every figure equal to C2's, 4,177 s). Reports and run
-folders are under ``build/`` and are not committed.
+a clean clone, and C3 and C4 those of commits eaa5cdb and 1a7ab3f (every figure equal to C2's, 4,177
+and 4,118 s). Reports and run folders are under ``build/`` and are not committed.
 
 2. Findings on the plan
 =======================

@@ -42,8 +42,9 @@ sram_core, tomestore), each device with the reason for its size beside it.
 Figures are at transistor level with the column slice extracted (C only) from its drawn layout; the
 array, word lines and bit lines outside the slice carry estimated wire capacitance. Run **C2** is
 the complete `.ci/run` of commit a825c56 from a clean clone on 8 cores (3,891 s, both configurations
-SIGNOFF PASS); **C3**, the same of commit eaa5cdb (the command benches on one shared ngspice
-runner), gave every figure equal to C2's in 4,177 s. **G1** is `make gates` and **X1** is `make
+SIGNOFF PASS); **C3** and **C4**, the same of commits eaa5cdb (the command benches on one shared
+ngspice runner) and 1a7ab3f (the critical-path copies written from the product's netlists), gave
+every figure equal to C2's in 4,177 and 4,118 s. **G1** is `make gates` and **X1** is `make
 crossings` (notes/gates.txt, notes/crossings.md); **F1** is `signoff sim signoff/tomestore.toml
 flow` on commit 81ae388 (the controller through OpenROAD, then the read bench at tt on its routed
 netlist), and **W0** is `signoff sim signoff/tomestore.toml read --corner tt` on commit 24582fb, the
@@ -185,9 +186,9 @@ needs and checks for the rest.
 `make test` ends with `signoff run` on each configuration in signoff/ (tomestore.toml, the macro;
 colslice.toml, the drawn slice). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, with its reason and best figure, and
-`.ci/run` prints that list and its own time. CI took 3,891 s in C2 and 4,177 s in C3, over the 3,600
-s planned: each of the five function runs takes 50 to 57 minutes of one core with the drawn slice
-extracted, and the planted faults run only after every row (pending: ci_time,
+`.ci/run` prints that list and its own time. CI took 3,891 s in C2, 4,177 s in C3 and 4,118 s in C4,
+over the 3,600 s planned: each of the five function runs takes 50 to 57 minutes of one core with the
+drawn slice extracted, and the planted faults run only after every row (pending: ci_time,
 notes/attempts/ci_time.md).
 
 The design review's address and half-select gates are whole-macro runs of 37 to 45 cycles; they

@@ -23,8 +23,9 @@ never shortened, each ngspice run on one thread.
   150), the write bench writes 0101 over 1010 once (90 ns instead of 130), the sense bench's
   offset sweep takes 4 mV steps with each trip interpolated. Figures side by side in
   notes/failures.md (runs E5, S10).
-- Figure: no complete CI run was made on this step alone; its benches ran about 30 % shorter at
-  tt (E5, S10). It went into attempt 3's run.
+- Figure: no complete CI run was made on this step alone; the read and write benches simulate
+  27 and 31 % fewer nanoseconds, and the sense sweep a quarter of its points (E5, S10). It went
+  into attempt 3's run.
 - Why it missed: the 20-point benches still simulate the whole array, at about 0.15 s of CPU a
   time point, and fill the three cores beside the function runs.
 
@@ -39,7 +40,9 @@ never shortened, each ngspice run on one thread.
   function runs took 50.5 to 52.8 minutes each (ss_cold 52.78 minutes of one core, as `.ci/run`
   prints). C3, the `.ci/run` of commit eaa5cdb (the command benches on one shared ngspice
   runner, every figure equal to C2's), took 4,177 s with the function runs at 53.1 to 56.7
-  minutes: the same work takes some 7 % longer from one run to the next on this machine.
+  minutes: the same work takes some 7 % longer from one run to the next on this machine. C4, of
+  commit 1a7ab3f (the critical-path copies written from the product's netlists, every figure
+  equal), took 4,118 s, its ss_cold function run 55.16 minutes.
 - Why it missed: the function runs started 33 s after CI began and ended 53.3 minutes in; the
   other rows' 176 core-minutes (the read, write and sense benches at 20 points, snm, the model at
   five corners, avg, energy, pd, pd_clk, decode, flow, the mismatch runs) ended 2.8 minutes after
