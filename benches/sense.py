@@ -2,7 +2,8 @@
 # ==================================================================================================
 # sense.py: sense margin over the sense amplifier's offset sigma
 # ==================================================================================================
-"""Margin = DL - DLB at SE (a nominal read through the whole core, benches/sense_path.sp) over the
+"""Margin = DL - DLB at SE (a nominal read through the critical-path core,
+benches/sense_path.sp) over the
 sigma of the input offset of NSA slices, each its own mismatch draw, found by one DC sweep of DL.
 The header's `mos_<process>` section is taken as `mos_<process>_mismatch` with this bench's own
 fixed seed, so every run draws the same devices. Exits non-zero if a simulation fails, a read gives
@@ -40,11 +41,11 @@ def part_a(path='sense_path.sp', extra=()):
     """The read of PATH, under benches/ unless absolute (a deck that instantiates a core as xcore),
     with EXTRA control lines after its measures. Returns the least differential at SE (mV), SE to
     SAO (ps), the read-0 SAO at the latch's close (% of VDD) and every measured value."""
-    stored = [1, 0, 1, 0]            # row 3, column 1 of slices 0..3 (as benches/sense_path.sp)
+    stored = [1, 0, 1, 0]            # row 15, column 1 of slices 0..3 (as benches/sense_path.sp)
     ic = []
-    for r in range(16):
+    for r in (0, 15):                # the critical-path array's whole rows
         for c in range(16):
-            q = stored[c // 4] if (r == 3 and c % 4 == 1) else (r + c) % 2
+            q = stored[c // 4] if (r == 15 and c % 4 == 1) else (r + c) % 2
             ic.append(f'.ic v(xcore.xarr.xr{r}.xc{c}.q)={q * VDD} '
                       f'v(xcore.xarr.xr{r}.xc{c}.qb)={(1 - q) * VDD}')
     saves = ' '.join(f'v(xcore.xs{b}.dl) v(xcore.xs{b}.dlb) v(xcore.sao{b})' for b in range(4))
