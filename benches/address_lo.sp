@@ -2,9 +2,8 @@
 * address_lo.sp: addressing gate, words 0 to 31
 * ==================================================================================================
 .include ../spice/tomestore.spice
-.include stim_address_lo.inc
-.include ic_address.inc
-
+.include generated/stim_address_lo.inc
+.include generated/ic_address.inc
 VDD VDD 0 {vdd}
 XDUT CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD DOUT0 DOUT1 DOUT2 DOUT3 RDY VDD 0 tomestore
 CD0 DOUT0 0 20f

@@ -3,8 +3,7 @@
 * ==================================================================================================
 * Controller and core on separate supplies, so the controller's share prints apart.
 .include ../spice/tomestore.spice
-.include stim_avg.inc
-
+.include generated/stim_avg.inc
 VDDC VDDC 0 {vdd}
 VDDK VDDK 0 {vdd}
 XCTL CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3

@@ -5,8 +5,7 @@
 * a supply of its own. It prints figures only, and `make avg-split` runs it at tt.
 .include ../spice/tomestore.spice
 .include sram_core_split.spice
-.include stim_avg.inc
-
+.include generated/stim_avg.inc
 * ---- supplies -----------------------------------------------------------------------------------
 VDDC   VDDC   0 {vdd}
 VDDTIM VDDTIM 0 {vdd}

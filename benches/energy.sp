@@ -5,8 +5,7 @@
 * benches/loads_on.spice (loads and equalisers held on).
 .include ../spice/tomestore.spice
 .include sram_core_loads_on.spice
-.include stim_energy.inc
-
+.include generated/stim_energy.inc
 VDDC VDDC 0 {vdd}
 VDDA VDDA 0 {vdd}
 VDDB VDDB 0 {vdd}

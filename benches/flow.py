@@ -132,7 +132,7 @@ def read_run():
 
     # the pin drivers of the stimulus are kit cells that the routed controller need not use
     used = set(re.findall(r'(?im)^\.subckt\s+(\S+)', read(routed)))
-    wanted = set(re.findall(r'(?m)^X\S*\s.*\s(sg13g2_\w+)\s*$', read(os.path.join(ROOT, 'benches/stim_read.inc'))))
+    wanted = set(re.findall(r'(?m)^X\S*\s.*\s(sg13g2_\w+)\s*$', read(os.path.join(ROOT, 'benches/generated/stim_read.inc'))))
     kit = read(KIT_SPICE)
     for cell in sorted(wanted - used):
         match = re.search(rf'(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b.*?$', kit)

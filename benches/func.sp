@@ -3,8 +3,7 @@
 * ==================================================================================================
 * The post script benches/func_check.py judges func.txt against benches/stimulus.py.
 .include ../spice/tomestore.spice
-.include stim_func.inc
-
+.include generated/stim_func.inc
 VDD VDD 0 {vdd}
 XDUT CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD DOUT0 DOUT1 DOUT2 DOUT3 RDY VDD 0 tomestore
 * pin loads (specification 2.2): 20 fF on each output

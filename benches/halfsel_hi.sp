@@ -2,9 +2,8 @@
 * halfsel_hi.sp: half-select gate, rows 8 to 15
 * ==================================================================================================
 .include ../spice/tomestore.spice
-.include stim_halfsel_hi.inc
-.include ic_address.inc
-
+.include generated/stim_halfsel_hi.inc
+.include generated/ic_address.inc
 VDD VDD 0 {vdd}
 XDUT CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD DOUT0 DOUT1 DOUT2 DOUT3 RDY VDD 0 tomestore
 CD0 DOUT0 0 20f

@@ -8,8 +8,8 @@ A command bench (signoff help spec, "Scripts"), run once a corner in SIGNOFF_DIR
 SIGNOFF_HEADER and SIGNOFF_NETLIST (the listed blocks, the column slice extracted). The block decks
 run in the order of the core's signal flow, each taking its input edges from the figures of the
 decks before it; their figures become the timed model's parameters (a defparam include), the model
-reads in Icarus (benches/model_read.sv) and the whole macro reads on transistors
-(benches/model_read.sp). read_error_pct is the larger of the two polarities' errors. A simulation
+reads in Icarus (model/model_read.sv) and the whole macro reads on transistors
+(model/model_read.sp). read_error_pct is the larger of the two polarities' errors. A simulation
 that fails or a figure that is missing exits non-zero.
 """
 import os
@@ -33,10 +33,10 @@ def fail(msg):
 
 
 def deck(name, want, params=None):
-    """Run benches/NAME.sp after the header and the cells, with .params that override its own, and
+    """Run model/NAME.sp after the header and the cells, with .params that override its own, and
     return the figures in want."""
     lines = [f'* {name}: block deck of the model bench', f'.include {HEADER}', f'.include {NETLIST}',
-             f'.include {STDCELL}', f'.include {ROOT}/benches/{name}.sp']
+             f'.include {STDCELL}', f'.include {ROOT}/model/{name}.sp']
     lines += [f'.param {key}={value:.6g}n' for key, value in (params or {}).items()]
     log = spicerun.ngspice('model', RUN, name, '\n'.join(lines + ['.end']) + '\n')
     got = spicerun.values(log)
@@ -60,7 +60,7 @@ def first(times, after, before):
 
 def transistor_read():
     """The whole macro's read access of each polarity and the stages of its read 0, from the
-    waveforms of benches/model_read.sp. A polarity whose bits do not all reach their rail within
+    waveforms of model/model_read.sp. A polarity whose bits do not all reach their rail within
     10 % by 5 ns after the CLK rise (the read access limit) has no read access."""
     deck('model_read', [])
     path = os.path.join(RUN, 'model_read.txt')
@@ -109,7 +109,7 @@ def icarus(params):
             f.write(f'defparam dut.{key} = {value:.6g};\n')
     vvp = os.path.join(RUN, 'model_sv.vvp')
     sources = [f'{ROOT}/rtl/ctrl.sv', f'{ROOT}/model/tomestore_core.sv', f'{ROOT}/model/tomestore.sv',
-               f'{ROOT}/benches/model_read.sv']
+               f'{ROOT}/model/model_read.sv']
     steps = [['iverilog', '-g2012', '-o', vvp, f'-DMODEL_PARAMS="{RUN}/model_params.svh"'] + sources,
              ['vvp', '-n', vvp]]
     log = ''

@@ -4,8 +4,7 @@
 * Inputs sit where the parked controller holds them. The mean is taken over 200 to 400 ns of a
 * transient, after the park pair has pulled the bit lines down.
 .include ../spice/sram_core.spice
-.include ic_pd.inc
-
+.include generated/ic_pd.inc
 VDD VDD 0 {vdd}
 * CKO and RST_N from ideal sources through kit buffers on their own supply; RST_N is low for the
 * first 2 ns, so the output latches start reset rather than at their metastable point

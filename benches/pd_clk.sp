@@ -2,9 +2,8 @@
 * pd_clk.sp: macro power-down current with the controller, CLK running
 * ==================================================================================================
 .include ../spice/tomestore.spice
-.include stim_pd_clk.inc
-.include ic_pd.inc
-
+.include generated/stim_pd_clk.inc
+.include generated/ic_pd.inc
 VDDC VDDC 0 {vdd}
 VDDK VDDK 0 {vdd}
 XCTL CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3

@@ -4,8 +4,7 @@
 * Each block of benches/sram_core_split.spice has its own supply, at the pd bench's conditions.
 .include ../spice/sram_core.spice
 .include sram_core_split.spice
-.include ic_pd.inc
-
+.include generated/ic_pd.inc
 * block supplies
 VDDTIM VDDTIM 0 {vdd}
 VDDROW VDDROW 0 {vdd}

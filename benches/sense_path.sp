@@ -5,8 +5,7 @@
 * the netlist's (ngspice keeps the first definition). The controller's outputs are ideal.
 * The core runs on the critical-path array (rows 0 and 15 whole, the access devices and wire loads
 * of the others), as the read bench does, so the read is in row 15.
-.include sram_core_cp.spice
-
+.include generated/sram_core_cp.spice
 VHALF vhalf 0 {vdd/2}
 VDD vdd 0 {vdd}
 * CKO and RST_N from ideal sources through kit buffers on their own supply; RST_N is low for the

@@ -33,7 +33,7 @@ def fail(msg):
 def nominal_read():
     """The differential at SE and its slope, each read slice, on the replica core."""
     text = open(os.path.join(ROOT, 'benches', 'sense_path.sp')).read()
-    for old, new in (('.include sram_core_cp.spice\n', f'.include {ROOT}/benches/sram_core_rb_cp.spice\n'),
+    for old, new in (('.include generated/sram_core_cp.spice\n', f'.include {ROOT}/benches/generated/sram_core_rb_cp.spice\n'),
                      ('+ sram_core_cp\n', '+ sram_core_rb_cp\n')):
         if text.count(old) != 1:
             fail(f'sense_path.sp: {old.strip()!r} is not there once')

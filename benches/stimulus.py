@@ -3,7 +3,7 @@
 # stimulus.py: pin stimulus of the whole-macro benches and expected reads
 # ==================================================================================================
 """Edge k of a sequence holds the inputs that CLK rise k samples, at t(k) = T0 + k * PERIOD;
-each input changes SETUP before it. `make stimulus` writes benches/stim_<name>.inc; the post
+each input changes SETUP before it. `make stimulus` writes benches/generated/stim_<name>.inc; the post
 scripts import this module for the expected reads."""
 import random
 import re
@@ -417,8 +417,8 @@ CP_ROWS = (0, 15)       # whole rows of the critical-path array: the first and t
 
 
 def array_cp():
-    """benches/array_cp.spice, the array of the read, write and model_read benches
-    (benches/tomestore_cp.spice).
+    """benches/generated/array_cp.spice, the array of the read, write and model_read benches
+    (benches/generated/tomestore_cp.spice).
     Rows 0 and 15, the rows these benches access, are whole sram_row instances; every other row
     keeps only what the accessed bit lines and the word lines see of it: each cell's two access
     devices, their lines taken from spice/bitcell.spice, with Q and QB on the rail of the cell's
@@ -446,7 +446,7 @@ def array_cp():
            "* XPG1 and XPG2 lines) with Q and QB on the rails of the power-up contents (seed "
            f"{POWERUP_SEED}), and",
            "* every row keeps its word-line wire and every column its bit-line wires (spice/array.spice).",
-           ".include ../spice/array.spice", "",
+           ".include ../../spice/array.spice", "",
            f".subckt array_cp {ports}"]
     for r in range(16):
         if r in CP_ROWS:
@@ -468,9 +468,9 @@ def array_cp():
 
 
 def on_cp(name, renames):
-    """benches/NAME_cp.spice: spice/NAME.spice's subcircuit line for line, renamed to NAME_cp, with
+    """benches/generated/NAME_cp.spice: spice/NAME.spice's subcircuit line for line, renamed to NAME_cp, with
     each (old, new) of renames applied to the one instance line that ends in old, and its
-    includes taken from spice/ but for the subcircuits that renames replaces (benches/)."""
+    includes taken from spice/ but for the subcircuits that renames replaces (this folder)."""
     text = (Path(__file__).parent.parent / "spice" / f"{name}.spice").read_text()
     body = text[text.index(f".subckt {name} "):text.index(f".ends {name}")].splitlines()
     body[0] = body[0].replace(f".subckt {name} ", f".subckt {name}_cp ", 1)
@@ -484,7 +484,7 @@ def on_cp(name, renames):
         if line.startswith(".include "):
             path = line.split()[1]
             includes.append(f".include {replaced[path]}" if path in replaced else
-                            f".include {path if path.startswith('../') else '../spice/' + path}")
+                            f".include {'../' + path if path.startswith('../') else '../../spice/' + path}")
     return "\n".join(["* " + "=" * 98,
                       f"* {name}_cp.spice: {name} on the critical-path array",
                       "* " + "=" * 98,
@@ -558,7 +558,7 @@ def read_rb():
     (READ_RB_MEASURES) ahead of the read bench's last line of figures."""
     return on_rb("read", "critical read path of the replica bank from the CLK pin", [
         ("* The macro is tomestore_cp:", "* The macro is tomestore_rb_cp:"),
-        (".include tomestore_cp.spice\n", ".include tomestore_rb_cp.spice\n"),
+        (".include generated/tomestore_cp.spice\n", ".include generated/tomestore_rb_cp.spice\n"),
         (" VDD 0 tomestore_cp\n", " VDD 0 tomestore_rb_cp\n"),
         ("\n.tran ", "\n" + READ_RB_SAVES + ".tran "),
         ("\nprint t_read_ns ", READ_RB_MEASURES + "print t_read_ns ")])
@@ -628,7 +628,9 @@ def wmargin_cells():
 
 
 def main(argv):
-    out = Path(argv[1]) if len(argv) > 1 else Path(__file__).parent
+    benches = Path(argv[1]) if len(argv) > 1 else Path(__file__).parent
+    out = benches / "generated"
+    out.mkdir(exist_ok=True)
     for name, make in SEQUENCES.items():
         (out / f"stim_{name}.inc").write_text(make().include())
     (out / "ic_pd.inc").write_text(checkerboard_ic("xdut.xarr"))
@@ -642,7 +644,7 @@ def main(argv):
     (out / "tomestore_rb_cp.spice").write_text(on_cp("tomestore_rb",
                                                      [("sram_core_rb", "sram_core_rb_cp")]))
     for name, make in (("read_rb", read_rb), ("func_rb", func_rb), ("pd_rb", pd_rb), ("avg_rb", avg_rb)):
-        (out / f"{name}.sp").write_text(make())
+        (benches / f"{name}.sp").write_text(make())
 
 
 if __name__ == "__main__":

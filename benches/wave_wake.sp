@@ -2,8 +2,7 @@
 * wave_wake.sp: power-down and wake for the wake diagram
 * ==================================================================================================
 .include ../spice/tomestore.spice
-.include stim_wave_wake.inc
-
+.include generated/stim_wave_wake.inc
 VDD VDD 0 {vdd}
 VHALF vhalf 0 {vdd/2}
 XDUT CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD DOUT0 DOUT1 DOUT2 DOUT3 RDY VDD 0 tomestore

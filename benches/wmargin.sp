@@ -4,8 +4,7 @@
 * A slow ramp, not a DC sweep: in one DC sweep of 200 bistable cells the first flips pulled
 * Newton's iterations far enough to tip most of the others at the same step.
 .include ../spice/bitcell.spice
-.include wmargin_cells.inc
-
+.include generated/wmargin_cells.inc
 .param t_hold=100n t_ramp=2u
 VDD vdd 0 {vdd}
 VWL wl 0 {vdd}

@@ -3,10 +3,9 @@
 * ==================================================================================================
 * Word 63 is preset to 1010 and written with 0101 once, so each bit's Q and QB both cross.
 * The macro is tomestore_cp: the array's rows 0 and 15 whole and the others' access devices and
-* wire loads (benches/array_cp.spice); notes/failures.md has its figures beside the whole array's.
-.include tomestore_cp.spice
-.include stim_write.inc
-
+* wire loads (benches/generated/array_cp.spice); notes/failures.md has its figures beside the whole array's.
+.include generated/tomestore_cp.spice
+.include generated/stim_write.inc
 VDD VDD 0 {vdd}
 VHALF vhalf 0 {vdd/2}
 XDUT CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD DOUT0 DOUT1 DOUT2 DOUT3 RDY VDD 0 tomestore_cp

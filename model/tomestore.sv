@@ -11,14 +11,14 @@
 `default_nettype none
 
 module tomestore #(
-    // ---- controller (benches/model_ctrl.sp) ------------------------------------------------------
+    // ---- controller (model/model_ctrl.sp) ------------------------------------------------------
     parameter real T_CLK_CKO        = 0.409,   // clock gate to the core clock
     parameter real T_CLK_CKO_FALL   = 0.368,   // the same, CLK fall
     parameter real T_CLK_AQ         = 0.586,   // flops and output buffers to the last A_Q bit
     parameter real T_CLK_RDY        = 0.702,   // flop and output buffer to RDY
     parameter real T_CLK_PARK       = 0.688,   // flop and output buffer to PARK
 
-    // ---- timing block (benches/model_timing.sp) --------------------------------------------------
+    // ---- timing block (model/model_timing.sp) --------------------------------------------------
     parameter real T_CKO_WLEN       = 0.544,   // chain A: word-line enable
     parameter real T_WLEN_SE        = 0.586,   // chain B: bit lines develop until sense enable
     parameter real T_SE_CAPT        = 0.640,   // chain C: output latch opens
@@ -27,19 +27,19 @@ module tomestore #(
     parameter real T_FALL_PRE       = 1.141,   // CKO fall to precharge, after the word line is off
     parameter real T_WAKE_PRE       = 0.388,   // PARK fall at the wake edge to the first precharge
 
-    // ---- row decoder (benches/model_rowdec.sp) ---------------------------------------------------
+    // ---- row decoder (model/model_rowdec.sp) ---------------------------------------------------
     parameter real T_AQ_DECODE      = 0.190,   // A_Q to the low predecoder's lines
     parameter real T_WLEN_PH        = 0.126,   // WLEN to the high predecoder's gated lines
     parameter real T_WLEN_WL        = 0.248,   // WLEN to the word line
 
-    // ---- column slice on its array columns (benches/model_slice.sp) ------------------------------
+    // ---- column slice on its array columns (model/model_slice.sp) ------------------------------
     parameter real DV_SE_MV         = 329.9,   // bit-line differential at sense enable, mV
     parameter real T_SE_SAO         = 0.548,   // sense amplifier to the restored output, read 0
     parameter real T_SE_SAO_SETTLE  = 0.625,   // the same, within 10 % of VDD of VSS
     parameter real T_WL_WRITE       = 0.515,   // word line to the written cell's node at VDD/2
     parameter real T_PRECHARGE      = 1.050,   // precharge to every line at 90 % of VDD, from park
 
-    // ---- output latch and pin driver (benches/model_latch.sp) ------------------------------------
+    // ---- output latch and pin driver (model/model_latch.sp) ------------------------------------
     parameter real T_CAPT_DOUT_RISE = 0.169,   // CAPT to DOUT, a 1 after a 0
     parameter real T_CAPT_DOUT_FALL = 0.250,   // CAPT to DOUT, a 0 after a 1
 

@@ -3,7 +3,7 @@
 // ==================================================================================================
 // The model side of the model bench (benches/model.py), in Icarus Verilog. The pins move as in the
 // transistor benches: CLK rise k at 20 + 20 k ns, inputs 10 ns before the rise that samples them.
-// The reads of benches/model_read.sp come first (word 63 holds 1111 and word 3 holds 0000: a 1
+// The reads of model/model_read.sp come first (word 63 holds 1111 and word 3 holds 0000: a 1
 // after DOUT's reset 0 at rise 2, a 0 after a 1 at rise 3), then a write of 1010 to word 5 at rise 4,
 // a read of word 6 (0101) at rise 5, PD high at rises 6 to 9, and the read of word 5 from the first
 // edge that accepts one (rise 12), whose every bit differs from DOUT's before power-down, then an

@@ -6,10 +6,9 @@
 * word 3 (row 0, column 3) holds 0000; they are read at CLK rises 2 (a 1 after DOUT's reset 0) and 3
 * (a 0 after a 1) (benches/stimulus.py, model_read). The deck writes the pins' and the stages'
 * waveforms; model.py takes the read access of each polarity and the stages' times from them.
-* The macro is the read bench's, tomestore_cp (benches/array_cp.spice).
-.include tomestore_cp.spice
-.include stim_model_read.inc
-
+* The macro is the read bench's, tomestore_cp (benches/generated/array_cp.spice).
+.include ../benches/generated/tomestore_cp.spice
+.include ../benches/generated/stim_model_read.inc
 VDD   VDD   0 {vdd}
 VHALF vhalf 0 {vdd/2}
 XDUT CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 PD DOUT0 DOUT1 DOUT2 DOUT3 RDY VDD 0 tomestore_cp

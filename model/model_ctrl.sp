@@ -5,8 +5,7 @@
 * and the bench's cells. The controller's standard-cell netlist at its pins, driven as the whole-macro
 * benches drive it, with the gates that it drives in the core as its loads, on a supply of their own.
 .include ../build/ctrl.spice
-.include stim_model_modes.inc
-
+.include ../benches/generated/stim_model_modes.inc
 VDDC  vddc  0 {vdd}
 VDDL  vddl  0 {vdd}
 VHALF vhalf 0 {vdd/2}

@@ -5,7 +5,7 @@
 * PARK, each through a kit buffer as the controller's outputs are, timed from CKO. Its loads are the
 * blocks that it drives: the row decoder on WLEN, the column decoder on CSEN (on a supply of its own,
 * measured too) with the four slices on its column selects, the four slices on PRE, PARKW, SE and
-* WDEN, and the four output latches on CAPT. Cycles as in benches/model_ctrl.sp: E0 at rise 0 (PARK
+* WDEN, and the four output latches on CAPT. Cycles as in model/model_ctrl.sp: E0 at rise 0 (PARK
 * falls; CKO stays low), a read at rise 2 (CKO's first rise), a write at rise 3, an idle cycle at
 * rise 4, PD sampled high at rise 5. The parked current is taken before E0, with PARK high and CKO
 * low. A_Q holds word 15 (row 3, column 3), DIN_Q 0000.

@@ -163,7 +163,7 @@ words on top), and the latches start reset: a bistable left to the operating poi
 metastable point and stopped the transient when it tipped.
 
 **Critical-path array.** The read, write and model benches access rows 0 and 15 alone, so they run
-the macro on benches/tomestore_cp.spice (written by benches/stimulus.py from spice/tomestore.spice
+the macro on benches/generated/tomestore_cp.spice (written by benches/stimulus.py from spice/tomestore.spice
 and spice/sram_core.spice, instance for instance), whose array keeps those two rows whole and, in
 the other 14, each cell's two access devices with the cell's nodes tied to the rails of its power-up
 value, beside every word-line and bit-line wire load. The bit lines see the same leakage and
@@ -174,7 +174,7 @@ the time (runs CP1, notes/failures.md). The function, current, energy and decode
 whole array.
 
 **Timed model.** model/tomestore.sv is the controller's RTL with a behavioural core whose read,
-write and wake are sums of stages, each a figure of a block deck (benches/model_*.sp) run at the
+write and wake are sums of stages, each a figure of a block deck (model/model_*.sp) run at the
 same corner by the model bench: CLK to the core clock, chain A to WLEN, chain B to SE, chain C to
 CAPT and the latch and pin driver on the read's critical path, with the row decoder, the slice's
 sense amplifier and its cells beside them. A read 0 takes the later of CAPT and the restored SAO.
