@@ -1,12 +1,13 @@
 * ==================================================================================================
-* array.spice: 16 x 16 bit cells with estimated wire loads
+* array.spice: 16 x 16 bit cells
 * ==================================================================================================
-* Not drawn: bit line 0.4 fF a cell (Metal2 at about 1.6 um cell pitch), word line 0.6 fF a cell
-* (poly strapped in Metal1 at the slice's 2.88 um column pitch). Column c is bit c/4, select c mod 4.
+* Cells only. The bit-line and word-line loads come from the drawn cell's extraction, which holds
+* each cell's segment of BL, BLB (Metal3) and WL (Metal1); layout/array.py draws this array and
+* its rail band. Column c is bit c/4, select c mod 4.
 
 .include bitcell.spice
 
-* one row: 16 cells on one word line, and that word line's wire
+* one row: 16 cells on one word line
 .subckt sram_row BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL VDD VSS
 XC0 BL0 BLB0 WL VDD VSS bitcell
 XC1 BL1 BLB1 WL VDD VSS bitcell
@@ -24,8 +25,6 @@ XC12 BL12 BLB12 WL VDD VSS bitcell
 XC13 BL13 BLB13 WL VDD VSS bitcell
 XC14 BL14 BLB14 WL VDD VSS bitcell
 XC15 BL15 BLB15 WL VDD VSS bitcell
-* word-line wire, 16 cells x 0.6 fF
-CWL WL VSS 9.6f
 .ends sram_row
 
 .subckt array BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
@@ -45,37 +44,4 @@ XR12 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 
 XR13 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL13 VDD VSS sram_row
 XR14 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL14 VDD VSS sram_row
 XR15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL15 VDD VSS sram_row
-* bit-line wires, 16 cells x 0.4 fF each
-CBL0 BL0 VSS 6.4f
-CBLB0 BLB0 VSS 6.4f
-CBL1 BL1 VSS 6.4f
-CBLB1 BLB1 VSS 6.4f
-CBL2 BL2 VSS 6.4f
-CBLB2 BLB2 VSS 6.4f
-CBL3 BL3 VSS 6.4f
-CBLB3 BLB3 VSS 6.4f
-CBL4 BL4 VSS 6.4f
-CBLB4 BLB4 VSS 6.4f
-CBL5 BL5 VSS 6.4f
-CBLB5 BLB5 VSS 6.4f
-CBL6 BL6 VSS 6.4f
-CBLB6 BLB6 VSS 6.4f
-CBL7 BL7 VSS 6.4f
-CBLB7 BLB7 VSS 6.4f
-CBL8 BL8 VSS 6.4f
-CBLB8 BLB8 VSS 6.4f
-CBL9 BL9 VSS 6.4f
-CBLB9 BLB9 VSS 6.4f
-CBL10 BL10 VSS 6.4f
-CBLB10 BLB10 VSS 6.4f
-CBL11 BL11 VSS 6.4f
-CBLB11 BLB11 VSS 6.4f
-CBL12 BL12 VSS 6.4f
-CBLB12 BLB12 VSS 6.4f
-CBL13 BL13 VSS 6.4f
-CBLB13 BLB13 VSS 6.4f
-CBL14 BL14 VSS 6.4f
-CBLB14 BLB14 VSS 6.4f
-CBL15 BL15 VSS 6.4f
-CBLB15 BLB15 VSS 6.4f
 .ends array
