@@ -73,8 +73,11 @@ model-sim: ctrl $(SLICE_GDS)
 export PYTHON_EXE ?= python3
 SLICE_GDS  := build/layout/colslice.gds
 
+CELL_GDS   := build/layout/bitcell.gds
+ARRAY_GDS  := build/layout/array.gds
+
 .PHONY: layout
-layout: $(SLICE_GDS) doc/colslice_layout.png
+layout: $(SLICE_GDS) doc/colslice_layout.png $(CELL_GDS) $(ARRAY_GDS) doc/bitcell_layout.png
 
 $(SLICE_GDS): layout/colslice.py
 	@mkdir -p build/layout
@@ -82,6 +85,19 @@ $(SLICE_GDS): layout/colslice.py
 
 doc/colslice_layout.png: $(SLICE_GDS) layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+# ---- drawn bit cell and array --------------------------------------------------------------------
+$(CELL_GDS): layout/bitcell.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/bitcell.py $@
+
+# The script is not named array.py: in layout/ that name would hide the standard library's array
+# module from the kit's PCell library.
+$(ARRAY_GDS): $(CELL_GDS) layout/cell_array.py
+	$(PYTHON_EXE) layout/cell_array.py $(CELL_GDS) $@
+
+doc/bitcell_layout.png: $(CELL_GDS) layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ 700 600
 
 # two of the kit's rules measured on the slice; the tests draw their layouts into tests/cases/
 .PHONY: rules test-rules
@@ -117,16 +133,17 @@ signoff: ctrl $(SLICE_GDS)
 # Every configuration in signoff/ runs, side by side, and each prints its report once all have ended,
 # even when one of them fails. The replica bank's function run would wait behind every row of the
 # main bank in one configuration; in its own, on three cores beside the main bank's eight, it starts
-# at once. The slice's configuration is short and takes one core.
+# at once. The slice's, the bit cell's and the array's configurations are short and take one core
+# each.
 RB_CONFIG := signoff/tomestore_rb.toml
-CONFIGS   := signoff/colslice.toml $(CONFIG) $(RB_CONFIG)
+CONFIGS   := signoff/colslice.toml signoff/bitcell.toml signoff/array.toml $(CONFIG) $(RB_CONFIG)
 JOBS_colslice     := 1
 JOBS_tomestore    := 8
 JOBS_tomestore_rb := 3
-test: ctrl $(SLICE_GDS) test-ctrl-rtl test-ctrl-gl test-rules test-netlist test-datasheet
+test: ctrl $(SLICE_GDS) $(CELL_GDS) $(ARRAY_GDS) test-ctrl-rtl test-ctrl-gl test-rules test-netlist test-datasheet
 	@mkdir -p build/logs; pids=""; \
 	for c in $(CONFIGS); do name=$$(basename $$c .toml); \
-	  case $$name in colslice) jobs=$(JOBS_colslice);; tomestore) jobs=$(JOBS_tomestore);; *) jobs=$(JOBS_tomestore_rb);; esac; \
+	  case $$name in colslice|bitcell|array) jobs=$(JOBS_colslice);; tomestore) jobs=$(JOBS_tomestore);; *) jobs=$(JOBS_tomestore_rb);; esac; \
 	  signoff run -j $$jobs $$c > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \

@@ -22,7 +22,10 @@ PROW      = 1.935       # PMOS Activ: two cross-coupling poly branches below it
 VIA       = 0.19
 WIRE      = 0.22        # Metal3 width
 RAIL      = 0.10        # half width of a Metal2 rail, centred on the cell edge
-TRACKS    = {"BL": 0.77, "VDD": 1.20, "BLB": 1.63, "VSS": 2.64}
+# Metal3: the bit lines on the slice's tracks and a VSS strap on the column edge. The middle track
+# stays empty: a VDD strap there at the least space added 0.58 fF to each bit line a cell, so the
+# array straps VDD only over the slices' column 0, where the slice brings VDD up on it.
+TRACKS    = {"BL": 0.77, "BLB": 1.63, "VSS": 2.64}
 PADS      = (-0.24, 2.64)   # VSS and VDD pads, one a column
 
 # ---- devices -------------------------------------------------------------------------------------
@@ -138,11 +141,10 @@ for pad in PADS:
     box(M2, pad - 0.10, PROW, pad + 0.10, ROW_PITCH)
 box(M2, PADS[0] - 0.19, -RAIL, PADS[1] + 0.19, RAIL)
 box(M2, PADS[0] - 0.19, ROW_PITCH - RAIL, PADS[1] + 0.19, ROW_PITCH + RAIL)
-# the N-well tie's via stack onto the VDD strap lies on the edge, shared with the mirrored row
+# the N-well tie's via onto the VDD rail lies on the edge, shared with the mirrored row
 square(VIA1, MIDDLE, ROW_PITCH, VIA)
-square(VIA2, MIDDLE, ROW_PITCH, VIA)
 for x in (*TRACKS.values(), PADS[0]):
-    box(M3, x - WIRE / 2, 0.0, x + WIRE / 2, ROW_PITCH + (0.15 if x == MIDDLE else 0.0))
+    box(M3, x - WIRE / 2, 0.0, x + WIRE / 2, ROW_PITCH)
 
 
 # ---- ports ---------------------------------------------------------------------------------------
@@ -153,8 +155,9 @@ def label(lay, net, x, y):
 
 
 if "--bare" not in sys.argv:
-    for net in ("BL", "BLB", "VDD", "VSS"):
+    for net in ("BL", "BLB", "VSS"):
         label(M3, net, TRACKS[net], ROW_PITCH / 2)
+    label(M2, "VDD", 0.30, ROW_PITCH)
     label(M1, "WL", 1.20, sum(WL_Y) / 2)
 
 # ---- write ---------------------------------------------------------------------------------------

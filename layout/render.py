@@ -18,4 +18,5 @@ for layer in view.each_layer():
         layer.visible = False
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 500, 1400)
+width, height = (int(v) for v in sys.argv[3:5]) if len(sys.argv) > 4 else (500, 1400)
+view.save_image(png, width, height)

@@ -2,7 +2,7 @@
 * array.spice: 16 x 16 bit cells
 * ==================================================================================================
 * Cells only. The bit-line and word-line loads come from the drawn cell's extraction, which holds
-* each cell's segment of BL, BLB (Metal3) and WL (Metal1); layout/array.py draws this array and
+* each cell's segment of BL, BLB (Metal3) and WL (Metal1); layout/cell_array.py draws this array and
 * its rail band. Column c is bit c/4, select c mod 4.
 
 .include bitcell.spice

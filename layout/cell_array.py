@@ -1,5 +1,5 @@
 # ==================================================================================================
-# array.py: 16 x 16 bit cells and the rail band, IHP SG13G2
+# cell_array.py: 16 x 16 bit cells and the rail band, IHP SG13G2
 # ==================================================================================================
 import os
 import re
@@ -16,7 +16,8 @@ def cell_constant(name):
 
 PITCH     = cell_constant("PITCH")
 ROW_PITCH = cell_constant("ROW_PITCH")
-TRACKS    = {"BL": 0.77, "VDD": 1.20, "BLB": 1.63, "VSS": 2.64}    # as in bitcell.py
+TRACKS    = {"BL": 0.77, "BLB": 1.63, "VSS": 2.64}                 # as in bitcell.py
+MIDDLE    = 1.20
 PADS      = (-0.24, 2.64)
 WL_Y      = (0.285, 0.445)
 
@@ -29,14 +30,14 @@ LEFT    = -0.72         # array's left edge: the cells' N-well overhang, where t
 RIGHT   = PITCH * COLUMNS + 0.22
 
 # ---- rail band -----------------------------------------------------------------------------------
-# The slices bring VDD up on Metal3 on column 0's middle track and VSS on column 1's, and the array
-# carries VDD straps on every middle track and VSS straps on every column edge. The band between
-# them ends each strap on its own Metal2 rail: VDD above, so that the array's VDD straps stop there
-# and the slices' VSS trunks, which share their track in column 1, stop on the rail below.
+# The slices bring VDD up on Metal3 on column 0's middle track and VSS on column 1's. The array
+# carries VSS straps on every column edge and VDD straps only over each slice's column 0, where the
+# slice's VDD trunk runs on into the array. Every strap ends on its own net's Metal2 rail in the
+# band, and the slices' VSS trunks stop on the lower rail, short of the array's empty middle track.
 BAND     = 1.44
 VDD_RAIL = (-0.51, -0.31)
 VSS_RAIL = (-1.01, -0.81)
-SLICE_VDD, SLICE_VSS = 1.20, PITCH + 1.20
+SLICE_VDD, SLICE_VSS = MIDDLE, PITCH + MIDDLE
 
 source = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bitcell.gds"
 out    = sys.argv[2] if len(sys.argv) > 2 else "build/layout/array.gds"
@@ -102,14 +103,18 @@ def strap(x, rail, y0, y1):
 vdd_y, vss_y = sum(VDD_RAIL) / 2, sum(VSS_RAIL) / 2
 for column in range(COLUMNS):
     x = PITCH * column
-    strap(x + TRACKS["VDD"], VDD_RAIL, vdd_y - 0.145, 0.0)
     strap(x + TRACKS["VSS"], VSS_RAIL, vss_y - 0.145, 0.0)
     for net in ("BL", "BLB"):
         box(M3, x + TRACKS[net] - WIRE / 2, -BAND, x + TRACKS[net] + WIRE / 2, 0.0)
 strap(PADS[0], VSS_RAIL, vss_y - 0.145, 0.0)
+top_edge = ROWS * ROW_PITCH
 for base in (SLICE * k for k in range(COLUMNS // 4)):
-    strap(base + SLICE_VDD, VDD_RAIL, -BAND, vdd_y + 0.145)
+    strap(base + SLICE_VDD, VDD_RAIL, -BAND, top_edge)
     strap(base + SLICE_VSS, VSS_RAIL, -BAND, vss_y + 0.145)
+    # the VDD strap meets every VDD rail of the cells
+    for edge in range(1, ROWS, 2):
+        y = edge * ROW_PITCH
+        box(VIA2, base + SLICE_VDD - VIA / 2, y - VIA / 2, base + SLICE_VDD + VIA / 2, y + VIA / 2)
 
 # ---- ports ---------------------------------------------------------------------------------------
 for column in range(COLUMNS):
