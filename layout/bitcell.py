@@ -23,8 +23,7 @@ VIA       = 0.19
 WIRE      = 0.22        # Metal3 width
 RAIL      = 0.10        # half width of a Metal2 rail, centred on the cell edge
 # Metal3: the bit lines on the slice's tracks and a VSS strap on the column edge. The middle track
-# stays empty: a VDD strap there at the least space added 0.58 fF to each bit line a cell, so the
-# array straps VDD only over the slices' column 0, where the slice brings VDD up on it.
+# stays empty: a VDD strap there at the least space added 0.58 fF to each bit line a cell.
 TRACKS    = {"BL": 0.77, "BLB": 1.63, "VSS": 2.64}
 PADS      = (-0.24, 2.64)   # VSS and VDD pads, one a column
 

@@ -27,13 +27,15 @@ SLICE   = 11.52         # the slices' pitch under the array, four columns each
 VIA     = 0.19
 WIRE    = 0.22
 LEFT    = -0.72         # array's left edge: the cells' N-well overhang, where the word lines end
-RIGHT   = PITCH * COLUMNS + 0.22
+RIGHT   = PITCH * COLUMNS + 0.42
+EDGE_VDD = PITCH * COLUMNS + 0.22   # the right-hand VDD strap, clear of column 15's VSS strap
 
 # ---- rail band -----------------------------------------------------------------------------------
 # The slices bring VDD up on Metal3 on column 0's middle track and VSS on column 1's. The array
-# carries VSS straps on every column edge and VDD straps only over each slice's column 0, where the
-# slice's VDD trunk runs on into the array. Every strap ends on its own net's Metal2 rail in the
-# band, and the slices' VSS trunks stop on the lower rail, short of the array's empty middle track.
+# carries VSS straps on every column edge and leaves the middle tracks empty: a VDD strap there
+# added 6.2 fF to each of its column's bit lines. Its VDD rails meet one strap at the right edge,
+# since they carry only leakage and write current. Every strap and trunk ends on its own net's
+# Metal2 rail in the band, VDD above and VSS below.
 BAND     = 1.44
 VDD_RAIL = (-0.51, -0.31)
 VSS_RAIL = (-1.01, -0.81)
@@ -107,14 +109,14 @@ for column in range(COLUMNS):
     for net in ("BL", "BLB"):
         box(M3, x + TRACKS[net] - WIRE / 2, -BAND, x + TRACKS[net] + WIRE / 2, 0.0)
 strap(PADS[0], VSS_RAIL, vss_y - 0.145, 0.0)
-top_edge = ROWS * ROW_PITCH
 for base in (SLICE * k for k in range(COLUMNS // 4)):
-    strap(base + SLICE_VDD, VDD_RAIL, -BAND, top_edge)
+    strap(base + SLICE_VDD, VDD_RAIL, -BAND, vdd_y + 0.145)
     strap(base + SLICE_VSS, VSS_RAIL, -BAND, vss_y + 0.145)
-    # the VDD strap meets every VDD rail of the cells
-    for edge in range(1, ROWS, 2):
-        y = edge * ROW_PITCH
-        box(VIA2, base + SLICE_VDD - VIA / 2, y - VIA / 2, base + SLICE_VDD + VIA / 2, y + VIA / 2)
+strap(EDGE_VDD, VDD_RAIL, vdd_y - 0.145, ROWS * ROW_PITCH)
+for edge in range(1, ROWS, 2):
+    y = edge * ROW_PITCH
+    box(M2, PITCH * COLUMNS - 0.10, y - 0.10, EDGE_VDD + 0.145, y + 0.10)
+    box(VIA2, EDGE_VDD - VIA / 2, y - VIA / 2, EDGE_VDD + VIA / 2, y + VIA / 2)
 
 # ---- ports ---------------------------------------------------------------------------------------
 for column in range(COLUMNS):
