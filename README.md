@@ -122,6 +122,34 @@ no TopMetal2, so the wide-line space rules apply nowhere and no space figure exi
 rows of signoff/colslice.toml (lub_reach and wide_space), and `make test-rules` checks the script
 on small drawn cases.
 
+The bit cell (layout/bitcell.py, signoff/bitcell.toml) is drawn from the kit's PCells at the
+slice's 2.88 um column pitch and a row pitch of 2.43 um (7.0 um2), DRC-clean and LVS-matched
+(runs B3 and A2). Its two halves mirror each other about the column's middle track, and each
+storage node is one diffusion shared by the pull-down and the access device. The bit lines run on
+Metal3 on the slice's tracks (0.77 and 1.63 um), the word line on Metal1, and VSS and VDD on
+Metal2 rails along the cell's edges, which mirrored rows share with their substrate tie, N-well
+tie and supply pads. Every cell holds a substrate tie, so LU.b is met in the cell alone. The cell's
+figures are listed below (run B3); the extracted and the schematic cell give the same figures,
+since both are DC.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| read current, BL at VDD, Q = 0 (at least 18.5 uA) | 56.7 uA | 31.0 uA | 82.1 uA |
+| read noise margin, nominal devices | 217.8 mV | 255.8 mV | 155.9 mV |
+
+The array (layout/cell_array.py, signoff/array.toml) tiles the cell 16 x 16 with odd rows
+mirrored, over a rail band of 1.44 um that meets the four slices' top edge: 47.2 x 40.6 um with
+the band, the word lines' ends and the right-hand VDD strap. It is LVS-matched against
+spice/array.spice, which now holds the cells only, and its farthest N+ lies 2.97 um from a
+substrate tie. The slices bring VDD up on column 0's middle track and VSS on column 1's. The array
+leaves the middle tracks empty and straps VSS on every column edge, so in the band the slices' VDD
+trunks end on the upper Metal2 rail, their VSS trunks on the lower one, and the array's VSS straps
+cross the VDD rail to the lower one. Its VDD rails meet one strap at the right-hand edge. Four
+slices under the array are clean in the same deck, run by hand. Each bit line of the array
+extracts to 10.2 to 10.5 fF of wire (0.64 fF a cell, 0.24 fF of it to its pair) and each word line
+to 12.5 to 13.6 fF (0.79 fF a cell), against the estimates of 6.4 and 9.6 fF that the macro's
+benches carried. Until the macro's configuration takes the drawn cell, its array has no line loads.
+
 ## Architecture notes
 
 **Power-down leakage.** Parked, the 256 cells are most of the core's current: with the first cell

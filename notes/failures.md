@@ -208,6 +208,33 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   Q 0.547 V, QB 0.525 V. Fix: every cell's state is set by .ic inside the column subcircuit.
   Run: slice_sense, tt.
 
+## Bit cell and array layout (layout/bitcell.py, layout/cell_array.py)
+
+- **The first drawn cell failed five rules.** Symptom: NW.e, Act.d, NW.b, LU.b and M2.a in the
+  kit's deck (run L1). Cause: the N-well tie was a 0.30 um square (area under 0.122 um2) whose
+  well ended at the cell edge, 0.20 um from it and leaving a notch between the PCells' wells; the
+  half rails of 0.19 um were under Metal2's 0.20 um width; and the cell had no substrate tie, which
+  LU.b needs of the cell alone. Fix: the N-well tie runs to the VDD edge and the well 0.24 um past
+  it; rails of 0.20 um centred on the cell edges; a substrate tie centred on the VSS edge at the
+  VSS pad, whole in each cell and lying on the mirrored row's copy, with the word lines moved out
+  to make room for its Metal1 (row pitch 2.31 to 2.43 um). Its pSD then failed pSD.k (0.25 um2,
+  run L2) and was enlarged.
+- **Vias on the shared VDD edge too close.** Symptom: V1.b and V2.b at every VDD edge of the
+  tiled array, and M3.d on the band's short Metal3 stubs (run L3). Cause: the N-well tie's via
+  stack sat 0.16 um inside each cell, so a mirrored pair stood 0.13 um apart; the slice's VSS stub
+  in the band was 0.53 um long. Fix: the via lies on the edge and is shared; the band's rails
+  moved so that each stub is 0.675 um long.
+- **A VDD strap between the bit lines.** Symptom: the extracted cell's bit line was 1.02 fF a cell,
+  0.58 fF of it to VDD (run L4), and with straps only over the slices' column 0 those columns'
+  bit lines were 16.5 fF against 10.3 fF (run L5). Cause: a Metal3 VDD strap on the middle track,
+  0.21 um from BL and from BLB. Fix: no Metal3 on the middle tracks; the cells' VDD rails meet one
+  strap at the array's right edge and the band, since they carry only leakage and write current.
+  Every column's bit line is now 10.2 to 10.5 fF (run A2).
+- **The array script hid a standard module.** Symptom: `make layout` failed in the bit cell's
+  script with the array script's error. Cause: a script named array.py in layout/, the scripts'
+  own folder on Python's path, stood in for the standard library's array module that the kit's
+  PCell library imports. Fix: the script is layout/cell_array.py.
+
 ## Power-down leakage and write margin (design review R1, R5)
 
 - **Power-down current within 1 % of its limit.** Symptom: pd 0.945 uA at ff_hot on the circuits
