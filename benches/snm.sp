@@ -5,7 +5,9 @@
 * cell is solved with Q forced (pass A) and with QB forced (pass B); d(c) = Q_A - Q_B is the
 * square's side. A series resistor (1 mOhm or 1 TOhm) switches the forcing source, so both
 * passes use the same mismatch draw of the six devices.
-.include ../spice/bitcell.spice
+* The row stays on the schematic cell: the arrays take the drawn cell's extraction, so this deck
+* runs a copy of spice/bitcell.spice under another name (benches/cell_snm.sp runs the drawn cell).
+.include generated/bitcell_schematic.spice
 
 VDD vdd 0 {vdd}
 VHALF vhalf 0 {vdd/2}
@@ -13,7 +15,7 @@ VHALF vhalf 0 {vdd/2}
 VWL wl 0 {vdd}
 VBL bl 0 {vdd}
 VBLB blb 0 {vdd}
-XC bl blb wl vdd 0 bitcell
+XC bl blb wl vdd 0 bitcell_schematic
 
 * diagonal offset c, swept from -VDD to +VDD
 VC c 0 0
