@@ -12,7 +12,8 @@ sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # ---- grid ----------------------------------------------------------------------------------------
-ROW_PITCH = 2.0         # bit-cell row pitch
+ROW_PITCH = 2.43        # bit-cell row pitch; even rows have VSS at the bottom edge, odd rows at the top
+WL_Y      = (0.285, 0.445)  # the cell's Metal1 word line, up from its row's VSS edge
 PRE_PITCH = 3.2         # predecoder strips, below the rows
 ROWS      = 16
 TRACK     = 0.44        # Metal2 level pitch in a strip
@@ -342,6 +343,7 @@ for index, strip in enumerate(strips):
                 square(VIA2, x, Y(y), VIA)
                 trunk_points.setdefault(net, []).append(Y(y))
             elif kind == "exit":
+                square(VIA1, x, Y(y), VIA)
                 strip["exit_y"] = Y(y)
         x0, x1 = spans[net]
         box(M2, x0, Y(y) - WIRE / 2, x1, Y(y) + WIRE / 2)
@@ -362,7 +364,7 @@ bottom_edge = 0.0
 y0, y1 = bottom_edge + 0.30, top_edge - 0.30
 for net, x in RAIL_X.items():
     box(ACTIV, x - TAP / 2, y0, x + TAP / 2, y1)
-    n = int((y1 - y0 - 0.30) / 0.36)
+    n = int((y1 - y0 - 0.50) / 0.36)
     for k in range(n + 1):
         square(CONT, x, y0 + 0.15 + 0.36 * k + 0.08, 0.16)
     box(M1, x - RAIL / 2, bottom_edge, x + RAIL / 2, top_edge)
@@ -383,16 +385,23 @@ for net, ys in trunk_points.items():
 
 
 # ---- word-line exits -----------------------------------------------------------------------------
-# Each word line leaves on Metal2 at its level and runs to the right edge.
+# Each word line drops from its Metal2 level to Metal1 right of the last tap column, and runs to the
+# right edge at the height of the cell's word line, so that the array abuts.
 for row in range(ROWS):
     strip = strips[FIRST_ROW + row]
     y = strip["exit_y"]
-    box(M2, EXIT_X - END, y - WIRE / 2, WIDTH, y + WIRE / 2)
+    base, height = strip["base"], strip["height"]
+    low, high = ((base + WL_Y[0], base + WL_Y[1]) if row % 2 == 0
+                 else (base + height - WL_Y[1], base + height - WL_Y[0]))
+    square(M1, EXIT_X, y, LAND)
+    box(M1, EXIT_X - STUB / 2, y, EXIT_X + STUB / 2, (low + high) / 2)
+    box(M1, EXIT_X - STUB / 2, low, WIDTH, high)
+    strip["wl_y"] = (low + high) / 2
 
 
 # ---- ports ---------------------------------------------------------------------------------------
-def label(lay, net, x, y):
-    square(PIN[lay], x, y, 0.20)
+def label(lay, net, x, y, size=0.20):
+    box(PIN[lay], x - 0.10, y - size / 2, x + 0.10, y + size / 2)
     top.shapes(TEXT[lay]).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
@@ -401,7 +410,7 @@ for net in TO_BOTTOM:
 label(M1, "VDD", RAIL_X["VDD"], bottom_edge + 0.15)
 label(M1, "VSS", RAIL_X["VSS_L"], bottom_edge + 0.15)
 for row in range(ROWS):
-    label(M2, f"WL{row}", WIDTH - 0.15, strips[FIRST_ROW + row]["exit_y"])
+    label(M1, f"WL{row}", WIDTH - 0.15, strips[FIRST_ROW + row]["wl_y"], WL_Y[1] - WL_Y[0])
 
 # ---- write ---------------------------------------------------------------------------------------
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rowdec.gds"
