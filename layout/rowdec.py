@@ -29,6 +29,7 @@ STUB_GAP  = 0.75        # room a gate contact takes beside its device
 CONTACT_X = 0.36        # gate contact centre beyond its Activ
 WELL_IN   = 0.31        # NWell over PMOS Activ, and from NMOS Activ
 CLEAR     = 0.25        # Metal2 end to end on a level
+TRUNK_PITCH = 0.90      # Metal3 trunks, wider than their 0.48 minimum for less coupling
 
 # A strip is drawn upright (active side at u = 0, contacts at the top) or mirrored; neighbours face
 # active to active or contact to contact, as the array's rows do.
@@ -38,21 +39,25 @@ TOP_GAP      = 0.25     # Activ top to the gate contact centre
 
 # ---- devices -------------------------------------------------------------------------------------
 # (kind, w, l, left, gate, right, contact end); fingers alternate left and right pads. Each strip
-# holds three regions: NMOS left of the N-well column, PMOS in it, NMOS right of it.
+# holds its NMOS left of the N-well column and its PMOS in it, each gate's inverter on both sides of
+# the well's edge, so that the nodes between stages stay short.
 def driver(row):
     group, low = row // 4, row % 4
     ph, pl, wlb, n1, wl = f"PH{group}", f"PL{low}", f"WLB{row}", f"WN{row}", f"WL{row}"
     return {
-        # NAND2, PH on top of the stack: 1.2 NMOS against the inverter's 3.6 um of gate
-        "left":  [("nmos", 1.2, 0.13, "VSS", pl, n1,  "R"),
-                  ("nmos", 1.2, 0.13, n1,   ph, wlb, "R")],
-        # NAND2 PMOS 0.9 raise WLB at the WLEN fall; the PH-sourced inverter PMOS 2.4 drives WL
-        "well":  [("pmos", 0.9, 0.13, "VDD", ph, wlb, "L"),
-                  ("pmos", 0.9, 0.13, "VDD", pl, wlb, "R"),
-                  ("pmos", 2.4, 0.13, wl,   wlb, ph,  "L")],
+        # NAND2, PH on top of the stack: 1.2 NMOS against the inverter's 3.6 um of gate; the
         # inverter NMOS 1.2 holds WL low against the access gates' coupling
-        "right": [("nmos", 1.2, 0.13, wl, wlb, "VSS", "L")],
+        "left":  [("nmos", 1.2, 0.13, "VSS", pl, n1,  "L"),
+                  ("nmos", 1.2, 0.13, n1,   ph, wlb, "R"),
+                  ("nmos", 1.2, 0.13, wl,  wlb, "VSS", "R")],
+        # the PH-sourced inverter PMOS 2.4 drives WL; NAND2 PMOS 0.9 raise WLB at the WLEN fall
+        "well":  [("pmos", 2.4, 0.13, wl,   wlb, ph,  "L"),
+                  ("pmos", 0.9, 0.13, "VDD", ph, wlb, "L"),
+                  ("pmos", 0.9, 0.13, wlb, pl, "VDD", "R")],
         "exit":  wl,
+        # Metal2 levels, 0 the contact level: PH rises as WLB falls, so a quiet level lies
+        # between them; WL rises with PH
+        "levels": {pl: 0, wlb: 1, "VSS": 2, "VDD": 2, ph: 3, wl: 4},
     }
 
 
@@ -61,18 +66,20 @@ def pre_high(group):
     a5 = "AQ5" if group & 2 else "A5B"
     phb, ph = f"PHB{group}", f"PH{group}"
     return {
-        # NAND3, WLEN on top: three 1.5 NMOS in series, the pull-down of a 0.5 inverter
-        "left":  [("nmos", 1.5, 0.13, "VSS", a5,   f"HN{group}B", "R"),
-                  ("nmos", 1.5, 0.13, f"HN{group}B", a4, f"HN{group}A", "R"),
-                  ("nmos", 1.5, 0.13, f"HN{group}A", "WLEN", phb, "R")],
-        # NAND3 PMOS 1.2 each; inverter PMOS 5.0 at L 0.18 (off in power-down) feeds the group's
-        # word-line drivers
-        "well":  [("pmos", 1.2, 0.13, "VDD", "WLEN", phb, "L"),
-                  ("pmos", 1.2, 0.13, "VDD", a4, phb, "L"),
-                  ("pmos", 1.2, 0.13, "VDD", a5, phb, "L"),
-                  ("pmos", 5.0, 0.18, ph, phb, "VDD", "L")],
+        # NAND3, WLEN on top: three 1.5 NMOS in series, the pull-down of a 0.5 inverter; the
         # inverter NMOS 1.6 pulls PH down at the WLEN fall
-        "right": [("nmos", 1.6, 0.13, ph, phb, "VSS", "L")],
+        "left":  [("nmos", 1.5, 0.13, "VSS", a5,   f"HN{group}B", "L"),
+                  ("nmos", 1.5, 0.13, f"HN{group}B", a4, f"HN{group}A", "L"),
+                  ("nmos", 1.5, 0.13, f"HN{group}A", "WLEN", phb, "R"),
+                  ("nmos", 1.6, 0.13, ph, phb, "VSS", "R")],
+        # inverter PMOS 5.0 at L 0.18 (off in power-down) feeds the group's word-line drivers;
+        # NAND3 PMOS 1.2 each
+        "well":  [("pmos", 5.0, 0.18, ph, phb, "VDD", "L"),
+                  ("pmos", 1.2, 0.13, "VDD", "WLEN", phb, "R"),
+                  ("pmos", 1.2, 0.13, phb, a4, "VDD", "R"),
+                  ("pmos", 1.2, 0.13, "VDD", a5, phb, "R")],
+        # PHB falls between WLEN and PH, which rise: quiet levels between them
+        "levels": {phb: 1, a4: 2, "WLEN": 3, ph: 4, "VSS": 5, "VDD": 5},
     }
 
 
@@ -82,13 +89,13 @@ def pre_low(low):
     plb, pl = f"PLB{low}", f"PL{low}"
     return {
         # NAND2 0.6/0.4, settled before WLEN
-        "left":  [("nmos", 0.6, 0.13, "VSS", a3, f"LN{low}", "R"),
-                  ("nmos", 0.6, 0.13, f"LN{low}", a2, plb, "R")],
+        "left":  [("nmos", 0.6, 0.13, "VSS", a3, f"LN{low}", "L"),
+                  ("nmos", 0.6, 0.13, f"LN{low}", a2, plb, "R"),
+                  ("nmos", 0.6, 0.13, pl, plb, "VSS", "R")],
         # inverter PMOS 1.2 at L 0.18 (three of four off in power-down) drives four NAND2 inputs
-        "well":  [("pmos", 0.4, 0.13, "VDD", a2, plb, "L"),
-                  ("pmos", 0.4, 0.13, "VDD", a3, plb, "L"),
-                  ("pmos", 1.2, 0.18, pl, plb, "VDD", "L")],
-        "right": [("nmos", 0.6, 0.13, pl, plb, "VSS", "L")],
+        "well":  [("pmos", 1.2, 0.18, pl, plb, "VDD", "L"),
+                  ("pmos", 0.4, 0.13, "VDD", a2, plb, "R"),
+                  ("pmos", 0.4, 0.13, plb, a3, "VDD", "R")],
     }
 
 
@@ -97,7 +104,6 @@ def complements(bits):
     return {
         "left":  [("nmos", 0.3, 0.13, "VSS", f"AQ{b}", f"A{b}B", "R") for b in bits],
         "well":  [("pmos", 0.6, 0.18, "VDD", f"AQ{b}", f"A{b}B", "L") for b in bits],
-        "right": [],
     }
 
 
@@ -199,42 +205,37 @@ strips = []
 for height, spec in STRIPS:
     most = height - CONTACT_EDGE - TOP_GAP - ACTIVE_EDGE
     strips.append({"height": height, "spec": spec,
-                   "devices": {r: [Device(d, most) for d in spec[r]] for r in ("left", "well", "right")}})
+                   "devices": {r: [Device(d, most) for d in spec[r]] for r in ("left", "well")}})
 
-# columns: [VSS tap | left NMOS] [VDD tap | PMOS] [right NMOS | VSS tap] [word-line exit]
+# columns: [VSS tap | NMOS] [VDD tap | PMOS] [word-line exit]
 RAIL_X = {}
-RAIL_X["VSS_L"] = TAP / 2
+RAIL_X["VSS"] = TAP / 2
 left_start = TAP + GAP
 left_width = max(lay_out(s["devices"]["left"], 0, 0, 0)[1] for s in strips)
 well_x0 = left_start + left_width + WELL_IN
-ntap_x = well_x0 + 0.24 + TAP / 2
-RAIL_X["VDD"] = ntap_x
-well_start = ntap_x + TAP / 2 + GAP
+well_start = well_x0 + WELL_IN
 well_width = max(lay_out(s["devices"]["well"], 0, 0, 0)[1] for s in strips)
-well_x1 = well_start + well_width + WELL_IN
-right_start = well_x1 + WELL_IN
-right_width = max(lay_out(s["devices"]["right"], 0, 0, 0)[1] for s in strips)
-RAIL_X["VSS_R"] = right_start + right_width + GAP + TAP / 2
-EXIT_X = RAIL_X["VSS_R"] + TAP / 2 + 0.60
-WIDTH = EXIT_X + 0.60
+RAIL_X["VDD"] = well_start + well_width + GAP + TAP / 2
+well_x1 = RAIL_X["VDD"] + TAP / 2 + 0.24
+# The array's N-well reaches 0.70 um past its edge: the decoder's own stays an NWell space from it.
+EXIT_X = well_x1 + 0.50
+WIDTH = well_x1 + 1.40
 
 for s in strips:
     d = s["devices"]
     left_x, width = lay_out(d["left"], 0, 0, 0)
     s["x"] = {"left": [left_start + left_width - width + x for x in left_x],
-              "well": lay_out(d["well"], well_start, 0, 0)[0],
-              "right": lay_out(d["right"], right_start, 0, 0)[0]}
+              "well": lay_out(d["well"], well_start, 0, 0)[0]}
 
 # ---- trunks --------------------------------------------------------------------------------------
 # Metal3, one x each. Inputs and predecoded lines run up over the devices between the NMOS and
 # PMOS that they reach, so each strip's Metal2 spans stay short.
 TRUNK = {}
-mid = (left_start + left_width + well_start) / 2
-for k, net in enumerate(["AQ2", "A2B", "AQ3", "A3B", "AQ4", "A4B", "AQ5", "A5B", "WLEN"]):
-    TRUNK[net] = snap(mid - 2.4 + 0.48 * k)
-for k in range(4):
-    TRUNK[f"PL{k}"] = snap(mid + 2.4 + 0.48 * k)
-    TRUNK[f"PH{k}"] = snap(mid + 4.32 + 0.48 * k)
+edge = (left_start + left_width + well_start) / 2
+order = ["AQ2", "A2B", "AQ3", "A3B", "AQ4", "A4B", "AQ5", "A5B",
+         "WLEN", "PH0", "PH1", "PH2", "PH3", "PL0", "PL1", "PL2", "PL3"]
+for k, net in enumerate(order):
+    TRUNK[net] = snap(edge + TRUNK_PITCH * (k - 10))
 TO_BOTTOM = ["AQ2", "AQ3", "AQ4", "AQ5", "WLEN"]
 
 
@@ -245,11 +246,10 @@ TO_BOTTOM = ["AQ2", "AQ3", "AQ4", "AQ5", "WLEN"]
 def terminals(strip):
     """net -> list of (kind, x, extra); kind pad, gate, rail, trunk or exit."""
     found = {}
-    for region in ("left", "well", "right"):
+    for region in ("left", "well"):
         for device, x in zip(strip["devices"][region], strip["x"][region]):
             for net, px in device.pads(x):
-                key = net if net not in ("VSS", "VDD") else (
-                    "VDD" if net == "VDD" else "VSS_R" if region == "right" else "VSS_L")
+                key = net
                 found.setdefault(key, []).append(("pad", px, device))
             found.setdefault(device.gate, []).append(("gate", device.contact_x(x), device))
     for key in list(found):
@@ -277,9 +277,12 @@ def assign(strip, index):
         spans[net] = (x0, x1)
     used = {}                                   # level y -> [(x0, x1, net)]
     chosen = {}
-    for net in sorted(found, key=lambda n: spans[n][0] - spans[n][1]):
+    prefer = strip["spec"].get("levels", {})
+    for net in sorted(found, key=lambda n: (n not in prefer, spans[n][0] - spans[n][1])):
         gate_only = all(kind in ("gate", "trunk") for kind, _, _ in found[net])
         candidates = ([y_contact] if gate_only else []) + levels
+        if net in prefer:
+            candidates = [levels[prefer[net] - 1] if prefer[net] else y_contact]
         x0, x1 = spans[net]
         for y in candidates:
             if all(x1 + CLEAR <= a or b + CLEAR <= x0 for a, b, _ in used.get(y, [])):
@@ -292,7 +295,7 @@ def assign(strip, index):
 
 
 # ---- draw ----------------------------------------------------------------------------------------
-base = 0.60                     # room below the first strip for the supply straps
+base = 0.30                     # room below the first strip for the tap columns' ends
 strip_y = []
 trunk_points = {}
 for index, strip in enumerate(strips):
@@ -306,7 +309,7 @@ for index, strip in enumerate(strips):
     a_top = y_contact - TOP_GAP
 
     # devices, poly bars and gate contacts
-    for region in ("left", "well", "right"):
+    for region in ("left", "well"):
         for device, x in zip(strip["devices"][region], strip["x"][region]):
             ox, oy = device.origin
             trans = db.DTrans(db.DTrans.R0 if upright else db.DTrans.M0,
@@ -351,7 +354,7 @@ for index, strip in enumerate(strips):
     # one pSD band over the strip's PMOS, from the active-side edge
     pmos = [(x, x + d.width) for d, x in zip(strip["devices"]["well"], strip["x"]["well"])]
     if pmos:
-        box(PSD, well_start - 0.18, Y(0), well_x1 - WELL_IN + 0.18, Y(a_top + 0.30))
+        box(PSD, well_start - 0.18, Y(0), well_start + well_width + 0.18, Y(a_top + 0.30))
     strip_y.append((base, height, upright))
     strip["base"] = base
     base += height
@@ -372,11 +375,6 @@ for net, x in RAIL_X.items():
         box(PSD, x - TAP / 2 - 0.05, y0 - 0.05, x + TAP / 2 + 0.05, y1 + 0.05)
 box(NWELL, well_x0, bottom_edge, well_x1, top_edge)
 
-# the two VSS rails joined below the strips
-strap = bottom_edge + 0.30
-box(M2, RAIL_X["VSS_L"] - END, strap - WIRE / 2, RAIL_X["VSS_R"] + END, strap + WIRE / 2)
-for net in ("VSS_L", "VSS_R"):
-    square(VIA1, RAIL_X[net], strap, VIA)
 
 # ---- trunks --------------------------------------------------------------------------------------
 for net, ys in trunk_points.items():
@@ -385,7 +383,7 @@ for net, ys in trunk_points.items():
 
 
 # ---- word-line exits -----------------------------------------------------------------------------
-# Each word line drops from its Metal2 level to Metal1 right of the last tap column, and runs to the
+# Each word line drops from its Metal2 level to Metal1 right of the N-well, and runs to the
 # right edge at the height of the cell's word line, so that the array abuts.
 for row in range(ROWS):
     strip = strips[FIRST_ROW + row]
@@ -408,7 +406,7 @@ def label(lay, net, x, y, size=0.20):
 for net in TO_BOTTOM:
     label(M3, net, TRUNK[net], bottom_edge + 0.15)
 label(M1, "VDD", RAIL_X["VDD"], bottom_edge + 0.15)
-label(M1, "VSS", RAIL_X["VSS_L"], bottom_edge + 0.15)
+label(M1, "VSS", RAIL_X["VSS"], bottom_edge + 0.15)
 for row in range(ROWS):
     label(M1, f"WL{row}", WIDTH - 0.15, strips[FIRST_ROW + row]["wl_y"], WL_Y[1] - WL_Y[0])
 
