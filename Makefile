@@ -74,7 +74,7 @@ export PYTHON_EXE ?= python3
 SLICE_GDS  := build/layout/colslice.gds
 
 .PHONY: layout
-layout: $(SLICE_GDS) doc/colslice_layout.png
+layout: $(SLICE_GDS) doc/colslice_layout.png $(ROWDEC_GDS) doc/rowdec_layout.png
 
 $(SLICE_GDS): layout/colslice.py
 	@mkdir -p build/layout
@@ -83,10 +83,21 @@ $(SLICE_GDS): layout/colslice.py
 doc/colslice_layout.png: $(SLICE_GDS) layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
+# ---- drawn row decoder, at the bit cell's row pitch -------------------------------------------------
+ROWDEC_GDS := build/layout/rowdec.gds
+
+$(ROWDEC_GDS): layout/rowdec.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/rowdec.py $@
+
+doc/rowdec_layout.png: $(ROWDEC_GDS) layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 # two of the kit's rules measured on the slice; the tests draw their layouts into tests/cases/
 .PHONY: rules test-rules
-rules: $(SLICE_GDS)
+rules: $(SLICE_GDS) $(ROWDEC_GDS)
 	$(PYTHON_EXE) layout/rules.py $(SLICE_GDS)
+	$(PYTHON_EXE) layout/rules.py $(ROWDEC_GDS) --top rowdec
 
 test-rules:
 	$(PYTHON_EXE) tests/test_rules.py
@@ -117,16 +128,17 @@ signoff: ctrl $(SLICE_GDS)
 # Every configuration in signoff/ runs, side by side, and each prints its report once all have ended,
 # even when one of them fails. The replica bank's function run would wait behind every row of the
 # main bank in one configuration; in its own, on three cores beside the main bank's eight, it starts
-# at once. The slice's configuration is short and takes one core.
+# at once. The slice's and the row decoder's configurations are short and take one core each.
 RB_CONFIG := signoff/tomestore_rb.toml
-CONFIGS   := signoff/colslice.toml $(CONFIG) $(RB_CONFIG)
+CONFIGS   := signoff/colslice.toml signoff/rowdec.toml $(CONFIG) $(RB_CONFIG)
 JOBS_colslice     := 1
+JOBS_rowdec       := 1
 JOBS_tomestore    := 8
 JOBS_tomestore_rb := 3
-test: ctrl $(SLICE_GDS) test-ctrl-rtl test-ctrl-gl test-rules test-netlist test-datasheet
+test: ctrl $(SLICE_GDS) $(ROWDEC_GDS) test-ctrl-rtl test-ctrl-gl test-rules test-netlist test-datasheet
 	@mkdir -p build/logs; pids=""; \
 	for c in $(CONFIGS); do name=$$(basename $$c .toml); \
-	  case $$name in colslice) jobs=$(JOBS_colslice);; tomestore) jobs=$(JOBS_tomestore);; *) jobs=$(JOBS_tomestore_rb);; esac; \
+	  case $$name in colslice) jobs=$(JOBS_colslice);; rowdec) jobs=$(JOBS_rowdec);; tomestore) jobs=$(JOBS_tomestore);; *) jobs=$(JOBS_tomestore_rb);; esac; \
 	  signoff run -j $$jobs $$c > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
