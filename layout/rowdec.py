@@ -1,7 +1,6 @@
 # ==================================================================================================
 # rowdec.py: row decoder layout at the array's row pitch, IHP SG13G2
 # ==================================================================================================
-import math
 import os
 import sys
 
@@ -17,6 +16,7 @@ WL_Y      = (0.285, 0.445)  # the cell's Metal1 word line, up from its row's VSS
 PRE_PITCH = 3.2         # predecoder strips, below the rows
 ROWS      = 16
 TRACK     = 0.44        # Metal2 level pitch in a strip
+HIGH      = (4.0, 0.60) # high predecoder strips and their level pitch, spread for less PHB coupling
 WIRE      = 0.22        # Metal2 and Metal3 width
 STUB      = 0.30        # Metal1 gate stub width, as its landings and no wider than a wide line
 VIA       = 0.19
@@ -29,7 +29,7 @@ STUB_GAP  = 0.75        # room a gate contact takes beside its device
 CONTACT_X = 0.36        # gate contact centre beyond its Activ
 WELL_IN   = 0.31        # NWell over PMOS Activ, and from NMOS Activ
 CLEAR     = 0.25        # Metal2 end to end on a level
-TRUNK_PITCH = 0.90      # Metal3 trunks, wider than their 0.48 minimum for less coupling
+TRUNK_PITCH = 0.90      # Metal3 trunks, wider apart than their 0.48 minimum for less coupling
 
 # A strip is drawn upright (active side at u = 0, contacts at the top) or mirrored; neighbours face
 # active to active or contact to contact, as the array's rows do.
@@ -77,7 +77,7 @@ def pre_high(group):
         "well":  [("pmos", 5.0, 0.18, ph, phb, "VDD", "L"),
                   ("pmos", 1.2, 0.13, "VDD", "WLEN", phb, "R"),
                   ("pmos", 1.2, 0.13, phb, a4, "VDD", "R"),
-                  ("pmos", 1.2, 0.13, "VDD", a5, phb, "R")],
+                  ("pmos", 1.2, 0.13, phb, a5, "VDD", "R")],
         # PHB falls between WLEN and PH, which rise: quiet levels between them
         "levels": {phb: 1, a4: 2, "WLEN": 3, ph: 4, "VSS": 5, "VDD": 5},
     }
@@ -108,10 +108,10 @@ def complements(bits):
 
 
 # bottom to top: complements, low predecoders, high predecoders, word-line drivers
-STRIPS = ([(PRE_PITCH, complements((2, 3))), (PRE_PITCH, complements((4, 5)))]
-          + [(PRE_PITCH, pre_low(k)) for k in range(4)]
-          + [(PRE_PITCH, pre_high(g)) for g in range(4)]
-          + [(ROW_PITCH, driver(r)) for r in range(ROWS)])
+STRIPS = ([(PRE_PITCH, TRACK, complements((2, 3))), (PRE_PITCH, TRACK, complements((4, 5)))]
+          + [(PRE_PITCH, TRACK, pre_low(k)) for k in range(4)]
+          + [(*HIGH, pre_high(g)) for g in range(4)]
+          + [(ROW_PITCH, TRACK, driver(r)) for r in range(ROWS)])
 FIRST_ROW = len(STRIPS) - ROWS
 
 # ---- layers --------------------------------------------------------------------------------------
@@ -164,8 +164,8 @@ def boxes(cell, lay):
 
 
 # ---- placement -----------------------------------------------------------------------------------
-# Each device: its PCell, its x span and its terminals in strip coordinates (u up from the
-# active-side edge, Activ top at u = top). Widths come first, for the columns' x.
+# Devices are folded into fingers that fit the strip and top-aligned under the gate contacts. Widths
+# come first, for the columns' x.
 class Device:
     def __init__(self, spec, most):
         self.kind, self.w, self.l, self.left, self.gate, self.right, self.end = spec
@@ -185,7 +185,7 @@ class Device:
         return x - CONTACT_X if self.end == "L" else x + self.width + CONTACT_X
 
 
-def lay_out(devices, start, stub_left_pad, stub_right_pad):
+def lay_out(devices, start):
     """x of each device's Activ left edge, packed from `start`; the region's width."""
     xs, x = [], start
     for k, device in enumerate(devices):
@@ -202,19 +202,19 @@ def lay_out(devices, start, stub_left_pad, stub_right_pad):
 
 
 strips = []
-for height, spec in STRIPS:
+for height, track, spec in STRIPS:
     most = height - CONTACT_EDGE - TOP_GAP - ACTIVE_EDGE
-    strips.append({"height": height, "spec": spec,
+    strips.append({"height": height, "track": track, "spec": spec,
                    "devices": {r: [Device(d, most) for d in spec[r]] for r in ("left", "well")}})
 
 # columns: [VSS tap | NMOS] [VDD tap | PMOS] [word-line exit]
 RAIL_X = {}
 RAIL_X["VSS"] = TAP / 2
 left_start = TAP + GAP
-left_width = max(lay_out(s["devices"]["left"], 0, 0, 0)[1] for s in strips)
+left_width = max(lay_out(s["devices"]["left"], 0)[1] for s in strips)
 well_x0 = left_start + left_width + WELL_IN
 well_start = well_x0 + WELL_IN
-well_width = max(lay_out(s["devices"]["well"], 0, 0, 0)[1] for s in strips)
+well_width = max(lay_out(s["devices"]["well"], 0)[1] for s in strips)
 RAIL_X["VDD"] = well_start + well_width + GAP + TAP / 2
 well_x1 = RAIL_X["VDD"] + TAP / 2 + 0.24
 # The array's N-well reaches 0.70 um past its edge: the decoder's own stays an NWell space from it.
@@ -223,19 +223,19 @@ WIDTH = well_x1 + 1.40
 
 for s in strips:
     d = s["devices"]
-    left_x, width = lay_out(d["left"], 0, 0, 0)
+    left_x, width = lay_out(d["left"], 0)
     s["x"] = {"left": [left_start + left_width - width + x for x in left_x],
-              "well": lay_out(d["well"], well_start, 0, 0)[0]}
+              "well": lay_out(d["well"], well_start)[0]}
 
 # ---- trunks --------------------------------------------------------------------------------------
-# Metal3, one x each. Inputs and predecoded lines run up over the devices between the NMOS and
-# PMOS that they reach, so each strip's Metal2 spans stay short.
+# Metal3 over the devices, one x each: WLEN and the PH lines at the N-well's edge, between the
+# gates and drains that they reach, so that their Metal2 spans stay short.
 TRUNK = {}
-edge = (left_start + left_width + well_start) / 2
 order = ["AQ2", "A2B", "AQ3", "A3B", "AQ4", "A4B", "AQ5", "A5B",
          "WLEN", "PH0", "PH1", "PH2", "PH3", "PL0", "PL1", "PL2", "PL3"]
+first = (left_start + left_width + well_start) / 2 - TRUNK_PITCH * order.index("PH0")
 for k, net in enumerate(order):
-    TRUNK[net] = snap(edge + TRUNK_PITCH * (k - 10))
+    TRUNK[net] = snap(max(first, 0.6) + TRUNK_PITCH * k)
 TO_BOTTOM = ["AQ2", "AQ3", "AQ4", "AQ5", "WLEN"]
 
 
@@ -244,13 +244,12 @@ TO_BOTTOM = ["AQ2", "AQ3", "AQ4", "AQ5", "WLEN"]
 # gate contacts) or a level over the devices, which pads reach by Via1 and gate contacts by a
 # Metal1 stub beside their device.
 def terminals(strip):
-    """net -> list of (kind, x, extra); kind pad, gate, rail, trunk or exit."""
+    """net -> [(kind, x, device)]; kind is pad, gate, rail, trunk or exit."""
     found = {}
     for region in ("left", "well"):
         for device, x in zip(strip["devices"][region], strip["x"][region]):
             for net, px in device.pads(x):
-                key = net
-                found.setdefault(key, []).append(("pad", px, device))
+                found.setdefault(net, []).append(("pad", px, device))
             found.setdefault(device.gate, []).append(("gate", device.contact_x(x), device))
     for key in list(found):
         if key in RAIL_X:
@@ -265,7 +264,7 @@ def terminals(strip):
 def assign(strip, index):
     height = strip["height"]
     y_contact = height - CONTACT_EDGE
-    levels = [y_contact - TRACK * (i + 1) for i in range(10)]
+    levels = [y_contact - strip["track"] * (i + 1) for i in range(10)]
     levels = [y for y in levels if y >= 0.40]
     found = terminals(strip)
     spans = {}
@@ -296,7 +295,6 @@ def assign(strip, index):
 
 # ---- draw ----------------------------------------------------------------------------------------
 base = 0.30                     # room below the first strip for the tap columns' ends
-strip_y = []
 trunk_points = {}
 for index, strip in enumerate(strips):
     height = strip["height"]
@@ -316,11 +314,9 @@ for index, strip in enumerate(strips):
                               db.DVector(x - ox, Y(a_top) - (oy if upright else -oy)))
             top.insert(db.DCellInstArray(device.cell.cell_index(), trans))
             polys = boxes(device.cell, POLY)
-            first = x - ox + polys[0][0]
-            last = x - ox + polys[-1][2]
+            poly0, poly1 = x - ox + polys[0][0], x - ox + polys[-1][2]
             xc = device.contact_x(x)
-            b0, b1 = a_top + 0.10, a_top + 0.28
-            box(POLY, min(first, xc), Y(b0), max(last, xc), Y(b1))
+            box(POLY, min(poly0, xc), Y(a_top + 0.10), max(poly1, xc), Y(a_top + 0.28))
             square(POLY, xc, Y(y_contact), 0.30)
             square(CONT, xc, Y(y_contact), 0.16)
             square(M1, xc, Y(y_contact), LAND)
@@ -352,10 +348,8 @@ for index, strip in enumerate(strips):
         box(M2, x0, Y(y) - WIRE / 2, x1, Y(y) + WIRE / 2)
 
     # one pSD band over the strip's PMOS, from the active-side edge
-    pmos = [(x, x + d.width) for d, x in zip(strip["devices"]["well"], strip["x"]["well"])]
-    if pmos:
+    if strip["devices"]["well"]:
         box(PSD, well_start - 0.18, Y(0), well_start + well_width + 0.18, Y(a_top + 0.30))
-    strip_y.append((base, height, upright))
     strip["base"] = base
     base += height
 
@@ -414,4 +408,6 @@ for row in range(ROWS):
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rowdec.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 ly.write(out)
-print(f"rowdec: {WIDTH:.2f} x {top_edge - bottom_edge:.2f} um, row pitch {ROW_PITCH}, {out}")
+row0 = strips[FIRST_ROW]["base"]
+print(f"rowdec: {WIDTH:.2f} x {top_edge - bottom_edge:.2f} um, row pitch {ROW_PITCH}, "
+      f"row 0 from y = {row0:.2f}, {out}")
