@@ -11,7 +11,9 @@ The core is hand-written SPICE at transistor level; the power-down and wake sequ
 SystemVerilog placed and routed on the kit's sg13g2 standard cells by the kit's OpenROAD flow and
 simulated as the routed netlist (its clock tree and the router's wire capacitance included) of
 the cells' transistor netlists. The column slice is drawn from the kit's PCells (layout/colslice.py), DRC-clean and
-LVS-matched, and every bench that holds it simulates its extraction. The whole macro is judged at
+LVS-matched, and every bench that holds it simulates its extraction. The row decoder is drawn
+too (layout/rowdec.py) and judged alone in its own configuration; the macro's benches still
+simulate its schematic. The whole macro is judged at
 transistor level in ngspice 45. A second macro, tomestore_rb, times its sense enable from a
 replica bit line instead of a delay chain (section Replica bank); the chain-timed macro is the
 product's main bank.
@@ -121,6 +123,42 @@ Metal5 is wider than the wide-line threshold (0.3 um on Metal1, 0.39 um above) a
 no TopMetal2, so the wide-line space rules apply nowhere and no space figure exists. Both stand as
 rows of signoff/colslice.toml (lub_reach and wide_space), and `make test-rules` checks the script
 on small drawn cases.
+
+The row decoder (signoff/rowdec.toml) is drawn from the kit's PCells at the bit cell's 2.43 um
+row pitch and is DRC-clean in the kit's KLayout deck and LVS-matched in netgen against
+spice/rowdec.spice, 19.95 x 74.38 um (1,488 um2). Its word-line drivers stand one a row, rows
+mirrored as the array's are (row 0 has VSS at its lower edge), from y = 35.50 um, so that row r
+spans 35.50 + 2.43 r to 37.93 + 2.43 r. Each word line ends at the right edge on Metal1, 0.285 to
+0.445 um from its row's VSS edge, where the cell's word line arrives. Below the rows lie the
+address complements, the low predecoders and the high predecoders, in strips of 3.2 um (4.0 um
+for the high ones), and the predecoded lines PL0 to PL3 and PH0 to PH3 run up on Metal3. Every
+device keeps the schematic's size, folded into fingers of at most 1.66 um in a row strip. The
+pins on the bottom edge are listed below; x is from the decoder's left edge.
+
+| pin | layer | x (um) |
+|---|---|---|
+| AQ2, AQ3, AQ4, AQ5 | Metal3 | 0.75, 2.55, 4.35, 6.15 |
+| WLEN | Metal3 | 7.95 |
+| VSS (substrate tie column) | Metal1 | 0.15 |
+| VDD (N-well tie column) | Metal1 | 18.16 |
+| WL0 to WL15 | Metal1, right edge | 19.95 |
+
+Its own row is WLEN's rise to word line 15's, the farthest from the predecoders, with every word
+line carrying 32 access gates and the array's 9.6 fF of wire (benches/rowdec_wl.sp). The bound,
+0.50 ns, is the sense margin's: SE follows WLEN by chain B (0.746 ns at ss_cold), the schematic's
+word line leaves the bit lines 86.2 mV at SE there (8.40 sigma, C12), and 5 sigma allows a word
+line about 0.15 ns later. The figures of run S3 are listed below.
+
+| corner | extracted | schematic |
+|---|---|---|
+| tt | 0.285 ns | 0.239 ns |
+| ss_cold | 0.453 ns | 0.364 ns |
+| ff_hot | 0.211 ns | 0.181 ns |
+
+The drawn decoder is 17 to 25 % slower than its schematic, because the nodes between its stages
+cross the strips on Metal2 (notes/failures.md). Its N+ area lies within 7.49 um of a substrate tie,
+no Metal1 line is wider than 0.30 um, and the planted fault tests/faults/rowdec_wl_source.patch
+(the word-line inverters sourced from VDD) is caught by LVS. Its picture is doc/rowdec_layout.png.
 
 ## Architecture notes
 
@@ -342,8 +380,8 @@ needs and checks for the rest.
                   # netlist writer's tests, then signoff run
 
 `make test` ends with `signoff run` on each configuration in signoff/ (colslice.toml, the drawn
-slice; tomestore.toml, the macro; tomestore_rb.toml, the replica bank), side by side on 1, 8 and 3
-cores, so that the replica bank's function run starts at once instead of waiting behind every row
+slice; rowdec.toml, the drawn row decoder; tomestore.toml, the macro; tomestore_rb.toml, the replica
+bank), side by side on 1, 1, 8 and 3 cores, so that the replica bank's function run starts at once instead of waiting behind every row
 of the main bank. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, with its reason and best figure, and `.ci/run`
 prints that list and its own time.
@@ -363,8 +401,8 @@ its result in notes/func_rb.txt.
 
 Other targets: `make ctrl` (the controller synthesised, build/ctrl.v, for the gate-level test,
 and through OpenROAD and the kit's DRC in build/flow, its routed netlist with the router's wire
-capacitance in build/ctrl.spice; `make flow` is the second part alone), `make layout` (the slice's GDS in
-build/layout/ and its picture doc/colslice_layout.png), `make colrow` (four slices abutted, in
+capacitance in build/ctrl.spice; `make flow` is the second part alone), `make layout` (the slice's and the row decoder's GDS in
+build/layout/ and their pictures doc/colslice_layout.png and doc/rowdec_layout.png), `make colrow` (four slices abutted, in
 build/layout/colrow.gds), `make avg-split` (the average current block by block at tt, bench avg_split), `make stimulus` (the benches' generated
 PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block benches at the
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
@@ -383,11 +421,11 @@ sign-off run in build/signoff/ and a run of `make avg-split`; `make test` checks
 | flow/ | the controller's OpenROAD flow: settings, constraints, supply grid, run and report scripts |
 | scripts/ | the controller's synthesis script and its SPICE writer (wire capacitance from a SPEF too) |
 | benches/ | the ngspice decks of every row, their post scripts, the command benches (sense, model, flow) with their shared ngspice runner (spicerun.py) and the stimulus generator |
-| signoff/ | the sign-off configurations (the macro, the replica bank, the drawn slice), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, the replica bank, the drawn slice and row decoder), the locked limits and the pending list |
 | model/ | the timed SystemVerilog model: the controller's RTL and a behavioural core |
 | tests/ctrl/ | the controller's self-checking tests: alone (RTL and gate level) and on the timed model |
 | tests/test_rules.py | the rule script's tests; tests/rules_cases.py draws their layouts into tests/cases/ |
 | tests/test_netlist.py | the SPICE writer's wire-capacitance tests, on tests/cases/netlist/ |
-| layout/ | the drawn column slice's script, its picture script and the rule measurement |
-| doc/ | the datasheet (datasheet.rst, generated by datasheet.py from datasheet.in.rst), its timing diagrams (waveforms.py), the design review (design_review.rst) and the layout picture |
+| layout/ | the drawn column slice's and row decoder's scripts, the picture script and the rule measurement |
+| doc/ | the datasheet (datasheet.rst, generated by datasheet.py from datasheet.in.rst), its timing diagrams (waveforms.py), the design review (design_review.rst) and the layout pictures |
 | notes/ | design failures met on the way, the recorded gates, crossings and replica-bank corners, and the attempts at rows not met (attempts/) |

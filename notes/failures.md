@@ -208,6 +208,42 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
   Q 0.547 V, QB 0.525 V. Fix: every cell's state is set by .ic inside the column subcircuit.
   Run: slice_sense, tt.
 
+## Row decoder layout (layout/rowdec.py)
+
+Runs: `signoff run signoff/rowdec.toml --only drc,lvs` while drawing (D1 to D11), `signoff sim
+signoff/rowdec.toml rowdec_wl` on the extracted decoder and with `--schematic` (B1 to B7), and the
+whole configuration (S1 to S3).
+
+- **Gate contacts against the next pad.** Symptom: 96 M1.b errors, 0.14 um between a gate
+  contact's Metal1 landing and the landing on the neighbour's first pad. Cause: the contact sat
+  0.30 um beyond its device's Activ. Fix: 0.36 um, with 0.75 um kept beside a device for it. Run: D1.
+- **A notch beside a gate stub.** Symptom: the same count of M1.b errors, 0.13 um between the
+  contact's landing and the stub's landing on its level. Cause: a stub narrower than the landings
+  at its ends leaves a notch between them. Fix: stubs as wide as their landings. Run: D2.
+- **Tap columns at the well's end.** Symptom: NW.e, the N-well tap 0.20 um from the well's end.
+  Fix: tap columns stop 0.30 um short of the decoder's edges. Run: D1.
+- **Tap contact and pin at the top edge.** Symptom: Cnt.c, Cnt.g2 and Pin.e after the pitch became
+  2.43 um. Cause: the last tap contact was placed by count and came too close to its column's end,
+  and the word lines' pins were 0.20 um tall on a 0.16 um Metal1 word line. Fix: the contacts stop
+  0.50 um short, and each pin is as tall as its word line. Run: D4.
+- **The drawn decoder 25 % slower than its schematic.** Symptom: WLEN to word line 15 at 0.296 ns
+  against 0.239 ns at tt, 0.466 against 0.364 ns at ss_cold (B1, B2); the first reordering made it
+  0.555 ns at ss_cold (B3). Cause: the nodes between stages run across the whole width on Metal2 and
+  couple to their neighbours: PHB 8 fF, WLB 4.8 fF and PH 22 fF of wire, and in B3 the PH and WLB
+  levels lay side by side while one rises and the other falls (2.3 fF a row). A capacitance added to
+  the schematic at ss_cold costs about 7 ps/fF on PHB and WLB and 2.4 ps/fF on PH. Fix: each gate's
+  inverter sits at the N-well's edge, the N-well tap at the far side; quiet levels lie between
+  nets that move in opposite directions; WLEN and the PH lines take the trunks at the well's edge,
+  0.9 um apart; the high predecoder strips are 4.0 um tall with levels 0.6 um apart. 0.487, 0.478,
+  0.455 and 0.453 ns at ss_cold (B4 to B7).
+- **The rules bench took minutes.** Symptom: layout/rules.py ran over nine minutes in S1. Cause:
+  the 0.31 um gate stubs and landings are wider than Metal1's 0.3 um wide-line threshold, so the
+  script ran its 10 um space search over the whole of Metal1. Fix: stubs and landings 0.30 um
+  (Metal1's least area, 0.09 um2); the script takes under a second and finds no wide line. Run: S2.
+- **Two sign-off commands at once in one worktree.** Symptom: of two `signoff sim` runs started
+  together (B3), one left no run folder and printed nothing. Fix: runs in one worktree go one
+  after another.
+
 ## Power-down leakage and write margin (design review R1, R5)
 
 - **Power-down current within 1 % of its limit.** Symptom: pd 0.945 uA at ff_hot on the circuits
