@@ -209,8 +209,8 @@ for height, track, spec in STRIPS:
 
 # columns: [VSS tap | NMOS] [VDD tap | PMOS] [word-line exit]
 RAIL_X = {}
-RAIL_X["VSS"] = TAP / 2
-left_start = TAP + GAP
+RAIL_X["VSS"] = TAP / 2 + 0.05          # its pSD inside the edge
+left_start = TAP + 0.05 + GAP
 left_width = max(lay_out(s["devices"]["left"], 0)[1] for s in strips)
 well_x0 = left_start + left_width + WELL_IN
 well_start = well_x0 + WELL_IN

@@ -126,7 +126,7 @@ on small drawn cases.
 
 The row decoder (signoff/rowdec.toml) is drawn from the kit's PCells at the bit cell's 2.43 um
 row pitch and is DRC-clean in the kit's KLayout deck and LVS-matched in netgen against
-spice/rowdec.spice, 19.95 x 74.38 um (1,488 um2). Its word-line drivers stand one a row, rows
+spice/rowdec.spice, 20.00 x 74.38 um (1,488 um2). Its word-line drivers stand one a row, rows
 mirrored as the array's are (row 0 has VSS at its lower edge), from y = 35.50 um, so that row r
 spans 35.50 + 2.43 r to 37.93 + 2.43 r. Each word line ends at the right edge on Metal1, 0.285 to
 0.445 um from its row's VSS edge, where the cell's word line arrives. Below the rows lie the
@@ -137,17 +137,17 @@ pins on the bottom edge are listed below; x is from the decoder's left edge.
 
 | pin | layer | x (um) |
 |---|---|---|
-| AQ2, AQ3, AQ4, AQ5 | Metal3 | 0.75, 2.55, 4.35, 6.15 |
-| WLEN | Metal3 | 7.95 |
-| VSS (substrate tie column) | Metal1 | 0.15 |
-| VDD (N-well tie column) | Metal1 | 18.16 |
-| WL0 to WL15 | Metal1, right edge | 19.95 |
+| AQ2, AQ3, AQ4, AQ5 | Metal3 | 0.80, 2.60, 4.40, 6.20 |
+| WLEN | Metal3 | 8.00 |
+| VSS (substrate tie column) | Metal1 | 0.20 |
+| VDD (N-well tie column) | Metal1 | 18.21 |
+| WL0 to WL15 | Metal1, right edge | 20.00 |
 
 Its own row is WLEN's rise to word line 15's, the farthest from the predecoders, with every word
 line carrying 32 access gates and the array's 9.6 fF of wire (benches/rowdec_wl.sp). The bound,
 0.50 ns, is the sense margin's: SE follows WLEN by chain B (0.746 ns at ss_cold), the schematic's
 word line leaves the bit lines 86.2 mV at SE there (8.40 sigma, C12), and 5 sigma allows a word
-line about 0.15 ns later. The figures of run S3 are listed below.
+line about 0.15 ns later. The figures of run S4 are listed below.
 
 | corner | extracted | schematic |
 |---|---|---|

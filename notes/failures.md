@@ -212,7 +212,7 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
 
 Runs: `signoff run signoff/rowdec.toml --only drc,lvs` while drawing (D1 to D11), `signoff sim
 signoff/rowdec.toml rowdec_wl` on the extracted decoder and with `--schematic` (B1 to B7), and the
-whole configuration (S1 to S3).
+whole configuration (S1 to S4).
 
 - **Gate contacts against the next pad.** Symptom: 96 M1.b errors, 0.14 um between a gate
   contact's Metal1 landing and the landing on the neighbour's first pad. Cause: the contact sat
