@@ -4,9 +4,10 @@
 
 * ---- word-line load ------------------------------------------------------------------------------
 * A row's 32 access gates as the bit cell draws them (0.18/0.13), half with the channel at VSS (the
-* side that holds 0) and half at VDD, and the word line's wire of spice/array.spice.
+* side that holds 0) and half at VDD, and the word line's wire as the drawn array extracts it, 12.5
+* to 13.6 fF (0.79 fF a cell, bit cell branch at 6441d1a): the heaviest.
 .subckt wl_load WL VDD VSS
-CW   WL VSS 9.6f
+CW   WL VSS 13.6f
 XG0A  VSS WL VSS VSS sg13_lv_nmos w=0.18u l=0.13u
 XG0B  VDD WL VDD VSS sg13_lv_nmos w=0.18u l=0.13u
 XG1A  VSS WL VSS VSS sg13_lv_nmos w=0.18u l=0.13u

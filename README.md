@@ -144,18 +144,19 @@ pins on the bottom edge are listed below; x is from the decoder's left edge.
 | WL0 to WL15 | Metal1, right edge | 20.00 |
 
 Its own row is WLEN's rise to word line 15's, the farthest from the predecoders, with every word
-line carrying 32 access gates and the array's 9.6 fF of wire (benches/rowdec_wl.sp). The bound,
+line carrying 32 access gates and 13.6 fF of wire, the most that the drawn array's word lines
+extract to (benches/rowdec_wl.sp); word line 0 rises 16 ps sooner at ss_cold (R0, with 9.6 fF). The bound,
 0.50 ns, is the sense margin's: SE follows WLEN by chain B (0.746 ns at ss_cold), the schematic's
 word line leaves the bit lines 86.2 mV at SE there (8.40 sigma, C12), and 5 sigma allows a word
-line about 0.15 ns later. The figures of run S4 are listed below.
+line about 0.15 ns later. The figures of runs S5 (extracted) and B8 (schematic) are listed below.
 
 | corner | extracted | schematic |
 |---|---|---|
-| tt | 0.285 ns | 0.239 ns |
-| ss_cold | 0.453 ns | 0.364 ns |
-| ff_hot | 0.211 ns | 0.181 ns |
+| tt | 0.294 ns | 0.248 ns |
+| ss_cold | 0.466 ns | 0.378 ns |
+| ff_hot | 0.218 ns | 0.187 ns |
 
-The drawn decoder is 17 to 25 % slower than its schematic, because the nodes between its stages
+The drawn decoder is 16 to 23 % slower than its schematic, because the nodes between its stages
 cross the strips on Metal2 (notes/failures.md). Its N+ area lies within 7.49 um of a substrate tie,
 no Metal1 line is wider than 0.30 um, and the planted fault tests/faults/rowdec_wl_source.patch
 (the word-line inverters sourced from VDD) is caught by LVS. Its picture is doc/rowdec_layout.png.
