@@ -40,7 +40,8 @@ TOP_GAP      = 0.25     # Activ top to the gate contact centre
 # ---- devices -------------------------------------------------------------------------------------
 # (kind, w, l, left, gate, right, contact end); fingers alternate left and right pads. Each strip
 # holds its NMOS left of the N-well column and its PMOS in it, each gate's inverter on both sides of
-# the well's edge, so that the nodes between stages stay short.
+# the well's edge, so that the nodes between stages stay short. Contact end E: the inverter's NMOS
+# and PMOS share one gate contact on the well's edge.
 def driver(row):
     group, low = row // 4, row % 4
     ph, pl, wlb, n1, wl = f"PH{group}", f"PL{low}", f"WLB{row}", f"WN{row}", f"WL{row}"
@@ -49,9 +50,9 @@ def driver(row):
         # inverter NMOS 1.2 holds WL low against the access gates' coupling
         "left":  [("nmos", 1.2, 0.13, "VSS", pl, n1,  "L"),
                   ("nmos", 1.2, 0.13, n1,   ph, wlb, "R"),
-                  ("nmos", 1.2, 0.13, wl,  wlb, "VSS", "R")],
+                  ("nmos", 1.2, 0.13, wl,  wlb, "VSS", "E")],
         # the PH-sourced inverter PMOS 2.4 drives WL; NAND2 PMOS 0.9 raise WLB at the WLEN fall
-        "well":  [("pmos", 2.4, 0.13, wl,   wlb, ph,  "L"),
+        "well":  [("pmos", 2.4, 0.13, wl,   wlb, ph,  "E"),
                   ("pmos", 0.9, 0.13, "VDD", ph, wlb, "L"),
                   ("pmos", 0.9, 0.13, wlb, pl, "VDD", "R")],
         "exit":  wl,
@@ -71,10 +72,10 @@ def pre_high(group):
         "left":  [("nmos", 1.5, 0.13, "VSS", a5,   f"HN{group}B", "L"),
                   ("nmos", 1.5, 0.13, f"HN{group}B", a4, f"HN{group}A", "L"),
                   ("nmos", 1.5, 0.13, f"HN{group}A", "WLEN", phb, "R"),
-                  ("nmos", 1.6, 0.13, ph, phb, "VSS", "R")],
+                  ("nmos", 1.6, 0.13, ph, phb, "VSS", "E")],
         # inverter PMOS 5.0 at L 0.18 (off in power-down) feeds the group's word-line drivers;
         # NAND3 PMOS 1.2 each
-        "well":  [("pmos", 5.0, 0.18, ph, phb, "VDD", "L"),
+        "well":  [("pmos", 5.0, 0.18, ph, phb, "VDD", "E"),
                   ("pmos", 1.2, 0.13, "VDD", "WLEN", phb, "R"),
                   ("pmos", 1.2, 0.13, phb, a4, "VDD", "R"),
                   ("pmos", 1.2, 0.13, phb, a5, "VDD", "R")],
@@ -91,9 +92,9 @@ def pre_low(low):
         # NAND2 0.6/0.4, settled before WLEN
         "left":  [("nmos", 0.6, 0.13, "VSS", a3, f"LN{low}", "L"),
                   ("nmos", 0.6, 0.13, f"LN{low}", a2, plb, "R"),
-                  ("nmos", 0.6, 0.13, pl, plb, "VSS", "R")],
+                  ("nmos", 0.6, 0.13, pl, plb, "VSS", "E")],
         # inverter PMOS 1.2 at L 0.18 (three of four off in power-down) drives four NAND2 inputs
-        "well":  [("pmos", 1.2, 0.18, pl, plb, "VDD", "L"),
+        "well":  [("pmos", 1.2, 0.18, pl, plb, "VDD", "E"),
                   ("pmos", 0.4, 0.13, "VDD", a2, plb, "R"),
                   ("pmos", 0.4, 0.13, plb, a3, "VDD", "R")],
     }
@@ -102,8 +103,10 @@ def pre_low(low):
 def complements(bits):
     # address complements 0.3/0.6, PMOS L 0.18 (off while the address is 0)
     return {
-        "left":  [("nmos", 0.3, 0.13, "VSS", f"AQ{b}", f"A{b}B", "R") for b in bits],
-        "well":  [("pmos", 0.6, 0.18, "VDD", f"AQ{b}", f"A{b}B", "L") for b in bits],
+        "left":  [("nmos", 0.3, 0.13, "VSS", f"AQ{b}", f"A{b}B", "R" if b == bits[0] else "E")
+                  for b in bits],
+        "well":  [("pmos", 0.6, 0.18, "VDD", f"AQ{b}", f"A{b}B", "L" if b == bits[0] else "E")
+                  for b in reversed(bits)],
     }
 
 
@@ -182,7 +185,8 @@ class Device:
                 for i, (a, _, b, _) in enumerate(boxes(self.cell, M1))]
 
     def contact_x(self, x):
-        return x - CONTACT_X if self.end == "L" else x + self.width + CONTACT_X
+        left = self.end == "L" or (self.end == "E" and self.kind == "pmos")
+        return x - CONTACT_X if left else x + self.width + CONTACT_X
 
 
 def lay_out(devices, start):
@@ -190,7 +194,7 @@ def lay_out(devices, start):
     xs, x = [], start
     for k, device in enumerate(devices):
         if k == 0:
-            x += STUB_GAP if device.end == "L" else 0.0
+            x += STUB_GAP if device.end == "L" else 2 * (CONTACT_X - WELL_IN) if device.end == "E" else 0.0
         else:
             before = devices[k - 1]
             x += GAP + STUB_GAP * ((before.end == "R") + (device.end == "L"))
