@@ -126,37 +126,38 @@ on small drawn cases.
 
 The row decoder (signoff/rowdec.toml) is drawn from the kit's PCells at the bit cell's 2.43 um
 row pitch and is DRC-clean in the kit's KLayout deck and LVS-matched in netgen against
-spice/rowdec.spice, 20.00 x 74.38 um (1,488 um2). Its word-line drivers stand one a row, rows
+spice/rowdec.spice, 18.60 x 74.38 um (1,384 um2). Its word-line drivers stand one a row, rows
 mirrored as the array's are (row 0 has VSS at its lower edge), from y = 35.50 um, so that row r
 spans 35.50 + 2.43 r to 37.93 + 2.43 r. Each word line ends at the right edge on Metal1, 0.285 to
 0.445 um from its row's VSS edge, where the cell's word line arrives. Below the rows lie the
 address complements, the low predecoders and the high predecoders, in strips of 3.2 um (4.0 um
 for the high ones), and the predecoded lines PL0 to PL3 and PH0 to PH3 run up on Metal3. Every
-device keeps the schematic's size, folded into fingers of at most 1.66 um in a row strip. The
+device keeps the schematic's size, folded into fingers of at most 1.66 um in a row strip, and each
+inverter's NMOS and PMOS share one gate contact on the N-well's edge. The
 pins on the bottom edge are listed below; x is from the decoder's left edge.
 
 | pin | layer | x (um) |
 |---|---|---|
-| AQ2, AQ3, AQ4, AQ5 | Metal3 | 0.80, 2.60, 4.40, 6.20 |
-| WLEN | Metal3 | 8.00 |
+| AQ2, AQ3, AQ4, AQ5 | Metal3 | 0.60, 2.40, 4.20, 6.00 |
+| WLEN | Metal3 | 7.80 |
 | VSS (substrate tie column) | Metal1 | 0.20 |
-| VDD (N-well tie column) | Metal1 | 18.21 |
-| WL0 to WL15 | Metal1, right edge | 20.00 |
+| VDD (N-well tie column) | Metal1 | 16.81 |
+| WL0 to WL15 | Metal1, right edge | 18.60 |
 
 Its own row is WLEN's rise to word line 15's, the farthest from the predecoders, with every word
 line carrying 32 access gates and 13.6 fF of wire, the most that the drawn array's word lines
-extract to (benches/rowdec_wl.sp); word line 0 rises 16 ps sooner at ss_cold (R0, with 9.6 fF). The bound,
+extract to (benches/rowdec_wl.sp); word line 0 rises 15 ps sooner at ss_cold (R1). The bound,
 0.50 ns, is the sense margin's: SE follows WLEN by chain B (0.746 ns at ss_cold), the schematic's
 word line leaves the bit lines 86.2 mV at SE there (8.40 sigma, C12), and 5 sigma allows a word
-line about 0.15 ns later. The figures of runs S5 (extracted) and B8 (schematic) are listed below.
+line about 0.15 ns later. The figures of runs S6 (extracted) and B8 (schematic) are listed below.
 
 | corner | extracted | schematic |
 |---|---|---|
-| tt | 0.294 ns | 0.248 ns |
-| ss_cold | 0.466 ns | 0.378 ns |
-| ff_hot | 0.218 ns | 0.187 ns |
+| tt | 0.287 ns | 0.248 ns |
+| ss_cold | 0.450 ns | 0.378 ns |
+| ff_hot | 0.213 ns | 0.187 ns |
 
-The drawn decoder is 16 to 23 % slower than its schematic, because the nodes between its stages
+The drawn decoder is 14 to 19 % slower than its schematic, because the nodes between its stages
 cross the strips on Metal2 (notes/failures.md). Its N+ area lies within 7.49 um of a substrate tie,
 no Metal1 line is wider than 0.30 um, and the planted fault tests/faults/rowdec_wl_source.patch
 (the word-line inverters sourced from VDD) is caught by LVS. Its picture is doc/rowdec_layout.png.

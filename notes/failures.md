@@ -212,7 +212,7 @@ Runs: `signoff run signoff/colslice.toml` (with `--only drc,lvs` while drawing) 
 
 Runs: `signoff run signoff/rowdec.toml --only drc,lvs` while drawing (D1 to D11), `signoff sim
 signoff/rowdec.toml rowdec_wl` on the extracted decoder and with `--schematic` (B1 to B7), and the
-whole configuration (S1 to S4).
+whole configuration (S1 to S6).
 
 - **Gate contacts against the next pad.** Symptom: 96 M1.b errors, 0.14 um between a gate
   contact's Metal1 landing and the landing on the neighbour's first pad. Cause: the contact sat
@@ -235,7 +235,10 @@ whole configuration (S1 to S4).
   inverter sits at the N-well's edge, the N-well tap at the far side; quiet levels lie between
   nets that move in opposite directions; WLEN and the PH lines take the trunks at the well's edge,
   0.9 um apart; the high predecoder strips are 4.0 um tall with levels 0.6 um apart. 0.487, 0.478,
-  0.455 and 0.453 ns at ss_cold (B4 to B7).
+  0.455 and 0.453 ns at ss_cold (B4 to B7). With the drawn array's 13.6 fF of word-line wire in
+  place of 9.6 fF it read 0.466 ns (S5); each inverter's NMOS and PMOS then took one gate contact
+  on the well's edge in place of one each side of it, 1.4 um closer together: 0.450 ns (B9, S6),
+  against 0.378 ns for the schematic (B8).
 - **The rules bench took minutes.** Symptom: layout/rules.py ran over nine minutes in S1. Cause:
   the 0.31 um gate stubs and landings are wider than Metal1's 0.3 um wide-line threshold, so the
   script ran its 10 um space search over the whole of Metal1. Fix: stubs and landings 0.30 um
