@@ -59,6 +59,7 @@ the tables name are listed below.
 | W4 | 281a2c5 | `make waveforms`: the datasheet's timing diagrams at tt |
 | G2 | c2f6a74 | `make gates`: the address and half-select gates at tt (notes/gates.txt), on the circuits of 89482ec |
 | X1 | c7bc3d8 | `make crossings` (notes/crossings.md) |
+| S6, R1, B8 | a6a0a9f, db3c6dd | the drawn row decoder: `signoff run signoff/rowdec.toml` (S6), its bench on word line 0 (R1) and on the schematic (B8); earlier D, B and S runs are in notes/failures.md |
 | N, RB, Q | 4ea8bd8, a35809a, 083e208 and before | `signoff sim` runs while designing the main bank's repairs, the replica bank and the controller's flow; P5 to P7 are the flow's runs (notes/failures.md) |
 
 Runs of earlier rounds (C1 to C11, T1, T2, CP1, R1, P1 to P4, K1 to K3, S11, F1, W0 to W3) are
@@ -133,8 +134,9 @@ spans 35.50 + 2.43 r to 37.93 + 2.43 r. Each word line ends at the right edge on
 address complements, the low predecoders and the high predecoders, in strips of 3.2 um (4.0 um
 for the high ones), and the predecoded lines PL0 to PL3 and PH0 to PH3 run up on Metal3. Every
 device keeps the schematic's size, folded into fingers of at most 1.66 um in a row strip, and each
-inverter's NMOS and PMOS share one gate contact on the N-well's edge. The
-pins on the bottom edge are listed below; x is from the decoder's left edge.
+inverter's NMOS and PMOS share one gate contact on the N-well's edge. VSS and VDD run the full
+height on two tie columns that every row shares. The pins are listed below; x is from the
+decoder's left edge, and all but the word lines lie on its bottom edge.
 
 | pin | layer | x (um) |
 |---|---|---|
