@@ -513,3 +513,28 @@ one-cell copy of the column standing in for a real read (not committed).
   in the spread deck (60 copies, 8 ns). Fix: 40 copies and a window that ends 1.6 ns after RWL
   rises (SE rises 0.48 to 0.81 ns after it): about 2.8 minutes a point in RBS20, of which sense.py's
   own read and offset decks take about 1.7, so the bench stays above the 1.5 minutes aimed at.
+
+## The macro on its drawn bit cell and row decoder (issue 12)
+
+Runs: `signoff sim signoff/tomestore.toml BENCH --corner ss_cold -j 4` on the extracted slice,
+bit cell and (R4, S4 onward) row decoder, against C12's figures on the schematic cell and decoder
+with the estimated array loads.
+
+- **write_flip over its limit on the drawn cell.** Symptom: the later of Q and QB crossed at
+  2.743 ns at ss 85 C 1.08 V, over the row's 2.7 ns (run W3; 2.639 ns in C12). Cause: each bit
+  line is 13.1 fF in the extraction (row cp_lines) against about 9 fF before, the access device's
+  bit-line junction is three times the schematic's estimate, and Q crossed 1.03 ns after the word
+  line rose. Fix: see the write-path entry below.
+- **Sense margin and the latch's opening shrink with the drawn decoder.** Symptom: at ss -40 C
+  1.08 V the differential at SE fell from 86.2 to 65.8 mV, the margin from 8.40 to 6.42 sigma
+  (S4), and CAPT opened 16.5 ps after SAO settled against 48.5 ps least in C12 (R4); read access
+  rose from 4.04 to 4.08 ns at ss 85 C 1.08 V. At sf -40 C 1.08 V the margin stayed 8.40 sigma
+  and the opening 30.7 ps (RS5). Cause: the drawn decoder's WLEN to word line 15 is 0.450 ns at
+  ss_cold against 0.378 ns for its schematic (signoff/rowdec.toml, runs S6 and B8), and the
+  heavier bit lines move more slowly, while chain B's SE is unchanged.
+- **A cell that the critical-path array could not copy.** Symptom: benches/stimulus.py stopped,
+  since spice/array.spice no longer holds CWL and CBL. Cause: the line loads now live in the
+  drawn cell's extraction. Fix: the critical-path array keeps, for each cell of rows 1 to 14,
+  the extracted devices and capacitors that touch its lines (bitcell_lines), and the row cp_lines
+  holds its BL0, BLB0 and WL7 capacitance to the whole array's: 13.065, 13.204 and 18.231 fF in
+  both (run CPL1, tt).
