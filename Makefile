@@ -15,6 +15,8 @@ CELL_GDS   := build/layout/bitcell.gds
 ARRAY_GDS  := build/layout/array.gds
 ROWDEC_GDS := build/layout/rowdec.gds
 LAYOUTS    := $(SLICE_GDS) $(CELL_GDS) $(ARRAY_GDS) $(ROWDEC_GDS)
+# the bank of the drawn blocks, judged in its own configuration; no bench simulates it
+BANK_GDS   := build/layout/bank.gds
 
 .PHONY: all func test sim signoff stimulus clean
 all: ctrl
@@ -80,7 +82,8 @@ model-sim: ctrl $(LAYOUTS)
 export PYTHON_EXE ?= python3
 
 .PHONY: layout
-layout: $(LAYOUTS) doc/colslice_layout.png doc/bitcell_layout.png doc/rowdec_layout.png
+layout: $(LAYOUTS) $(BANK_GDS) doc/colslice_layout.png doc/bitcell_layout.png doc/rowdec_layout.png \
+        doc/bank_layout.png
 
 $(SLICE_GDS): layout/colslice.py
 	@mkdir -p build/layout
@@ -110,11 +113,19 @@ $(ROWDEC_GDS): layout/rowdec.py
 doc/rowdec_layout.png: $(ROWDEC_GDS) layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
+# ---- bank: array, row decoder and four slices by abutment -----------------------------------------
+$(BANK_GDS): $(ARRAY_GDS) $(ROWDEC_GDS) $(SLICE_GDS) layout/bank.py
+	$(PYTHON_EXE) layout/bank.py build/layout $@
+
+doc/bank_layout.png: $(BANK_GDS) layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ 700 1080
+
 # two of the kit's rules measured on the slice; the tests draw their layouts into tests/cases/
 .PHONY: rules test-rules
-rules: $(SLICE_GDS) $(ROWDEC_GDS)
+rules: $(SLICE_GDS) $(ROWDEC_GDS) $(BANK_GDS)
 	$(PYTHON_EXE) layout/rules.py $(SLICE_GDS)
 	$(PYTHON_EXE) layout/rules.py $(ROWDEC_GDS) --top rowdec
+	$(PYTHON_EXE) layout/rules.py $(BANK_GDS) --top bank
 
 test-rules:
 	$(PYTHON_EXE) tests/test_rules.py
@@ -145,18 +156,18 @@ signoff: ctrl $(LAYOUTS)
 # Every configuration in signoff/ runs, side by side, and each prints its report once all have ended,
 # even when one of them fails. The replica bank's function run would wait behind every row of the
 # main bank in one configuration; in its own, on three cores beside the main bank's eight, it starts
-# at once. The slice's, the bit cell's, the array's and the row decoder's configurations are short
-# and take one core each.
+# at once. The slice's, the bit cell's, the array's, the row decoder's and the drawn bank's
+# configurations are short and take one core each.
 RB_CONFIG := signoff/tomestore_rb.toml
 CONFIGS   := signoff/colslice.toml signoff/bitcell.toml signoff/array.toml signoff/rowdec.toml \
-             $(CONFIG) $(RB_CONFIG)
+             signoff/bank.toml $(CONFIG) $(RB_CONFIG)
 JOBS_colslice     := 1
 JOBS_tomestore    := 8
 JOBS_tomestore_rb := 3
-test: ctrl $(LAYOUTS) test-ctrl-rtl test-ctrl-gl test-rules test-netlist test-datasheet
+test: ctrl $(LAYOUTS) $(BANK_GDS) test-ctrl-rtl test-ctrl-gl test-rules test-netlist test-datasheet
 	@mkdir -p build/logs; pids=""; \
 	for c in $(CONFIGS); do name=$$(basename $$c .toml); \
-	  case $$name in colslice|bitcell|array|rowdec) jobs=$(JOBS_colslice);; tomestore) jobs=$(JOBS_tomestore);; *) jobs=$(JOBS_tomestore_rb);; esac; \
+	  case $$name in colslice|bitcell|array|rowdec|bank) jobs=$(JOBS_colslice);; tomestore) jobs=$(JOBS_tomestore);; *) jobs=$(JOBS_tomestore_rb);; esac; \
 	  signoff run -j $$jobs $$c > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
