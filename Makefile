@@ -15,7 +15,7 @@ CELL_GDS   := build/layout/bitcell.gds
 ARRAY_GDS  := build/layout/array.gds
 ROWDEC_GDS := build/layout/rowdec.gds
 LAYOUTS    := $(SLICE_GDS) $(CELL_GDS) $(ARRAY_GDS) $(ROWDEC_GDS)
-# the bank of the drawn blocks, judged in its own configuration; no bench simulates it
+# the bank of the drawn blocks, judged in its own configuration (signoff/bank.toml)
 BANK_GDS   := build/layout/bank.gds
 
 .PHONY: all func test sim signoff stimulus clean

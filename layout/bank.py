@@ -113,6 +113,35 @@ for k in range(SLICES):
     label(M3, f"DQ{k}", x + slice_pins["DIN"][0], slice_pins["DIN"][1])
     label(M3, f"SAO{k}", x + slice_pins["SAO"][0], slice_pins["SAO"][1])
 
+# ---- supply seams on metal -----------------------------------------------------------------------
+# Every substrate tie is VSS in the extraction, so LVS would pass with the decoder's VSS column
+# left open. The seams are traced here on Metal1 to Metal3 alone.
+trace = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+metal = [trace.make_layer(ly.layer(n, 0), f"l{n}") for n in (8, 19, 10, 29, 30)]
+for lower, upper in zip(metal, metal[1:]):
+    trace.connect(lower)
+    trace.connect(lower, upper)
+trace.connect(metal[-1])
+trace.extract_netlist()
+
+
+def net_at(layer, x, y):
+    net = trace.probe_net(metal[(8, 19, 10, 29, 30).index(layer)], db.DPoint(x, y))
+    assert net is not None, f"no metal at ({x:.2f}, {y:.2f}) on layer {layer}"
+    return net.circuit().name, net.cluster_id
+
+
+band_vss = array_at.y + array_pins["VSS"][1]
+seams = {
+    "VDD": [(10, array_at.x, band_vdd), (8, vdd_x, rowdec_at.y + 1.0),
+            (10, right - 0.20, slice_pins["VDD"][1])],
+    "VSS": [(10, array_at.x, band_vss), (8, vss_x, rowdec_at.y + 1.0),
+            (10, right - 0.20, slice_pins["VSS"][1])],
+}
+ids = {net: {net_at(*point) for point in points} for net, points in seams.items()}
+assert len(ids["VDD"]) == 1 and len(ids["VSS"]) == 1, f"a supply seam is open: {ids}"
+assert ids["VDD"] != ids["VSS"], "VDD and VSS are joined on metal"
+
 # ---- write ---------------------------------------------------------------------------------------
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 ly.write(out)
