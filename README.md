@@ -59,6 +59,7 @@ the tables name are listed below.
 | W4 | 281a2c5 | `make waveforms`: the datasheet's timing diagrams at tt |
 | G2 | c2f6a74 | `make gates`: the address and half-select gates at tt (notes/gates.txt), on the circuits of 89482ec |
 | X1 | c7bc3d8 | `make crossings` (notes/crossings.md) |
+| BK1 to BK4 | 2aada41, cec4a48 | the drawn bank: `signoff run signoff/bank.toml` before its read (BK1, 2aada41) and with it (BK4), its read bench at tt (BK2) and at ss_cold and ff_hot (BK3) |
 | S6, R1, B8 | a6a0a9f, db3c6dd | the drawn row decoder: `signoff run signoff/rowdec.toml` (S6), its bench on word line 0 (R1) and on the schematic (B8); earlier D, B and S runs are in notes/failures.md |
 | N, RB, Q | 4ea8bd8, a35809a, 083e208 and before | `signoff sim` runs while designing the main bank's repairs, the replica bank and the controller's flow; P5 to P7 are the flow's runs (notes/failures.md) |
 
@@ -191,6 +192,48 @@ The drawn decoder is 14 to 19 % slower than its schematic, because the nodes bet
 cross the strips on Metal2 (notes/failures.md). Its N+ area lies within 7.49 um of a substrate tie,
 no Metal1 line is wider than 0.30 um, and the planted fault tests/faults/rowdec_wl_source.patch
 (the word-line inverters sourced from VDD) is caught by LVS. Its picture is doc/rowdec_layout.png.
+
+The bank (layout/bank.py, signoff/bank.toml) places the drawn array, the row decoder on its left and
+the four slices under it, each under four of its columns, so that every line joins by abutment. It is
+65.82 x 101.29 um (6,667 um2), DRC-clean in the kit's KLayout deck and LVS-matched in netgen
+against spice/bank.spice, which joins the blocks as spice/sram_core.spice does. The array's
+origin lies at (19.32, 60.72) um and the decoder's at (0, 26.66) um, so that the decoder's row 0
+starts where the array's does, 1.44 um above the slices' top edge. The seams are listed below.
+
+| seam | how it joins |
+|---|---|
+| decoder to array, word lines | Metal1, at the decoder's right edge and the array's left edge (x = 18.60 um), row for row |
+| slices to array, bit lines | Metal3 on the tracks at 0.77 and 1.63 um of each column, at the band's lower edge |
+| slices to array, supplies | each slice's VDD trunk (Metal3, column 0's middle track) ends on the band's upper Metal2 rail, its VSS trunk (column 1's) on the lower one |
+| slice to slice | the full-width Metal2 levels (VDD, VSS, PRE, PARKW, SE, WDEN, Y0 to Y3), the N-well and the pSD bands |
+| decoder VDD | the band's VDD rail, carried 1.9 um left on Metal2 onto the end of the decoder's highest VDD level, which lands on its N-well tie column |
+| decoder VSS | the array's top VSS rail, carried left on Metal2 over the decoder's top edge to its substrate tie column, lengthened 0.22 um to hold the via |
+
+The slices never meet the decoder, whose right edge lies 0.71 um from slice 0. The array keeps its
+middle tracks empty, so the slices' VDD and VSS trunks meet only their own rails in the band
+(design review P5). LVS shows that VDD and VSS stay apart. Every substrate tie is VSS in the
+extraction, though, so LVS would not see the decoder's VSS column left open, and the script traces
+both supplies on Metal1 to Metal3 before it writes the GDS: the decoder's columns, the band's rails
+and the slices' levels must form exactly two nets. The decoder's AQ2 to AQ5 and WLEN run down on
+Metal3 from its bottom edge to the bank's, where their pins are; the slices' control levels, VDD
+and VSS are pinned on Metal2 at slice 3's right edge, and DQ0 to DQ3 and SAO0 to SAO3 on Metal3 at
+the slices' bottom edge. Its farthest N+ lies 10.54 um from a substrate tie (in a slice), and no
+line is wider than the wide-line threshold. Its picture is doc/bank_layout.png.
+
+The bank's own rows read row 15 through the extracted bank (benches/bank_read.sp): 0 in column 0
+of slices 0 and 2 and 1 in slices 1 and 3, every other row holding the opposite, with SE 0.746 ns
+after WLEN (chain B at ss_cold). The word line carries the drawn array, not an estimate. The
+figures of run BK4 are listed below.
+
+| corner | WLEN to word line 15 (at most 0.50 ns) | SE to SAO, read 0 (at most 1.0 ns) | SAO below VDD, read 1 (at most 10 %) | data-line differential at SE, read 0 and read 1 |
+|---|---|---|---|---|
+| tt | 0.285 ns | 0.554 ns | 0.60 % | 360.9 and 405.8 mV |
+| ss_cold | 0.441 ns | 0.752 ns | 0.55 % | 105.8 and 158.2 mV |
+| ff_hot | 0.211 ns | 0.462 ns | 0.62 % | 728.6 and 775.4 mV |
+
+Word line 15 rises within 10 ps of the decoder's own bench (run S6), and the slice's SE-to-SAO
+delay is 0.03 ns longer than on its estimated column at ss_cold (C12). The run takes about 3
+minutes of one core, 40 s of it for the read at tt.
 
 ## Architecture notes
 
@@ -411,9 +454,9 @@ needs and checks for the rest.
     make test     # the tests: the controller's RTL and gate-level tests, the rules' and the
                   # netlist writer's tests, then signoff run
 
-`make test` ends with `signoff run` on each configuration in signoff/ (colslice.toml, the drawn
-slice; rowdec.toml, the drawn row decoder; tomestore.toml, the macro; tomestore_rb.toml, the replica
-bank), side by side on 1, 1, 8 and 3 cores, so that the replica bank's function run starts at once instead of waiting behind every row
+`make test` ends with `signoff run` on each configuration in signoff/ (colslice.toml, bitcell.toml,
+array.toml, rowdec.toml and bank.toml, the drawn blocks and bank, one core each; tomestore.toml, the
+macro, on 8; tomestore_rb.toml, the replica bank, on 3), side by side, so that the replica bank's function run starts at once instead of waiting behind every row
 of the main bank. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, with its reason and best figure, and `.ci/run`
 prints that list and its own time.
@@ -433,8 +476,8 @@ its result in notes/func_rb.txt.
 
 Other targets: `make ctrl` (the controller synthesised, build/ctrl.v, for the gate-level test,
 and through OpenROAD and the kit's DRC in build/flow, its routed netlist with the router's wire
-capacitance in build/ctrl.spice; `make flow` is the second part alone), `make layout` (the slice's and the row decoder's GDS in
-build/layout/ and their pictures doc/colslice_layout.png and doc/rowdec_layout.png), `make colrow` (four slices abutted, in
+capacitance in build/ctrl.spice; `make flow` is the second part alone), `make layout` (the drawn blocks' and the bank's GDS in
+build/layout/ and their pictures doc/*_layout.png), `make colrow` (four slices abutted, in
 build/layout/colrow.gds), `make avg-split` (the average current block by block at tt, bench avg_split), `make stimulus` (the benches' generated
 PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block benches at the
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
@@ -453,11 +496,11 @@ sign-off run in build/signoff/ and a run of `make avg-split`; `make test` checks
 | flow/ | the controller's OpenROAD flow: settings, constraints, supply grid, run and report scripts |
 | scripts/ | the controller's synthesis script and its SPICE writer (wire capacitance from a SPEF too) |
 | benches/ | the ngspice decks of every row, their post scripts, the command benches (sense, model, flow) with their shared ngspice runner (spicerun.py) and the stimulus generator |
-| signoff/ | the sign-off configurations (the macro, the replica bank, the drawn slice and row decoder), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, the replica bank, the drawn blocks and bank), the locked limits and the pending list |
 | model/ | the timed SystemVerilog model: the controller's RTL and a behavioural core |
 | tests/ctrl/ | the controller's self-checking tests: alone (RTL and gate level) and on the timed model |
 | tests/test_rules.py | the rule script's tests; tests/rules_cases.py draws their layouts into tests/cases/ |
 | tests/test_netlist.py | the SPICE writer's wire-capacitance tests, on tests/cases/netlist/ |
-| layout/ | the drawn column slice's and row decoder's scripts, the picture script and the rule measurement |
+| layout/ | the drawn blocks' and the bank's scripts, the picture script and the rule measurement |
 | doc/ | the datasheet (datasheet.rst, generated by datasheet.py from datasheet.in.rst), its timing diagrams (waveforms.py), the design review (design_review.rst) and the layout pictures |
 | notes/ | design failures met on the way, the recorded gates, crossings and replica-bank corners, and the attempts at rows not met (attempts/) |
