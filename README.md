@@ -59,7 +59,7 @@ the tables name are listed below.
 | W4 | 281a2c5 | `make waveforms`: the datasheet's timing diagrams at tt |
 | G2 | c2f6a74 | `make gates`: the address and half-select gates at tt (notes/gates.txt), on the circuits of 89482ec |
 | X1 | c7bc3d8 | `make crossings` (notes/crossings.md) |
-| BK1 to BK4 | 2aada41, cec4a48 | the drawn bank: `signoff run signoff/bank.toml` before its read (BK1, 2aada41) and with it (BK4), its read bench at tt (BK2) and at ss_cold and ff_hot (BK3) |
+| BK1 to BK5 | 2aada41, cec4a48 | the drawn bank: `signoff run signoff/bank.toml` before its read (BK1, 2aada41), with it (BK4) and with its planted fault (BK5), its read bench at tt (BK2) and at ss_cold and ff_hot (BK3) |
 | S6, R1, B8 | a6a0a9f, db3c6dd | the drawn row decoder: `signoff run signoff/rowdec.toml` (S6), its bench on word line 0 (R1) and on the schematic (B8); earlier D, B and S runs are in notes/failures.md |
 | N, RB, Q | 4ea8bd8, a35809a, 083e208 and before | `signoff sim` runs while designing the main bank's repairs, the replica bank and the controller's flow; P5 to P7 are the flow's runs (notes/failures.md) |
 
@@ -218,7 +218,9 @@ and the slices' levels must form exactly two nets. The decoder's AQ2 to AQ5 and 
 Metal3 from its bottom edge to the bank's, where their pins are; the slices' control levels, VDD
 and VSS are pinned on Metal2 at slice 3's right edge, and DQ0 to DQ3 and SAO0 to SAO3 on Metal3 at
 the slices' bottom edge. Its farthest N+ lies 10.54 um from a substrate tie (in a slice), and no
-line is wider than the wide-line threshold. Its picture is doc/bank_layout.png.
+line is wider than the wide-line threshold. The planted fault tests/faults/bank_dq_order.patch
+(the slices' DQ pins labelled in reverse order) is caught by LVS (BK5). Its picture is
+doc/bank_layout.png.
 
 The bank's own rows read row 15 through the extracted bank (benches/bank_read.sp): 0 in column 0
 of slices 0 and 2 and 1 in slices 1 and 3, every other row holding the opposite, with SE 0.746 ns
@@ -233,7 +235,7 @@ figures of run BK4 are listed below.
 
 Word line 15 rises within 10 ps of the decoder's own bench (run S6), and the slice's SE-to-SAO
 delay is 0.03 ns longer than on its estimated column at ss_cold (C12). The run takes about 3
-minutes of one core, 40 s of it for the read at tt.
+minutes of one core (BK5), 40 s of it for the read at tt.
 
 ## Architecture notes
 
