@@ -59,7 +59,7 @@ the tables name are listed below.
 | W4 | 281a2c5 | `make waveforms`: the datasheet's timing diagrams at tt |
 | G2 | c2f6a74 | `make gates`: the address and half-select gates at tt (notes/gates.txt), on the circuits of 89482ec |
 | X1 | c7bc3d8 | `make crossings` (notes/crossings.md) |
-| BK1 to BK5 | 2aada41, cec4a48 | the drawn bank: `signoff run signoff/bank.toml` before its read (BK1, 2aada41), with it (BK4) and with its planted fault (BK5), its read bench at tt (BK2) and at ss_cold and ff_hot (BK3) |
+| BK1 to BK5 | 2aada41, cec4a48, a68aac1 | the drawn bank: `signoff run signoff/bank.toml` before its read (BK1, 2aada41), with it (BK4) and with its planted fault (BK5, a68aac1), its read bench at tt (BK2) and at ss_cold and ff_hot (BK3) |
 | S6, R1, B8 | a6a0a9f, db3c6dd | the drawn row decoder: `signoff run signoff/rowdec.toml` (S6), its bench on word line 0 (R1) and on the schematic (B8); earlier D, B and S runs are in notes/failures.md |
 | N, RB, Q | 4ea8bd8, a35809a, 083e208 and before | `signoff sim` runs while designing the main bank's repairs, the replica bank and the controller's flow; P5 to P7 are the flow's runs (notes/failures.md) |
 
