@@ -243,10 +243,10 @@ The table below sets the two banks side by side, from the same benches in the sa
 5. Area and layout
 ==================
 
-The area of each part of the macro is given in the table below. Only the column slice is drawn. The
-array is estimated from the slice's column pitch and the row pitch assumed for the bit-line wire
-load. The decoders, the timing block and the output latches are estimated at the drawn slice's area
-per transistor (@@PER_DEVICE@@ um2). The controller's area is that of its routed block.
+The area of each part of the macro is given in the table below. The bank (the 16 x 16 array of
+drawn cells, the row decoder and the four column slices, joined by abutment) is drawn. The column
+decoder, the timing block and the output latches are not drawn yet and are estimated at the drawn
+slice's area per transistor (@@PER_DEVICE@@ um2). The controller's area is that of its routed block.
 
 @@area@@
 
@@ -256,6 +256,14 @@ Figure 4 shows the drawn column slice.
 .. figure:: colslice_layout.png
 
    Figure 4. The column slice, 11.52 um wide, four columns of the array.
+
+Figure 5 shows the drawn bank: the row decoder on the left, the array above the four slices. Every
+word line, bit line and rail joins by abutment, and the bank is DRC-clean and LVS-matched against
+its subcircuit of those blocks in its own configuration.
+
+.. figure:: bank_layout.png
+
+   Figure 5. The bank, 65.82 x 101.29 um: row decoder, 16 x 16 array and four column slices.
 
 6. Not run
 ==========

@@ -22,13 +22,10 @@ MODEL_BENCHES = ("model", "ctrl_sim")
 LAYOUT_ROWS = ("lub_reach", "wide_space")
 
 # ---- area estimate of what is not drawn ------------------------------------------------------------
-# The array is costed at the drawn slice's column pitch and at the row pitch that the bit-line wire
-# load of spice/array.spice assumes; the rest of the core at the drawn slice's area a device.
-ROWS, COLUMNS = 16, 16
-COLUMN_PITCH_UM = 2.88          # a quarter of the drawn slice's width (11.52 um)
-ROW_PITCH_UM = 1.6              # spice/array.spice, bit-line wire estimate
-PERIPHERY = (("row decoder", "rowdec", 1), ("column decoder", "coldec", 1),
-             ("timing", "timing", 1), ("output latches", "dout_latch", 4))
+# The bank (array, row decoder, slices) is drawn; the rest of the core is costed at the drawn
+# slice's area a device.
+BANK = "bank"
+PERIPHERY = (("column decoder", "coldec", 1), ("timing", "timing", 1), ("output latches", "dout_latch", 4))
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -386,19 +383,19 @@ def power_down(macro, netlist):
     return list_table(["Quantity", "Current (uA)", "Source"], body, [40, 12, 48])
 
 
-def area(layout, netlist, routed, routed_source):
+def area(layout, bank, netlist, routed, routed_source):
     slice_area = layout.report.get("figures", {}).get(f"{SLICE}.area_um2")
     if slice_area is None:
         raise Missing(f"the {SLICE} report has no {SLICE}.area_um2 figure")
+    bank_area = bank.report.get("figures", {}).get(f"{BANK}.area_um2")
+    if bank_area is None:
+        raise Missing(f"the {BANK} report has no {BANK}.area_um2 figure")
     devices = spice_devices(ROOT / "spice")
     per_device = slice_area / devices[SLICE]
-    array = ROWS * ROW_PITCH_UM * COLUMNS * COLUMN_PITCH_UM
     _, cell_area, cells, _, _ = controller_leakage(netlist, FAST_LIBERTY)
-    body = [[f"Column slices ({SLICES} x {number(round(slice_area, 1))})", number(round(SLICES * slice_area, 1)),
-             f"drawn layout, run {layout.name}"],
-            [f"Array ({ROWS} x {COLUMNS} cells)", number(round(array, 1)),
-             f"estimate at {COLUMN_PITCH_UM} x {ROW_PITCH_UM} um a cell"]]
-    total = SLICES * slice_area + array
+    body = [["Bank: array, row decoder and four slices", number(round(bank_area, 1)),
+             f"drawn layout, run {bank.name}"]]
+    total = bank_area
     for label, cell, copies in PERIPHERY:
         share = copies * devices[cell] * per_device
         total += share
@@ -536,6 +533,7 @@ def main(argv):
                         help="the macro's report folder; with --partial several, each named by its run")
     parser.add_argument("--layout", default=f"build/signoff/{SLICE}", help="the slice's report folder")
     parser.add_argument("--replica", default=f"build/signoff/{REPLICA}", help="the replica bank's report folder")
+    parser.add_argument("--bank", default=f"build/signoff/{BANK}", help="the drawn bank's report folder")
     parser.add_argument("--split", required=True, metavar="NAME=FOLDER",
                         help="the run of `make avg-split` and its folder, e.g. A1=build/avg_split")
     parser.add_argument("--ctrl-area", help="the controller's routed area in um2, or a log that prints die_area_um2")
@@ -552,6 +550,8 @@ def main(argv):
     layout = Run(ROOT / "signoff" / f"{SLICE}.toml", [(args.layout_run or args.run, ROOT / args.layout)],
                  False, pending, True)
     replica = Run(ROOT / "signoff" / f"{REPLICA}.toml", [(args.run, ROOT / args.replica)], False, pending, False)
+    bank = Run(ROOT / "signoff" / f"{BANK}.toml", [(args.layout_run or args.run, ROOT / args.bank)],
+               False, pending, True)
     split_name, _, split_folder = args.split.partition("=")
     if not split_name or not split_folder:
         raise Missing("--split takes NAME=FOLDER")
@@ -563,7 +563,7 @@ def main(argv):
     specified = [row for row in macro.rows if row["name"] in limits]
     own = [row for row in macro.rows if row["name"] not in limits]
     slice_rows = [row for row in layout.rows if row["name"] not in LAYOUT_ROWS]
-    area_table, per_device = area(layout, netlist, *routed_area(args.ctrl_area, macro, [path for _, path in folders]))
+    area_table, per_device = area(layout, bank, netlist, *routed_area(args.ctrl_area, macro, [path for _, path in folders]))
     parts = {
         "conditions": corners_table(macro),
         "specification": rows_table(macro.body(specified, corners), corners),
