@@ -105,9 +105,11 @@ XDPKB DLB PARKW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * ---- write driver --------------------------------------------------------------------------------
 * Write driver: with WDEN high, DL = DIN and DLB = not DIN at full rails; with WDEN low, all four
 * drivers off. Gate logic: PMOS gates GP = NAND(WDEN, data), NMOS gates GN = NOR(not WDEN, data).
-* local inverses of WDEN and DIN: each drives two small gates
-XWIP WDB WDEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XWIN WDB WDEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* WDEN inverse: its fall opens both NOR stacks (two 1.2u PMOS gates and the trunk), so the NMOS is
+* 0.6u; at 0.15u it took 190 ps at ss 85 C 1.08 V (run WP1)
+XWIP WDB WDEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWIN WDB WDEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* DIN inverse: drives two small gates and a NOR stack
 XDIP DINB DIN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XDIN DINB DIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * GPL = NAND(WDEN, DIN): low pulls DL high (writing a 1)
@@ -120,22 +122,24 @@ XGPBPA GPLB WDEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XGPBPB GPLB DINB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XGPBNA GPLB WDEN GPBM VSS sg13_lv_nmos w=0.3u l=0.13u
 XGPBNB GPBM DINB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* GNL = NOR(WDB, DIN): high pulls DL low (writing a 0); its rise opens the strong pull-down, so the
-* series PMOS are 0.6u
-XGNLPA GNLM WDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XGNLPB GNL DIN GNLM VDD sg13_lv_pmos w=0.6u l=0.13u
+* GNL = NOR(WDB, DIN): high pulls DL low (writing a 0). Its rise into the 2.0u pull-down's gate sets
+* when the data line falls, so the series PMOS are 1.2u: at 0.6u the data line still stood at 1.03 V
+* when the word line rose at ss 85 C 1.08 V (run WP1)
+XGNLPA GNLM WDB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XGNLPB GNL DIN GNLM VDD sg13_lv_pmos w=1.2u l=0.13u
 XGNLNA GNL WDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XGNLNB GNL DIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * GNLB = NOR(WDB, DINB): high pulls DLB low (writing a 1)
-XGNBPA GNBM WDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XGNBPB GNLB DINB GNBM VDD sg13_lv_pmos w=0.6u l=0.13u
+XGNBPA GNBM WDB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XGNBPB GNLB DINB GNBM VDD sg13_lv_pmos w=1.2u l=0.13u
 XGNBNA GNLB WDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XGNBNB GNLB DINB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* drivers: the cell flips from its low side, so the NMOS pull-downs are strong (1.0u: with the 0.5u
-* TG NMOS, several times the conductance of the cell's 0.18/0.15 access device against its 0.15u
-* pull-up); the PMOS pull-ups only hold the high side near VDD (0.6u)
-XWNL DL GNL VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XWNLB DLB GNLB VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* drivers: the cell flips from its low side, so the NMOS pull-downs are strong. 2.0u, in series with
+* the 0.5u TG NMOS, takes the drawn cell's 13 fF bit line to mid-rail about 200 ps after the word
+* line at ss 85 C 1.08 V; 1.0u took 40 ps longer (runs WX2, WX4). The PMOS pull-ups only hold the high side
+* near VDD (0.6u)
+XWNL DL GNL VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XWNLB DLB GNLB VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 XWPL DL GPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWPLB DLB GPLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
