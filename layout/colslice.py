@@ -83,7 +83,7 @@ SLICE_ROWS = [
                        ("XWNLB",  "nmos", 2.0,  0.13, "VSS",  "GNLB",  "DLB"),
                        ("XSRST",  "nmos", 0.15, 0.13, "N1",   "SEB",   "VSS"),
                        ("XSEIN",  "nmos", 0.15, 0.13, "VSS",  "SE",    "SEB"),
-                       ("XSON",   "nmos", 0.3,  0.13, "SAO",  "N1",    "VSS"),
+                       ("XSON",   "nmos", 0.6,  0.13, "SAO",  "N1",    "VSS"),
                        ("XPIN",   "nmos", 0.15, 0.13, "VSS",  "PRE",   "PREB")]),
     ("restore", "up", [("XSR2N0", "nmos", 0.6,  0.5,  "N1",   "VDD",   "NS1"),
                        ("XSR2N1", "nmos", 0.6,  0.5,  "NS1",  "VDD",   "NS2"),

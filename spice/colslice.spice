@@ -187,8 +187,11 @@ XSR2N4 NS4 SE VSS VSS sg13_lv_nmos w=0.6u l=0.5u
 XSEIP SEB SE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XSEIN SEB SE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XSRST N1 SEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* output inverter: full-swing SAO = not N1 into the output latch's clocked input (a few fF)
+* output inverter: full-swing SAO = not N1 into the output latch's clocked input (a few fF). N1
+* nears VDD slowly, so the NMOS is as wide as the PMOS to trip well below VDD. At 0.3u SAO fell once
+* N1 passed about 0.9 V at sf 85 C 1.08 V, and 0.4 fF more on N1 and SAO from the taller slice cost
+* 45 ps of the latch's opening margin; at 0.6u the margin is 134 ps there (runs WS1, WS2)
 XSOP SAO N1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSON SAO N1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSON SAO N1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 .ends colslice

@@ -355,6 +355,29 @@ NA1 with each block on its own supply (benches/sram_core_split.spice), run by ha
   value it holds, as it says, but only capt_open catches an opening that is early by less than
   about 100 ps.
 
+## Write driver on the drawn cell's bit lines (design review R9, P4)
+
+Runs WD0 to WD5 are `signoff sim` runs of the write bench (WD0 on commit 2f91fe4, the others on the
+resized slice), WB2 to WB5 the same corners on 2f91fe4, and WR and WQ the read bench after and
+before. WP1 is the write deck of WD0 at ss 85 C 1.08 V with the driver's nodes saved, WX1 to WX5
+that deck with device widths changed in the extracted slice, and WS1 to WS3 the read deck of WR at
+sf 85 C 1.08 V and ff 85 C 1.32 V with each read's opening margin printed (run folders not kept).
+
+- **The write passed its bound on the drawn cell.** Symptom: write_flip 2.743 ns at ss 85 C 1.08 V
+  against 2.7 (WD0; 2.639 ns before the drawn cell, C12). Cause: each bit line now carries about
+  13 fF, and the data line still stood at 1.03 V when the word line rose. WDEN to WDB took 190 ps
+  through the 0.15u inverse, WDB to GNL 300 ps through two 0.6u series PMOS, and GNL to DL 190 ps,
+  so the bit line reached mid-rail 420 ps after the word line (WP1). Fix: the inverse 0.6u, the NOR
+  stacks 1.2u and the pull-downs 2.0u. The data line is at 20 mV when the word line rises, and the
+  write takes 2.508 ns there (WD1). Tried in WX1 to WX5: the inverse alone 2.679 ns, with the stacks
+  2.568, with pull-downs of 1.5u 2.520. The slice grew from 60.72 to 62.32 um.
+- **The taller slice slowed SAO's fall.** Symptom: capt_open 14.8 ps at ff 85 C 1.32 V against
+  36.4 ps before (WR3, WQ3), and 44.4 against 89.5 ps at sf 85 C 1.08 V (WR2, WQ2). Cause: the
+  output inverter (0.6u PMOS, 0.3u NMOS) tripped only once N1 passed about 0.9 V, where N1 rises
+  slowly, so the 0.4 fF that the longer N1 and SAO wires added cost 45 ps (WS1). Fix: its NMOS
+  0.6u, which trips lower. The margin is 134 ps at sf 85 C 1.08 V and 70 ps at ff 85 C 1.32 V
+  (WS2, WS3). N1 stays under 15 mV in a read 1, so the lower trip point does not glitch SAO.
+
 ## Bench economy and CI's time (design review R6)
 
 - **CI's time.** Symptom: the first complete `.ci/run` took 5,448 s (review R6) and a later one
