@@ -357,9 +357,11 @@ NA1 with each block on its own supply (benches/sram_core_split.spice), run by ha
 
 ## Write driver on the drawn cell's bit lines (design review R9, P4)
 
-Runs WD0 to WD5 are `signoff sim` runs of the write bench (WD0 on commit 2f91fe4, the others on the
-resized slice), WB2 to WB5 the same corners on 2f91fe4, and WR and WQ the read bench after and
-before. WP1 is the write deck of WD0 at ss 85 C 1.08 V with the driver's nodes saved, WX1 to WX5
+Runs WD0 to WD6 are `signoff sim` runs of the write bench (WD0 on commit 2f91fe4 at ss_cold, WD1 to
+WD5 on the resized driver at ss_cold, sf_cold, fs_hot, tt and ff_hot, WD6 at ss_cold with the
+output inverter too), WB2 to WB5 the same four corners on 2f91fe4. WQ1 to WQ3 are the read bench on
+2f91fe4 at ss_cold, sf_cold and ff_hot, WR1 to WR3 the same on the resized driver, and WR4 to WR6 at
+ff_hot, sf_cold and ss_cold with the output inverter too. WP1 is the write deck of WD0 at ss 85 C 1.08 V with the driver's nodes saved, WX1 to WX5
 that deck with device widths changed in the extracted slice, and WS1 to WS3 the read deck of WR at
 sf 85 C 1.08 V and ff 85 C 1.32 V with each read's opening margin printed (run folders not kept).
 
@@ -375,8 +377,9 @@ sf 85 C 1.08 V and ff 85 C 1.32 V with each read's opening margin printed (run f
   36.4 ps before (WR3, WQ3), and 44.4 against 89.5 ps at sf 85 C 1.08 V (WR2, WQ2). Cause: the
   output inverter (0.6u PMOS, 0.3u NMOS) tripped only once N1 passed about 0.9 V, where N1 rises
   slowly, so the 0.4 fF that the longer N1 and SAO wires added cost 45 ps (WS1). Fix: its NMOS
-  0.6u, which trips lower. The margin is 134 ps at sf 85 C 1.08 V and 70 ps at ff 85 C 1.32 V
-  (WS2, WS3). N1 stays under 15 mV in a read 1, so the lower trip point does not glitch SAO.
+  0.6u, which trips lower: 134 ps at sf 85 C 1.08 V in WS2, and least margins of 69.8, 109.2 and
+  149.7 ps at ff_hot, sf_cold and ss_cold (WR4 to WR6). N1 stays under 15 mV in a read 1, so the
+  lower trip point does not glitch SAO.
 
 ## Bench economy and CI's time (design review R6)
 
