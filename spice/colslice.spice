@@ -136,8 +136,8 @@ XGNBNA GNLB WDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XGNBNB GNLB DINB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * drivers: the cell flips from its low side, so the NMOS pull-downs are strong. 2.0u, in series with
 * the 0.5u TG NMOS, takes the drawn cell's 13 fF bit line to mid-rail about 200 ps after the word
-* line at ss 85 C 1.08 V; 1.0u took 40 ps longer (runs WX2, WX4). The PMOS pull-ups only hold the high side
-* near VDD (0.6u)
+* line at ss 85 C 1.08 V; 1.0u took 40 ps longer (runs WX2, WX4). The PMOS pull-ups only hold the
+* high side near VDD (0.6u)
 XWNL DL GNL VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 XWNLB DLB GNLB VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 XWPL DL GPL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
