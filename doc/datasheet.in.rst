@@ -174,9 +174,9 @@ taken at 1.08 V as the lowest of 200 fixed-seed mismatch samples.
 
 The table below gives every row of the specification with its limit and its figure at each corner.
 An empty cell is a corner at which the row does not apply. The tag says what was simulated. It is
-*extracted* where the bench holds the drawn column slice as extracted from its layout (the rest of
-the core stays schematic with estimated wire loads), *schematic* where the bench holds no drawn
-block, and *model* for rows of the timed SystemVerilog model. The controller's slack and DRC rows
+*extracted* where the bench holds drawn blocks (the bit cell, the row decoder, the column slice) as
+extracted from their layouts (the timing block, the column decoder and the output latches stay
+schematic with estimated wire loads), *schematic* where the bench holds no drawn block, and *model* for rows of the timed SystemVerilog model. The controller's slack and DRC rows
 come from its routed layout in OpenROAD and the kit's KLayout deck; every whole-macro bench
 simulates that routed netlist, with its clock tree and the router's wire capacitance, as the
 controller. A stretch row is a goal beyond the specification. Each run is described, with its
@@ -263,13 +263,13 @@ its subcircuit of those blocks in its own configuration.
 
 .. figure:: bank_layout.png
 
-   Figure 5. The bank, 65.82 x 101.29 um: row decoder, 16 x 16 array and four column slices.
+   Figure 5. The bank, 65.82 x 102.89 um: row decoder, 16 x 16 array and four column slices.
 
 6. Not run
 ==========
 
 @@not_run@@
 
-The array, the decoders, the timing block and the output latches are not drawn, and no figure
-includes their layout parasitics beyond the estimated wire loads. The macro was run at 50 MHz
+The column decoder, the timing block and the output latches are not drawn, and no figure includes
+their layout parasitics beyond the estimated wire loads. The macro was run at 50 MHz
 only.

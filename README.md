@@ -10,10 +10,10 @@ them and holds the bit lines at VSS in power-down.
 The core is hand-written SPICE at transistor level; the power-down and wake sequencer is
 SystemVerilog placed and routed on the kit's sg13g2 standard cells by the kit's OpenROAD flow and
 simulated as the routed netlist (its clock tree and the router's wire capacitance included) of
-the cells' transistor netlists. The column slice is drawn from the kit's PCells (layout/colslice.py), DRC-clean and
-LVS-matched, and every bench that holds it simulates its extraction. The row decoder is drawn
-too (layout/rowdec.py) and judged alone in its own configuration; the macro's benches still
-simulate its schematic. The whole macro is judged at
+the cells' transistor netlists. The bit cell, the 16 x 16 array, the row decoder and the column
+slice are drawn from the kit's PCells by short scripts (layout/), each DRC-clean and LVS-matched in
+its own configuration, and joined by abutment into the drawn bank (layout/bank.py); every bench
+simulates the extraction of the drawn cell, decoder and slice. The whole macro is judged at
 transistor level in ngspice 45. A second macro, tomestore_rb, times its sense enable from a
 replica bit line instead of a delay chain (section Replica bank); the chain-timed macro is the
 product's main bank.
@@ -46,8 +46,9 @@ each device with the reason for its size beside it.
 
 ## Results
 
-Figures are at transistor level with the column slice extracted (C only) from its drawn layout; the
-array, word lines and bit lines outside the slice carry estimated wire capacitance. The runs that
+Figures are at transistor level with the bit cell, the row decoder and the column slice extracted
+(C only) from their drawn layouts; only the wires between blocks that are not drawn yet (the timing
+block, the column decoder and the output latches) carry estimated capacitance. The runs that
 the tables name are listed below.
 
 | run | commit | what was run |
@@ -110,7 +111,7 @@ The project's own rows (design review) are listed below.
 | avg_budget: average current within the review's budget | <= 110 uA | 128.8 uA, not met (pending after three attempts, notes/attempts/avg_budget.md) | tt | C12 |
 
 The drawn slice (signoff/colslice.toml) is DRC-clean in the kit's KLayout deck and LVS-matched in
-netgen, 11.52 x 60.72 um (709 um2) at a 2.88 um bit-cell pitch, and its own row (SE to SAO on a
+netgen, 11.52 x 62.32 um (718 um2) at a 2.88 um bit-cell pitch, and its own row (SE to SAO on a
 read 0, at most 1.0 ns) is met at tt, ss_cold and ff_hot: 0.53, 0.72 and 0.44 ns (C12). Its picture is
 doc/colslice_layout.png. Four slices abutted at the core's 11.52 um pitch (`make colrow`, a test
 layout build/layout/colrow.gds, never committed) are clean in the same deck, run by hand: only the
@@ -195,9 +196,9 @@ no Metal1 line is wider than 0.30 um, and the planted fault tests/faults/rowdec_
 
 The bank (layout/bank.py, signoff/bank.toml) places the drawn array, the row decoder on its left and
 the four slices under it, each under four of its columns, so that every line joins by abutment. It is
-65.82 x 101.29 um (6,667 um2), DRC-clean in the kit's KLayout deck and LVS-matched in netgen
+65.82 x 102.89 um (6,772 um2), DRC-clean in the kit's KLayout deck and LVS-matched in netgen
 against spice/bank.spice, which joins the blocks as spice/sram_core.spice does. The array's
-origin lies at (19.32, 60.72) um and the decoder's at (0, 26.66) um, so that the decoder's row 0
+origin lies at (19.32, 62.32) um and the decoder's at (0, 28.26) um, so that the decoder's row 0
 starts where the array's does, 1.44 um above the slices' top edge. The seams are listed below.
 
 | seam | how it joins |
