@@ -129,11 +129,17 @@ XDN3 PHR VSS DWB3 VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
 XDI1 DWB1 DWL1 PHR VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
 XDI2 DWB2 DWL2 PHR VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
 XDI3 DWB3 DWL3 PHR VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
-* RWL runs along a dummy row to the replica column: 16 cells' access gates and the word-line wire
-* of spice/array.spice (9.6 fF). The side of a cell that reads a 0 is taken with its channel at VSS
-* and the side at 1 with its channel at VDD, so no dummy gate conducts; the first is a little
-* heavier than a real access device in saturation, which only makes RWL later.
-CRWL RWL VSS 9.6f
+* Not drawn yet: each node takes the wire of row 15's path in the drawn decoder's extraction (all
+* its capacitance, couplings lumped to VSS), and PHR one row pitch more of PH3's line
+CPHBR PHBR VSS 4.7f
+CPHR  PHR  VSS 22.0f
+CRWLB RWLB VSS 4.2f
+* RWL runs along a dummy row to the replica column: 16 cells' access gates and a drawn row's
+* word-line wire (16 x 0.79 fF in the drawn cell's extraction, and 2.9 fF in the decoder's). The
+* side of a cell that reads a 0 is taken with its channel at VSS and the side at 1 with its channel
+* at VDD, so no dummy gate conducts; the first is a little heavier than a real access device in
+* saturation, which only makes RWL later.
+CRWL RWL VSS 15.6f
 XG0A  VSS RWL VSS VSS sg13_lv_nmos w=0.18u l=0.13u
 XG0B  VDD RWL VDD VSS sg13_lv_nmos w=0.18u l=0.13u
 XG1A  VSS RWL VSS VSS sg13_lv_nmos w=0.18u l=0.13u
