@@ -564,3 +564,16 @@ with the estimated array loads.
   the extracted devices and capacitors that touch its lines (bitcell_lines), and the row cp_lines
   holds its BL0, BLB0 and WL7 capacitance to the whole array's: 13.065, 13.204 and 18.231 fF in
   both (run CPL1, tt).
+- **RWL ahead of the drawn word line.** Symptom: row rwl_lag_rb at -29.7 to -52.9 ps at ss_cold
+  (run RWL1): the replica word line rose before word line 15. Cause: the replica's driver path
+  (rowdec_replica) is still a schematic with RWL's wire at the old 9.6 fF estimate, while the drawn
+  decoder's row 15 carries its extracted wire (PHB3 4.7 fF, PH3 20.6 fF, WLB15 4.2 fF, WL15 2.9
+  fF in the decoder) and a drawn row's word line 12.7 fF in the cells. Fix: rowdec_replica takes
+  those loads as estimates (PHR one row pitch more, 22.0 fF; RWL 15.6 fF): 42.4 to 89.5 ps over
+  the 20 points (RWL2, RWL3). The planted fault rwl_from_wlen still fails the row, -145 to -232
+  ps at tt (RWLF1).
+- **The sense margin after the write driver and the drawn decoder.** At ss -40 C 1.08 V the
+  differential at SE is 64.5 mV and the margin 6.70 sigma (RS6, against 8.40 sigma in C12), read
+  access 3.81 ns there, and CAPT opens 96.0 ps after SAO settles (46.6 ps at ff 85 C 1.32 V, R6F).
+  Chain B was kept at three pairs: the margin holds its 5 sigma with a third to spare, and a
+  fourth pair would cost about 0.1 ns of read access and a longer word line in every read.
