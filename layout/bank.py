@@ -5,6 +5,7 @@ import os
 import sys
 
 import klayout.db as db
+from shapes import Shapes, snap
 
 SLICES   = 4
 SLICE    = 11.52        # the slices' pitch, four array columns each
@@ -23,13 +24,7 @@ PIN  = {M1: ly.layer(8, 2), M2: ly.layer(10, 2), M3: ly.layer(30, 2)}
 TEXT = {M1: ly.layer(8, 25), M2: ly.layer(10, 25), M3: ly.layer(30, 25)}
 
 
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def box(lay, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    top.shapes(lay).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+box = Shapes(top).box
 
 
 def label(lay, net, x, y):

@@ -9,6 +9,7 @@ import klayout.db as db
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from shapes import Shapes, snap  # noqa: E402
 
 # ---- grid ----------------------------------------------------------------------------------------
 # x from the column's left edge, y from the cell's VSS edge; the cell above is mirrored about its
@@ -51,17 +52,8 @@ PIN  = {M1: ly.layer(8, 2), M2: ly.layer(10, 2), M3: ly.layer(30, 2)}
 TEXT = {M1: ly.layer(8, 25), M2: ly.layer(10, 25), M3: ly.layer(30, 25), "sub": ly.layer(40, 25)}
 
 
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def box(lay, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    top.shapes(lay).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(lay, x, y, size):
-    box(lay, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+draw = Shapes(top)
+box, square = draw.box, draw.square
 
 
 def mirror(x0, x1):

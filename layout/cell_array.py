@@ -6,6 +6,7 @@ import re
 import sys
 
 import klayout.db as db
+from shapes import Shapes, snap
 
 
 def cell_constant(name):
@@ -58,13 +59,7 @@ for lay in (*PIN.values(), *TEXT.values(), ly.layer(40, 25)):
     cell.shapes(lay).clear()
 
 
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def box(lay, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    top.shapes(lay).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+box = Shapes(top).box
 
 
 def label(lay, net, x, y):

@@ -9,6 +9,7 @@ import klayout.db as db
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from shapes import Shapes, snap  # noqa: E402
 
 # ---- grid ----------------------------------------------------------------------------------------
 PITCH   = 2.88          # bit-cell pitch, so the array's column pitch: six tracks of 0.48
@@ -153,13 +154,7 @@ PIN  = {M2: ly.layer(10, 2), M3: ly.layer(30, 2)}
 TEXT = {M2: ly.layer(10, 25), M3: ly.layer(30, 25)}
 
 
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def box(lay, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    top.shapes(lay).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+box = Shapes(top).box
 
 
 def via(lay, x, y):
