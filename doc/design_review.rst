@@ -344,8 +344,26 @@ reviewed before it was built. The table lists the findings and what the built ba
        the main bank's; the other four corners by ``make func-rb-corners``.
      - function_rb: 192 bits at tt, wake 42.90 ns (C12). The other corners: 192 bits each, wake 42.17 to 44.39 ns
        (FR1, notes/func_rb.txt). CI: 4,319 s, over the 3,600 s planned (ci_time pending, notes/attempts/ci_time.md) (C12).
-   * - P4, P5
-     - The drawn array and bank (architecture section 10).
+   * - P4
+     - The critical-path array of the read, write and model benches read its wire loads from
+       spice/array.spice; once the drawn cell's extraction holds them, the copy would stop or run
+       each bit line light, flattering the write.
      - medium
-     - Not built yet: the bit cell, the array and the row decoder are the next drawn blocks.
-     - No run yet.
+     - Every array takes the drawn cell's extraction. In rows 1 to 14 the critical-path array keeps
+       each cell's extracted devices and capacitors that touch its bit lines and word line
+       (bitcell_lines, written by benches/stimulus.py from the extraction), with the storage nodes
+       on the rails of the power-up contents. Row cp_lines holds its BL0, BLB0 and WL7
+       capacitance to the whole array's within 2 %.
+     - cp_lines: 13.065, 13.204 and 18.231 fF in both arrays at tt (CPL1). On the drawn cell the
+       write first missed write_flip (2.743 ns, W3); with the stronger write driver it reads
+       @@P4_WRITE@@.
+   * - P5
+     - The slice brings VDD and VSS up on Metal3 on the middle track of its columns 0 and 1, so one
+       tiled cell with a strap there would short VDD to VSS, and none would leave the rails open.
+     - medium
+     - The array leaves every middle track empty and takes a rail band along the slices' top
+       edge: the slices' VDD trunks end on its upper Metal2 rail and their VSS trunks on its lower
+       one; the array's VSS straps run on the column edges. layout/bank.py traces the two supply
+       nets through Metal1 to Metal3 and stops if they join or split.
+     - The bank (array, row decoder, four slices) DRC-clean and LVS-matched with VDD and VSS as
+       separate ports (BK5, and @@P5_RUN@@).

@@ -93,20 +93,21 @@ def pre_low(low):
         # NAND2 0.6/0.4, settled before WLEN
         "left":  [("nmos", 0.6, 0.13, "VSS", a3, f"LN{low}", "L"),
                   ("nmos", 0.6, 0.13, f"LN{low}", a2, plb, "R"),
-                  ("nmos", 0.6, 0.13, pl, plb, "VSS", "E")],
-        # inverter PMOS 1.2 at L 0.18 (three of four off in power-down) drives four NAND2 inputs
-        "well":  [("pmos", 1.2, 0.18, pl, plb, "VDD", "E"),
+                  ("nmos", 1.2, 0.13, pl, plb, "VSS", "E")],
+        # inverter PMOS 2.4 at L 0.18 (three of four off in power-down) drives four NAND2 inputs
+        # and the PL line
+        "well":  [("pmos", 2.4, 0.18, pl, plb, "VDD", "E"),
                   ("pmos", 0.4, 0.13, "VDD", a2, plb, "R"),
                   ("pmos", 0.4, 0.13, plb, a3, "VDD", "R")],
     }
 
 
 def complements(bits):
-    # address complements 0.3/0.6, PMOS L 0.18 (off while the address is 0)
+    # address complements 0.6/1.2, PMOS L 0.18 (off while the address is 0)
     return {
-        "left":  [("nmos", 0.3, 0.13, "VSS", f"AQ{b}", f"A{b}B", "R" if b == bits[0] else "E")
+        "left":  [("nmos", 0.6, 0.13, "VSS", f"AQ{b}", f"A{b}B", "R" if b == bits[0] else "E")
                   for b in bits],
-        "well":  [("pmos", 0.6, 0.18, "VDD", f"AQ{b}", f"A{b}B", "L" if b == bits[0] else "E")
+        "well":  [("pmos", 1.2, 0.18, "VDD", f"AQ{b}", f"A{b}B", "L" if b == bits[0] else "E")
                   for b in reversed(bits)],
     }
 

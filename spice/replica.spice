@@ -53,9 +53,10 @@ XC13 RBL RBLB VSS VDD VSS replica_cell1
 XC14 RBL RBLB VSS VDD VSS replica_cell1
 XC15 RBL RBLB VSS VDD VSS replica_cell1
 
-* bit-line wire in the array, as spice/array.spice: 16 cells x 0.4 fF
-CRBLA  RBL  VSS 6.4f
-CRBLBA RBLB VSS 6.4f
+* bit-line wire in the array: 16 drawn cells' segment (0.64 fF a cell in the drawn cell's
+* extraction) and their larger bit-line junction (0.10 against 0.03 pm2 a cell, about 1.1 fF)
+CRBLA  RBL  VSS 11.3f
+CRBLBA RBLB VSS 11.3f
 * bit-line wire in the slice: mean of the extracted BL0 to BL3
 CRBLS  RBL  VSS 9.6f
 CRBLBS RBLB VSS 9.6f

@@ -40,24 +40,25 @@ XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends rowdec_wldrv
 
 .subckt rowdec AQ2 AQ3 AQ4 AQ5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
-* --- address complements: 0.3/0.6 (PMOS L 0.18, off while the address is 0), each drives two
-* predecoder inputs (about 3 fF) ---
-XI2 AQ2 A2B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
-XI3 AQ3 A3B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
-XI4 AQ4 A4B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
-XI5 AQ5 A5B VDD VSS rowdec_inv wn=0.3u wp=0.6u lp=0.18u
+* --- address complements: 0.6/1.2 (PMOS L 0.18, off while the address is 0), each drives two
+* predecoder inputs and 16 fF of the drawn decoder's wire; at 0.3/0.6 the drawn low predecoder took
+* 0.55 ns at tt from A_Q, and WLEN caught the old row at ss_cold (run C13) ---
+XI2 AQ2 A2B VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
+XI3 AQ3 A3B VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
+XI4 AQ4 A4B VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
+XI5 AQ5 A5B VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
 
 * ---- low predecoder, AQ3:AQ2: off the critical path (settled before WLEN), modest sizes ----------
-* NAND2 0.6/0.4 drives the inverter; the inverter 0.6/1.2 (PMOS L 0.18, three of four off in
-* power-down) drives four WL-NAND2 B inputs (4 x 2.1u of gate) + wire
+* NAND2 0.6/0.4 drives the inverter; the inverter 1.2/2.4 (PMOS L 0.18, three of four off in
+* power-down) drives four WL-NAND2 B inputs (4 x 2.1u of gate) and the 28 fF of a drawn PL line
 XPLN0 A2B A3B PLB0 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
 XPLN1 AQ2 A3B PLB1 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
 XPLN2 A2B AQ3 PLB2 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
 XPLN3 AQ2 AQ3 PLB3 VDD VSS rowdec_nand2 wn=0.6u wp=0.4u
-XPLI0 PLB0 PL0 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
-XPLI1 PLB1 PL1 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
-XPLI2 PLB2 PL2 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
-XPLI3 PLB3 PL3 VDD VSS rowdec_inv wn=0.6u wp=1.2u lp=0.18u
+XPLI0 PLB0 PL0 VDD VSS rowdec_inv wn=1.2u wp=2.4u lp=0.18u
+XPLI1 PLB1 PL1 VDD VSS rowdec_inv wn=1.2u wp=2.4u lp=0.18u
+XPLI2 PLB2 PL2 VDD VSS rowdec_inv wn=1.2u wp=2.4u lp=0.18u
+XPLI3 PLB3 PL3 VDD VSS rowdec_inv wn=1.2u wp=2.4u lp=0.18u
 
 * ---- high predecoder, AQ5:AQ4 and WLEN: on the critical path -------------------------------------
 * NAND3: three 1.5u NMOS in series (the pull-down of a 0.5u inverter) with WLEN on top; PMOS 1.2u

@@ -188,13 +188,18 @@ XTB captb CAPT VDD VSS tm_inv4
 * ---- timing block (main bank) ---------------------------------------------------------------------
 .subckt timing CKO ACC WE_Q PARK PRE PARKW WLEN CSEN SE WDEN CAPT VDD VSS
 XFR CKO ACC WE_Q PARK wloff PRE PARKW WLEN wlt CSEN WDEN rd VDD VSS tm_front
-* chain B: WLT to T1, bit lines at 100 mV by SE at the slowest point
+* chain B: WLT to T1, the data lines' differential at SE at the slowest point. Five pairs: with three,
+* the drawn decoder's slower word line (0.45 against 0.38 ns at ss_cold) and the drawn cell's heavier
+* bit lines left 64.5 mV at ss -40 C 1.08 V (6.70 sigma, run RS6), and the timed model's slice deck
+* 33 mV, under its 60 mV (run C13)
 XB1 wlt b1 VDD VSS tm_d2
 XB2 b1 b2 VDD VSS tm_d2
-XB3 b2 t1 VDD VSS tm_d2
+XB3 b2 b3 VDD VSS tm_d2
+XB4 b3 b4 VDD VSS tm_d2
+XB5 b4 t1 VDD VSS tm_d2
 XSE rd t1 SE CAPT VDD VSS tm_sense
-* WLOFF = B2 and RD: a read's word line ends about at SE's rise. From T1 it fell 0.6 ns after SE
+* WLOFF = B4 and RD: a read's word line ends about at SE's rise. From T1 it fell 0.6 ns after SE
 * at tt, with the bit line at 0.2 V (run NA3)
-XWO1 b2 rd wloffb VDD VSS tm_nand2
+XWO1 b4 rd wloffb VDD VSS tm_nand2
 XWO2 wloffb wloff VDD VSS tm_inv
 .ends timing

@@ -53,8 +53,12 @@ the tables name are listed below.
 
 | run | commit | what was run |
 |---|---|---|
-| C12 | 89482ec | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME: the three configurations side by side (4,319 s) |
-| C9 | 7e45acf | the complete `.ci/run` of the round before (3,131 s), for the figures that this round changed |
+| C13 | a3e857b | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME: the seven configurations side by side (@@C13_TIME@@ s), the macro on the drawn bit cell, row decoder and slice |
+| C12 | 89482ec | the complete `.ci/run` of the round before (4,319 s), on the schematic cell and decoder with estimated array loads |
+| B3, A2 | 6441d1a | the drawn bit cell and array: `signoff run signoff/bitcell.toml` and `signoff/array.toml`; L1 to L5 while drawing, J1 the four slices under the array in the kit's deck by hand (notes/failures.md) |
+| WD1 to WD6, WR4 to WR6, WS1 to WS3 | 50472c5 | the write driver on the drawn cell's bit lines: write at the 20 points, reads at the corners, the output inverter (notes/failures.md) |
+| W3, R4, S4, RS5, RS6, R6F, CPL1, RWL1 to RWL3, RWLF1 | 2f91fe4 to a3e857b | `signoff sim` of write, read, sense, cp_lines and rwl_rb while the macro took the drawn blocks (notes/failures.md) |
+| SC1, SC2 | 35b0caf | the sense benches on the critical-path core, against C12's figures at tt (notes/attempts/ci_time.md) |
 | FR1 | 89482ec | `make func-rb-corners`: the replica bank's function run at ss_cold, ff_hot, sf_cold and fs_hot (notes/func_rb.txt) |
 | AS1 | 9f387ed | `make avg-split`: the average current block by block at tt (the circuits of 89482ec) |
 | W4 | 281a2c5 | `make waveforms`: the datasheet's timing diagrams at tt |

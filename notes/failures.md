@@ -577,3 +577,26 @@ with the estimated array loads.
   access 3.81 ns there, and CAPT opens 96.0 ps after SAO settles (46.6 ps at ff 85 C 1.32 V, R6F).
   Chain B was kept at three pairs: the margin holds its 5 sigma with a third to spare, and a
   fourth pair would cost about 0.1 ns of read access and a longer word line in every read.
+- **WLEN ahead of the drawn low predecoder (run C13).** Symptom: row decode found one wrong sample
+  of 2,580 at ss_cold, and the timed model read 8 bits wrong at ss_cold, sf_cold and fs_hot, so
+  model_read had no figure. Cause: in the drawn decoder A_Q to PL0 took 0.55 ns at tt against 0.19
+  ns for the schematic (model_rowdec.sp's t_aq_decode): the complement inverters (0.3/0.6) drive 16
+  fF of extracted wire on A2B to A5B, and the PL inverters (0.6/1.2) 28 fF on each PL line, where
+  the schematic had assumed about 3 fF. The model's decode lead fell to 7.7 ps at tt and -4.3 ps at
+  ss_cold. Fix: complements 0.6/1.2 and PL inverters 1.2/2.4, in spice/rowdec.spice and
+  layout/rowdec.py (the decoder keeps its 18.60 x 74.38 um): t_aq_decode 0.34 to 0.56 ns and the
+  lead 145 to 247 ps (MOD7); decode 0 wrong at the five corners (DEC7); rowdec and bank SIGNOFF
+  PASS (RD7, BK7).
+- **The model's slice deck short of differential (run C13, MOD7).** Symptom: with the decoder
+  fixed, the model still read 8 bits wrong at ss_cold and sf_cold: its slice deck gave 33 mV at SE
+  against its 60 mV floor. Cause: the drawn word line rises more slowly, and a read's word line
+  ends one chain-B pair before SE, so with three pairs it was cut before it reached VDD; the
+  transistors' sense bench gave 64.5 mV (6.70 sigma, RS6). Fix: chain B five pairs, the word line
+  ending at its fourth: 248.9 mV at SE and 25.9 sigma at ss -40 C 1.08 V, read access 4.36 ns at
+  ss 85 C 1.08 V, capt_open 313 ps least at ss_cold (RS9); model_read 0.44 and 0.49 % at ss_cold
+  and sf_cold (MOD9).
+- **The replica bank's average current over 150 uA (run C13).** Symptom: 153.5 uA at tt against
+  141.9 in C12. Cause: the drawn cell's heavier bit lines and the write driver move more charge in
+  every access, and the replica bank's SE comes 0.2 to 0.5 ns after the main bank's, so its word
+  line is on longer. Two attempts (notes/attempts/avg_current_rb.md); the row stands in
+  signoff/pending.

@@ -112,3 +112,16 @@ the iterations of the function run itself, which this analysis had taken as fixe
 - Next: the replica bank's read and sense at the 20 points in one command bench (one core read
   gives the read rows and the differential at SE), and the amplifier's offset sweep drawn once for
   both banks' sense margins in one bench; each saves about 20 core-minutes.
+
+## Attempt 6: less work beside the function runs; looser charge tolerance tried and dropped
+
+- Tried: the sense benches' nominal read (part a of both banks' sense margins) on the critical-path
+  core, as the read bench already is, reading row 15 instead of row 3: 25 s a point instead of 57 s
+  (SC2), with the differential at SE within 0.5 % of the whole core's at tt (SC1: 141.05 against
+  140.93 mV at -40 C 1.08 V, 244.68 against 245.53 mV at 85 C 1.32 V). For the function run,
+  chgtol 1e-13 in place of the default 1e-14 (the truncation error of small nodes is set by
+  chgtol, not reltol): the first 250 ns at tt took 149 s against 211 s (FX-A, FX-B), but the read
+  bench at tt read 2.765 against 2.576 ns (R1, R0), 7.3 % slow, so it was dropped; trtol 10 saved
+  10 % (FX-C) and was not taken either.
+- Figure: @@C13@@
+- Why it missed: @@C13_WHY@@
