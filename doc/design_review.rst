@@ -356,7 +356,7 @@ reviewed before it was built. The table lists the findings and what the built ba
        capacitance to the whole array's within 2 %.
      - cp_lines: 13.065, 13.204 and 18.231 fF in both arrays at tt (CPL1). On the drawn cell the
        write first missed write_flip (2.743 ns, W3); with the stronger write driver it reads
-       @@P4_WRITE@@.
+       2.517 ns at ss 85 C 1.08 V, the worst of the 20 points (C13).
    * - P5
      - The slice brings VDD and VSS up on Metal3 on the middle track of its columns 0 and 1, so one
        tiled cell with a strap there would short VDD to VSS, and none would leave the rails open.
@@ -366,4 +366,4 @@ reviewed before it was built. The table lists the findings and what the built ba
        one; the array's VSS straps run on the column edges. layout/bank.py traces the two supply
        nets through Metal1 to Metal3 and stops if they join or split.
      - The bank (array, row decoder, four slices) DRC-clean and LVS-matched with VDD and VSS as
-       separate ports (BK5, and @@P5_RUN@@).
+       separate ports (BK5, and C13).

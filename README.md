@@ -53,7 +53,7 @@ the tables name are listed below.
 
 | run | commit | what was run |
 |---|---|---|
-| C13 | a3e857b | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME: the seven configurations side by side (@@C13_TIME@@ s), the macro on the drawn bit cell, row decoder and slice |
+| C13 | a3e857b | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME: the seven configurations side by side (4,279 s), the macro on the drawn bit cell, row decoder and slice |
 | C12 | 89482ec | the complete `.ci/run` of the round before (4,319 s), on the schematic cell and decoder with estimated array loads |
 | B3, A2 | 6441d1a | the drawn bit cell and array: `signoff run signoff/bitcell.toml` and `signoff/array.toml`; L1 to L5 while drawing, J1 the four slices under the array in the kit's deck by hand (notes/failures.md) |
 | WD1 to WD6, WR4 to WR6, WS1 to WS3 | 50472c5 | the write driver on the drawn cell's bit lines: write at the 20 points, reads at the corners, the output inverter (notes/failures.md) |

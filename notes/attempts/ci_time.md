@@ -123,5 +123,11 @@ the iterations of the function run itself, which this analysis had taken as fixe
   chgtol, not reltol): the first 250 ns at tt took 149 s against 211 s (FX-A, FX-B), but the read
   bench at tt read 2.765 against 2.576 ns (R1, R0), 7.3 % slow, so it was dropped; trtol 10 saved
   10 % (FX-C) and was not taken either.
-- Figure: @@C13@@
-- Why it missed: @@C13_WHY@@
+- Figure: 4,279 s (run C13, commit a3e857b, from a clean clone on 8 cores, empty HOME), with seven
+  configurations side by side (the bit cell, array, row decoder and bank added, about 6 minutes of
+  one core in all); the six function runs took 51.0 to 59.9 minutes each (the replica bank's the
+  longest), and the main bank's rows were judged 3,662 s in.
+- Why it missed: the work beside the function runs shrank by about 20 core-minutes, but the
+  drawn blocks' extraction adds capacitors to every whole-macro run (about 5,400 in the arrays),
+  and the function runs, which set the critical path, still share the cores with eleven others for
+  most of the hour.
