@@ -30,6 +30,9 @@ repairs of section 5 and the replica bank of section 6. The N runs are ``signoff
 main bank's repairs on the way to it, the RB runs those of the replica bank, the Q runs those of
 the controller's flow, AS1 is ``make avg-split`` and FR1 ``make func-rb-corners`` on the same
 circuits (README, notes/failures.md).
+C13 and C14 are the complete ``.ci/run`` of commits a3e857b and b7e8b5e, in which every bench takes
+the drawn bit cell, row decoder and slice; the W, R, S, CPL and RWL runs are ``signoff sim`` runs on
+the way to them (README, notes/failures.md).
 Reports and run folders are under ``build/`` and are not committed.
 
 2. Findings on the plan

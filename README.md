@@ -53,6 +53,7 @@ the tables name are listed below.
 
 | run | commit | what was run |
 |---|---|---|
+| C14 | b7e8b5e | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (4,150 s, exit 0): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, both banks SIGNOFF OPEN on their pending rows only |
 | C13 | a3e857b | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME: the seven configurations side by side (4,279 s), the macro on the drawn bit cell, row decoder and slice |
 | C12 | 89482ec | the complete `.ci/run` of the round before (4,319 s), on the schematic cell and decoder with estimated array loads |
 | B3, A2 | 6441d1a | the drawn bit cell and array: `signoff run signoff/bitcell.toml` and `signoff/array.toml`; L1 to L5 while drawing, J1 the four slices under the array in the kit's deck by hand (notes/failures.md) |
@@ -76,47 +77,48 @@ The rows of the specification are listed below.
 
 | row (specification, 2.3) | limit | figure | where | run |
 |---|---|---|---|---|
-| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | C12 |
-| read_access: CLK to DOUT | <= 5.0 ns | 4.04 ns worst (ss, 85 C, 1.08 V); 1.71 ns best (ff, -40 C, 1.32 V) | 20 points | C12 |
-| read_access_typ (stretch, extracted) | <= 3.5 ns | 2.57 ns | tt | C12 |
-| write_time: CLK to cell node | <= 3.0 ns | 2.64 ns worst (ss, 85 C, 1.08 V), the later of Q and QB | 20 points | C12 |
-| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 43.94 ns worst (ss_cold); 41.99 best (ff_hot) | every corner | C12 |
-| read_snm: lowest of 200 samples, 1.08 V | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C12 |
-| sense_margin: differential at SE over offset sigma | >= 5 | 8.40 sigma worst (ss, -40 C, 1.08 V); 20.6 best | 20 points | C12 |
-| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.737 uA | ff_hot | C12 |
-| avg_current: 50 MHz, read and write alternating | <= 150 uA | 128.8 uA | tt | C12 |
-| read_energy (stretch): over every column's loads on | <= 0.5 | 0.966, missed (0.209 in C9, before the word line was ended early) | tt | C12 |
-| model_read: timed model against transistors, read access error | <= 15 % | 0.41 % worst (ss_cold); 0.17 % best (ff_hot) | every corner | C12 |
-| ctrl_icarus, ctrl_verilator: the controller's bench, failures | 0 | 0 and 0 | no corner | C12 |
-| flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.48 ns | no corner | C12 |
-| flow_hold: worst hold slack, fast Liberty (1.32 V, -40 C), routed | >= 0 ns | 0.119 ns (RDY's flop into the READY clock gate) | no corner | C12 |
-| flow_drc: the kit's KLayout decks on the controller's GDS | 0 | 0 | no corner | C12 |
+| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | C14 |
+| read_access: CLK to DOUT | <= 5.0 ns | 4.36 ns worst (ss, 85 C, 1.08 V); 1.83 ns best | 20 points | C14 |
+| read_access_typ (stretch, extracted) | <= 3.5 ns | 2.76 ns | tt | C14 |
+| write_time: CLK to cell node | <= 3.0 ns | 2.52 ns worst (ss, 85 C, 1.08 V), the later of Q and QB | 20 points | C14 |
+| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 44.21 ns worst (ss_cold); 42.14 best | every corner | C14 |
+| read_snm: lowest of 200 samples, 1.08 V, schematic cell | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C14 |
+| sense_margin: differential at SE over offset sigma | >= 5 | 25.2 sigma worst (fs, -40 C, 1.08 V); 39.4 best | 20 points | C14 |
+| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.758 uA | ff_hot | C14 |
+| avg_current: 50 MHz, read and write alternating | <= 150 uA | 138.6 uA | tt | C14 |
+| read_energy (stretch): over every column's loads on | <= 0.5 | 0.939, missed (0.209 in C9, before the word line was ended early) | tt | C14 |
+| model_read: timed model against transistors, read access error | <= 15 % | 0.55 % worst (tt); 0.25 % best | every corner | C14 |
+| ctrl_icarus, ctrl_verilator: the controller's bench, failures | 0 | 0 and 0 | no corner | C14 |
+| flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.48 ns | no corner | C14 |
+| flow_hold: worst hold slack, fast Liberty (1.32 V, -40 C), routed | >= 0 ns | 0.119 ns (RDY's flop into the READY clock gate) | no corner | C14 |
+| flow_drc: the kit's KLayout decks on the controller's GDS | 0 | 0 | no corner | C14 |
 
 The project's own rows (design review) are listed below.
 
 | row | bound | figure | where | run |
 |---|---|---|---|---|
-| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C12 |
+| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C14 |
 | address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | 0 bits wrong of 128, 140, 96 and 96 (reset mid-write included) | tt | G2 |
-| capt_hold: SE falls after the latch closes | >= 150 ps | 241.9 ps least | 20 points | C12 |
-| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.16 % at most | 20 points | C12 |
-| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 278.7 and 277.1 ps least (ff, -40 C, 1.32 V) | 20 points | C12 |
-| latch_setup: SAO settled before the latch closes | >= 100 ps | 346.8 ps least | 20 points | C12 |
-| capt_open: the latch opens after SAO settles | >= 0 ps | 48.5 ps least (ff, 85 C, 1.32 V) | 20 points | C12 |
-| dout_glitch: DOUT in a read of the value it holds | <= 10 % VDD | 0.40 % at most | 20 points | C12 |
-| dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.29 % at most | 20 points | C12 |
-| model_latch_setup: the model's read 0 settled on SAO before the latch closes | >= 100 ps | 358.6 ps least (ff_hot) | every corner | C12 |
-| rail_excursion: read-path nodes beyond either rail | <= 200 mV | 164.6 mV worst (sf, -40 C, 1.32 V) | 20 points | C12 |
-| write_flip: write on the later of Q and QB | <= 2.7 ns | 2.64 ns worst (ss, 85 C, 1.08 V); 1.07 ns best | 20 points | C12 |
-| wden_lead_write: WDEN after WE_Q and the changing DIN_Q | >= 150 ps | 197.8 ps least (ff, -40 C, 1.32 V) | 20 points | C12 |
-| write_margin: lowest flip level of 200 cells, 1.08 V | >= 220 mV | 254.7 mV | sf_cold, ss_cold | C12 |
-| pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.784 uA | ff_hot | C12 |
-| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 4.04 uA | ff_hot | C12 |
-| avg_budget: average current within the review's budget | <= 110 uA | 128.8 uA, not met (pending after three attempts, notes/attempts/avg_budget.md) | tt | C12 |
+| capt_hold: SE falls after the latch closes | >= 150 ps | 242.7 ps least | 20 points | C14 |
+| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.11 % at most | 20 points | C14 |
+| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 284.2 and 284.7 ps least (ff, -40 C, 1.32 V) | 20 points | C14 |
+| latch_setup: SAO settled before the latch closes | >= 100 ps | 406.4 ps least | 20 points | C14 |
+| capt_open: the latch opens after SAO settles | >= 0 ps | 110.3 ps least (ff, 85 C, 1.32 V) | 20 points | C14 |
+| dout_glitch: DOUT in a read of the value it holds | <= 10 % VDD | 0.40 % at most | 20 points | C14 |
+| dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.29 % at most | 20 points | C14 |
+| model_latch_setup: the model's read 0 settled on SAO before the latch closes | >= 100 ps | 408.1 ps least (ff_hot) | every corner | C14 |
+| rail_excursion: read-path nodes beyond either rail | <= 200 mV | 152.3 mV worst (sf, -40 C, 1.32 V) | 20 points | C14 |
+| write_flip: write on the later of Q and QB | <= 2.7 ns | 2.52 ns worst (ss, 85 C, 1.08 V); 1.04 ns best | 20 points | C14 |
+| wden_lead_write: WDEN after WE_Q and the changing DIN_Q | >= 150 ps | 200.7 ps least (ff, -40 C, 1.32 V) | 20 points | C14 |
+| write_margin: lowest flip level of 200 cells, 1.08 V | >= 220 mV | 250.3 mV | sf_cold, ss_cold | C14 |
+| pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.802 uA | ff_hot | C14 |
+| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 4.06 uA | ff_hot | C14 |
+| avg_budget: average current within the review's budget | <= 110 uA | 138.6 uA, not met (pending after three attempts, notes/attempts/avg_budget.md) | tt | C14 |
+| cp_lines: critical-path array's BL0, BLB0 and WL7 capacitance against the whole array's | <= 2 % | 0.0003 % at most | every corner | C14 |
 
 The drawn slice (signoff/colslice.toml) is DRC-clean in the kit's KLayout deck and LVS-matched in
 netgen, 11.52 x 62.32 um (718 um2) at a 2.88 um bit-cell pitch, and its own row (SE to SAO on a
-read 0, at most 1.0 ns) is met at tt, ss_cold and ff_hot: 0.53, 0.72 and 0.44 ns (C12). Its picture is
+read 0, at most 1.0 ns) is met at tt, ss_cold and ff_hot: 0.51, 0.68 and 0.42 ns (C14). Its picture is
 doc/colslice_layout.png. Four slices abutted at the core's 11.52 um pitch (`make colrow`, a test
 layout build/layout/colrow.gds, never committed) are clean in the same deck, run by hand: only the
 full-width Metal2 levels of VDD, VSS, PRE, PARKW, SE, WDEN and Y0 to Y3, the N-well and the pSD
@@ -183,9 +185,9 @@ decoder's left edge, and all but the word lines lie on its bottom edge.
 Its own row is WLEN's rise to word line 15's, the farthest from the predecoders, with every word
 line carrying 32 access gates and 13.6 fF of wire, the most that the drawn array's word lines
 extract to (benches/rowdec_wl.sp); word line 0 rises 15 ps sooner at ss_cold (R1). The bound,
-0.50 ns, is the sense margin's: SE follows WLEN by chain B (0.746 ns at ss_cold), the schematic's
-word line leaves the bit lines 86.2 mV at SE there (8.40 sigma, C12), and 5 sigma allows a word
-line about 0.15 ns later. The figures of runs S6 (extracted) and B8 (schematic) are listed below.
+0.50 ns, was set from the sense margin when chain B had three pairs (0.746 ns at ss_cold): the
+schematic's word line left the bit lines 86.2 mV at SE there (8.40 sigma, C12), and 5 sigma allowed
+a word line about 0.15 ns later. Chain B now has five pairs (248.9 mV and 25.2 sigma least, C14). The figures of runs S6 (extracted) and B8 (schematic) are listed below.
 
 | corner | extracted | schematic |
 |---|---|---|
@@ -328,8 +330,9 @@ rules are not run on the block, since they hold over a whole die.
 
 **Average current.** Bench avg_split (`make avg-split`) runs the avg bench's stimulus with the
 controller and each block of the core on a supply of its own, and prints each one's mean current
-over the same cycles. At tt it gives the figures below (AS1), whose total is the avg bench's
-128.8 uA (C12). The review's budget of 110 uA (design review R10) is not met after three recorded
+over the same cycles. At tt it gave the figures below (AS1, on the circuits of C12), whose total
+is that run's avg bench, 128.8 uA; on the drawn blocks with chain B at five pairs the avg bench
+reads 138.6 uA (C14), and AS1 was not rerun. The review's budget of 110 uA (design review R10) is not met after three recorded
 attempts (notes/attempts/avg_budget.md): ending a read's word line saved little, since a cell takes
 its bit line to VSS within about 1 ns, and the rest is the four sense tails, the timing block's
 chains and buffers, and the controller's clocked flops.
@@ -402,35 +405,38 @@ at tt in CI; at the other four corners it read 192 bits each, waking in 42.17 to
 
 | row | bound | figure | where | run |
 |---|---|---|---|---|
-| function_rb: bits right | >= 192 | 192, no protocol error, wake-up 42.90 ns | tt | C12 |
-| read_access_rb | <= 5.0 ns | 4.51 ns worst (ss, 85 C, 1.08 V); 1.90 ns best (ff, -40 C, 1.32 V) | 20 points | C12 |
-| latch_setup_rb | >= 100 ps | 404.0 ps least | 20 points | C12 |
-| capt_hold_rb | >= 150 ps | 243.0 ps least | 20 points | C12 |
-| dout_close_rb | <= 10 % VDD | 0.29 % at most | 20 points | C12 |
-| dout_glitch_rb | <= 10 % VDD | 0.39 % at most | 20 points | C12 |
-| sense_margin_rb: the replica's own spread in the sigma | >= 5 | 31.7 sigma worst (fs, -40 C, 1.08 V); 45.0 best | 20 points | C12 |
-| rwl_lag_rb: RWL after word line 15 | >= 0 ps | 4.19 ps least (sf, -40 C, 1.32 V) | 20 points | C12 |
-| pd_current_rb | <= 1.0 uA | 0.806 uA | ff_hot | C12 |
-| avg_current_rb | <= 150 uA | 141.9 uA | tt | C12 |
+| function_rb: bits right | >= 192 | 192, no protocol error, wake-up 43.05 ns | tt | C14 |
+| read_access_rb | <= 5.0 ns | 4.75 ns worst (ss, 85 C, 1.08 V); 2.00 ns best | 20 points | C14 |
+| latch_setup_rb | >= 100 ps | 428.8 ps least | 20 points | C14 |
+| capt_hold_rb | >= 150 ps | 243.7 ps least | 20 points | C14 |
+| dout_close_rb | <= 10 % VDD | 0.29 % at most | 20 points | C14 |
+| dout_glitch_rb | <= 10 % VDD | 0.40 % at most | 20 points | C14 |
+| sense_margin_rb: the replica's own spread in the sigma | >= 5 | 29.8 sigma worst; 44.8 best | 20 points | C14 |
+| rwl_lag_rb: RWL after word line 15 | >= 0 ps | 42.4 ps least | 20 points | C14 |
+| pd_current_rb | <= 1.0 uA | 0.826 uA | ff_hot | C14 |
+| avg_current_rb | <= 150 uA | 153.9 uA, not met (pending, notes/attempts/avg_current_rb.md) | tt | C14 |
 
-The two banks are compared below from the same benches in run C12.
+The two banks are compared below from the same benches in run C14.
 
 | quantity | chain B | replica |
 |---|---|---|
-| read access, worst of 20 points | 4.04 ns | 4.51 ns |
-| read access, best of 20 points | 1.71 ns | 1.90 ns |
-| bit-line differential at SE, lowest of 20 points | 86.2 mV (ss, -40 C, 1.08 V) | 379.6 mV |
-| bit-line differential at SE, highest of 20 points | 266.9 mV (fs, 85 C, 1.32 V) | 608.6 mV |
-| sense margin, worst of 20 points | 8.40 sigma | 31.7 sigma |
-| average current, tt | 128.8 uA | 141.9 uA |
-| power-down current, ff_hot | 0.737 uA | 0.806 uA |
+| read access, worst of 20 points | 4.36 ns | 4.75 ns |
+| read access, best of 20 points | 1.83 ns | 2.00 ns |
+| bit-line differential at SE, lowest of 20 points | 248.9 mV (ss, -40 C, 1.08 V) | 316.8 mV |
+| bit-line differential at SE, highest of 20 points | 437.1 mV (ff, 85 C, 1.32 V) | 610.8 mV |
+| sense margin, worst of 20 points | 25.2 sigma | 29.8 sigma |
+| average current, tt | 138.6 uA | 153.9 uA |
+| power-down current, ff_hot | 0.758 uA | 0.826 uA |
 
-The replica holds the differential at SE within 1.6 to 1 over the 20 points where chain B spreads
-3.1 to 1, so it tracks the cells' current better than the chain; but it fires later, so it reads
-0.20 to 0.51 ns slower and draws 13 uA more (its column, dummy row and trip latch switch in every
-access). The replica's own spread (SE's sigma over 40 mismatched copies of the column, trip latch
-and sense timing, times the data line's slope) adds 4.3 to 9.2 mV to the amplifier's 9.8 to 13.4 mV of
-offset sigma (C12, sense_rb).
+The figures are those of run C14, on the drawn cell and decoder, with chain B at five pairs (three
+in C12, when chain B's differential spread 3.1 to 1 and the replica's 1.6 to 1). The replica now
+holds the differential at SE within 1.9 to 1 over the 20 points and chain B within 1.8 to 1, so
+on the drawn blocks it no longer tracks the cells better than the chain; it fires later, reads
+0.17 to 0.39 ns slower and draws more current, since its column, dummy row and trip latch switch in
+every access and its word line stays on longer. Its average current stands over the 150 uA row
+in signoff/pending (notes/attempts/avg_current_rb.md). The replica's own spread (SE's sigma over 40
+mismatched copies of the column, trip latch and sense timing, times the data line's slope) adds 4.3
+to 9.2 mV to the amplifier's 9.8 to 13.4 mV of offset sigma (C12, sense_rb).
 
 The replica's own risks were measured as follows (RB runs, before the word line was ended at the
 trip).
@@ -468,12 +474,11 @@ of the main bank. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 everything that failed stands in `signoff/pending`, with its reason and best figure, and `.ci/run`
 prints that list and its own time.
 
-CI took 4,319 s in C12, over the 3,600 s planned, and ci_time stands in signoff/pending again
-(notes/attempts/ci_time.md). The replica bank adds about 145 core-minutes (its function run, read
-and sense at 20 points, pd and avg), so the three configurations shared the 8 cores 11 ways while
-the six function runs lasted: each took 49.6 to 53.9 minutes against 36 to 38 alone (ss_cold 49.57,
-the replica bank's 53.87), the replica bank's rows were judged 4,187 s in, and the main bank's rows
-3,728 s in with its planted faults 496 s after them. C9, before the replica bank, took 3,131 s.
+CI took 4,279 s in C13 and 4,150 s in C14 (4,319 s in C12), over the 3,600 s planned, and ci_time stands in signoff/pending again
+(notes/attempts/ci_time.md). Seven configurations run side by side; the six function runs took 48.4
+to 56.9 minutes each in C14 against 36 to 38 alone (ss_cold 50.48, the replica bank's 56.90), the
+main bank's rows were judged 3,530 s in with its planted faults 511 s after them, and the replica
+bank's rows 4,045 s in. C9, before the replica bank, took 3,131 s.
 
 The design review's address and half-select gates are whole-macro runs of 37 to 45 cycles; they
 run outside CI, by `make gates`, so that they do not lengthen CI, and their last result is
@@ -490,7 +495,7 @@ PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block b
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
 designing), `make model-sim CORNER=ss_cold` (the timed model's bench at one corner), `make
 test-ctrl-model` (the controller's bench on the timed model, Icarus and Verilator), `make waveforms` (the datasheet's timing diagrams doc/timing_*.png, from the short decks
-benches/wave_*.sp at tt, which no row uses and CI does not run) and `make datasheet RUN=C12 WAVES=W4
+benches/wave_*.sp at tt, which no row uses and CI does not run) and `make datasheet RUN=C14 WAVES=W4
 SPLIT=AS1=build/avg_split` (doc/datasheet.rst from doc/datasheet.in.rst, the reports of a whole
 sign-off run in build/signoff/ and a run of `make avg-split`; `make test` checks its generator on the cases in tests/cases/datasheet/).
 

@@ -131,3 +131,7 @@ the iterations of the function run itself, which this analysis had taken as fixe
   drawn blocks' extraction adds capacitors to every whole-macro run (about 5,400 in the arrays),
   and the function runs, which set the critical path, still share the cores with eleven others for
   most of the hour.
+
+C14, of commit b7e8b5e (the drawn decoder's fix and chain B at five pairs on top of C13), took 4,150
+s from a clean clone, exit 0: the function runs 48.4 to 56.9 minutes each, the main bank's rows
+judged 3,530 s in and its faults 511 s after, the replica bank's rows 4,045 s in.
