@@ -13,8 +13,8 @@ VHALF vhalf 0 {vdd/2}
 
 * ---- inputs: ideal edges through kit buffers -----------------------------------------------------
 * A_Q[5:2] = 1111 from 0.2 ns. Precharge ends and Y0 selects at 2.0 ns, WLEN rises at 2.2 ns
-* through a 4x buffer as the timing block drives it, and SE follows by chain B's delay at ss_cold
-* (0.746 ns), the least differential that the macro's sense margin allows for.
+* through a 4x buffer as the timing block drives it, and SE follows by three chain-B pairs at ss_cold
+* (0.746 ns); the macro now has five, so this is a shorter wait than it takes.
 VAQ   aq_s   0 PWL(0 0 0.2n 0 0.25n {vdd})
 VPRE  pre_s  0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
 VY0   y0_s   0 PWL(0 0 2n 0 2.05n {vdd})

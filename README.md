@@ -159,7 +159,7 @@ cross the VDD rail to the lower one. Its VDD rails meet one strap at the right-h
 slices under the array are clean in the same deck, run by hand. Each bit line of the array
 extracts to 10.2 to 10.5 fF of wire (0.64 fF a cell, 0.24 fF of it to its pair) and each word line
 to 12.5 to 13.6 fF (0.79 fF a cell), against the estimates of 6.4 and 9.6 fF that the macro's
-benches carried. Until the macro's configuration takes the drawn cell, its array has no line loads.
+benches carried. Every bench of both banks now takes the drawn cell's extraction (C14).
 
 The row decoder (signoff/rowdec.toml) is drawn from the kit's PCells at the bit cell's 2.43 um
 row pitch and is DRC-clean in the kit's KLayout deck and LVS-matched in netgen against
@@ -379,8 +379,8 @@ signoff/tomestore_rb.toml, which `make test` runs beside the main bank's.
 
 The replica column (spice/replica.spice) stands beside the array at its pitch. Four of its cells
 hold 0 on the RBL side with their word line on RWL, and the other twelve hold 1 with their word line
-tied low, so RBL has a real bit line's junctions and no leakage path to VSS. RBL carries the
-array's estimated bit-line wire (6.4 fF), the slice's bit-line wire taken from its extraction
+tied low, so RBL has a real bit line's junctions and no leakage path to VSS. RBL carries a drawn
+column's bit-line wire and junctions as estimates from the drawn cell's extraction (11.3 fF), the slice's bit-line wire taken from its extraction
 (9.6 fF), and a copy of one slice column: the PDYCP loads and equaliser gated by PRE alone, the park
 pair, a transmission gate held on, and a dummy data line with the extracted DL's 13.35 fF and every
 device the real DL carries. RWL is driven by rowdec_replica (spice/rowdec.spice), a copy of a real
