@@ -16,7 +16,7 @@ XBA aq aq_s vpin 0 sg13g2_buf_1
 VA aq_s 0 {vdd}
 
 XRD aq aq aq aq wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
-XRWL wlen rwl vdd 0 rowdec_replica
+XRWL wlen vdd rwl vdd 0 rowdec_replica
 XREP rwl rbl pre parkw vdd 0 replica
 VPRE pre 0 0
 VPARKW parkw 0 0

@@ -118,8 +118,10 @@ XWI15 WLB15 WL15 PH3 VDD VSS rowdec_wldrv wn=1.2u wp=2.4u
 * RWL for the replica bank, placed past row 15, the farthest row: the same path from WLEN as a real
 * row (high-predecoder NAND3 and inverter, NAND2, PH-sourced inverter) with the address inputs tied
 * on, so RWL rises no earlier than the latest real word line. Each stage carries a real stage's load.
-.subckt rowdec_replica WLEN RWL VDD VSS
-XPHN WLEN VDD VDD PHBR VDD VSS rowdec_nand3 wn=1.5u wp=1.2u
+* RD stands where a real row's address bit does, settled before WLEN: RWL rises in reads only, as
+* nothing in a write needs RBL.
+.subckt rowdec_replica WLEN RD RWL VDD VSS
+XPHN WLEN RD VDD PHBR VDD VSS rowdec_nand3 wn=1.5u wp=1.2u
 XPHI PHBR PHR VDD VSS rowdec_inv wn=1.6u wp=5.0u lp=0.18u
 XWN PHR VDD RWLB VDD VSS rowdec_nand2 wn=1.2u wp=0.9u
 XWI RWLB RWL PHR VDD VSS rowdec_wldrv wn=1.2u wp=2.4u

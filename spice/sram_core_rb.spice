@@ -13,9 +13,9 @@
 .include dout_latch.spice
 
 .subckt sram_core_rb CKO RST_N ACC WE_Q PARK AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS
-XTIM CKO ACC WE_Q PARK RBL PRE PARKW WLEN CSEN SE WDEN CAPT VDD VSS timing_rb
+XTIM CKO ACC WE_Q PARK RBL PRE PARKW WLEN CSEN SE WDEN CAPT RD VDD VSS timing_rb
 XROW AQ2 AQ3 AQ4 AQ5 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rowdec
-XRWL WLEN RWL VDD VSS rowdec_replica
+XRWL WLEN RD RWL VDD VSS rowdec_replica
 XCOL AQ0 AQ1 CSEN Y0 Y1 Y2 Y3 VDD VSS coldec
 XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
 XREP RWL RBL PRE PARKW VDD VSS replica

@@ -40,11 +40,11 @@ XLNB TRIP tripb VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 .ends tm_trip
 
 * ---- timing block (replica bank) -----------------------------------------------------------------
-.subckt timing_rb CKO ACC WE_Q PARK RBL PRE PARKW WLEN CSEN SE WDEN CAPT VDD VSS
-* The trip ends a read's word line, RWL with it, as chain B's second pair does in the main bank: the
+.subckt timing_rb CKO ACC WE_Q PARK RBL PRE PARKW WLEN CSEN SE WDEN CAPT RD VDD VSS
+* The trip ends a read's word line, RWL with it, as chain B's fourth pair does in the main bank: the
 * bit lines and RBL stop near the differential that SE meets, and TRIP holds until the precharge.
 * WLT, chain B's start there, has no load here
-XFR CKO ACC WE_Q PARK trip PRE PARKW WLEN wlt CSEN WDEN rd VDD VSS tm_front
-XTR RBL rd PRE PARK trip VDD VSS tm_trip
-XSE rd trip SE CAPT VDD VSS tm_sense
+XFR CKO ACC WE_Q PARK trip PRE PARKW WLEN wlt CSEN WDEN RD VDD VSS tm_front
+XTR RBL RD PRE PARK trip VDD VSS tm_trip
+XSE RD trip SE CAPT VDD VSS tm_sense
 .ends timing_rb

@@ -385,11 +385,12 @@ column's bit-line wire and junctions as estimates from the drawn cell's extracti
 pair, a transmission gate held on, and a dummy data line with the extracted DL's 13.35 fF and every
 device the real DL carries. RWL is driven by rowdec_replica (spice/rowdec.spice), a copy of a real
 row's path from WLEN placed past row 15, which drives a dummy row's 32 access gates and word-line
-wire before the replica's own four cells. The timing block timing_rb (spice/timing_rb.spice) takes
+wire before the replica's own four cells. Its predecoder NAND3 takes RD where a real row takes an
+address bit, so RWL, RBL and the dummy data line move in reads only. The timing block timing_rb (spice/timing_rb.spice) takes
 the main bank's tm_front and tm_sense and replaces chain B by a trip stage on RBL and the trip
 latch TRIP, set once RD is high and RBL is below the trip threshold and cleared by PRE or PARK.
 TRIP stands where T1 stands in the main bank, so SE = RD and TRIP and not T4, and it ends the
-read's word line and RWL as chain B's second pair does there.
+read's word line and RWL as chain B's fourth pair does there.
 
 The replica tracks the cells only in part. RBL reaches the trip threshold while a read's data line
 has moved 39 to 64 mV (k = 4, block decks RBX1 to RBX3), but the path from there to SE (the trip

@@ -598,5 +598,8 @@ with the estimated array loads.
 - **The replica bank's average current over 150 uA (run C13).** Symptom: 153.5 uA at tt against
   141.9 in C12. Cause: the drawn cell's heavier bit lines and the write driver move more charge in
   every access, and the replica bank's SE comes 0.2 to 0.5 ns after the main bank's, so its word
-  line is on longer. Two attempts (notes/attempts/avg_current_rb.md); the row stands in
-  signoff/pending.
+  line is on longer. Fix, after three attempts that missed (notes/attempts/avg_current_rb.md): the
+  replica word line in reads only, RD taking a real row's address input in rowdec_replica's NAND3,
+  since in a write its predecoder line, RWL, RBL and the dummy data line swung for nothing: 148.47
+  uA at tt (run AA4). A write's word line ended after the flip (attempt 3) had cost 3 uA more:
+  the bit lines reach VSS within 0.6 ns of the word line at tt, so it saved no swing.

@@ -20,5 +20,25 @@ missed once the arrays took the drawn cell and decoder: 153.5 uA in run C13 (the
 - Figure: 153.9 uA at tt (run AR6).
 - Why it missed: as attempt 1. k = 4 was kept, for the tracking that the README describes.
 
-Next: a shorter path from TRIP to SE (the trip latch driving SE's buffer directly), and the write's
-word line ended after the flip, which would save current in both banks.
+## Attempt 3: the write's word line ended after the flip
+
+- Tried: a write chain in the timing block's front (WDEN delayed by eight pairs, cut when chain A's
+  copy falls) setting the word-line stop latch, so that a write's word line falls about 1 ns after
+  it rises in place of at the CLK fall. The cell's flip comes 2.5 to 2.8 pairs after word line 15
+  rises at every corner (write bench, tt to ss 85 C 1.08 V), so eight pairs left about three times
+  the nominal flip.
+- Figure: 156.95 uA at tt (run AW8), against 153.92 uA for the same commit without it (AB0).
+- Why it missed: the 16-row bit lines are light and a half-selected column's bit line reaches VSS
+  within 0.6 ns of the word line at tt, so a shorter word line moved no less charge; the chain's
+  own stages and the stop latch's extra toggle added about 110 fC a write. Dropped.
+
+## Attempt 4: the replica word line in reads only
+
+- Tried: rowdec_replica's predecoder NAND3 takes the timing block's RD on the input that a real
+  row's address bit takes (it was tied to VDD), so RWL, the replica's predecoder line PHR and RBL
+  with its dummy data line no longer swing in a write, where nothing uses them. RD settles from the
+  access flops before WLEN rises, as a real row's address does, so RWL's delay from WLEN is unchanged
+  (rwl_lag_rb 47.6 to 76.3 ps at tt, run RWA).
+- Figure: 148.47 uA at tt (run AA4): the row is met. The waveforms of AB0 gave the split: a write
+  cycle of the replica bank took about 310 fC more from the core supply than one of the main bank
+  (AV11), most of it the replica path.
