@@ -61,7 +61,9 @@ the tables name are listed below.
 | W3, R4, S4, RS5, RS6, R6F, CPL1, RWL1 to RWL3, RWLF1 | 2f91fe4 to a3e857b | `signoff sim` of write, read, sense, cp_lines and rwl_rb while the macro took the drawn blocks (notes/failures.md) |
 | SC1, SC2 | 35b0caf | the sense benches on the critical-path core, against C12's figures at tt (notes/attempts/ci_time.md) |
 | FR1 | 89482ec | `make func-rb-corners`: the replica bank's function run at ss_cold, ff_hot, sf_cold and fs_hot (notes/func_rb.txt) |
-| AS1 | 9f387ed | `make avg-split`: the average current block by block at tt (the circuits of 89482ec) |
+| AB0, AW8, AA4, WF1, RWA, RRA, SRA, PRA, AVD | 1ed9a5e, 39bb678 | `signoff sim` while mending the replica bank's average current: avg_rb at tt before (AB0), with a write's word line ended after the flip (AW8, dropped) and with RWL in reads only (AA4); the write bench at the five corners (WF1); rwl_rb at tt, read_rb at ss_cold, sense_rb at sf_cold and pd_rb at ff_hot with RWL in reads only; the main bank's avg deck with probes on SE and the bit lines (AVD, notes/attempts/avg_budget.md) (notes/attempts/avg_current_rb.md, notes/failures.md) |
+| AS2 | 39bb678 | `make avg-split`: the average current block by block at tt (the main bank of C14) |
+| AS1 | 9f387ed | `make avg-split` on the circuits of 89482ec |
 | W4 | 281a2c5 | `make waveforms`: the datasheet's timing diagrams at tt |
 | G2 | c2f6a74 | `make gates`: the address and half-select gates at tt (notes/gates.txt), on the circuits of 89482ec |
 | X1 | c7bc3d8 | `make crossings` (notes/crossings.md) |
@@ -330,23 +332,23 @@ rules are not run on the block, since they hold over a whole die.
 
 **Average current.** Bench avg_split (`make avg-split`) runs the avg bench's stimulus with the
 controller and each block of the core on a supply of its own, and prints each one's mean current
-over the same cycles. At tt it gave the figures below (AS1, on the circuits of C12), whose total
-is that run's avg bench, 128.8 uA; on the drawn blocks with chain B at five pairs the avg bench
-reads 138.6 uA (C14), and AS1 was not rerun. The review's budget of 110 uA (design review R10) is not met after three recorded
-attempts (notes/attempts/avg_budget.md): ending a read's word line saved little, since a cell takes
-its bit line to VSS within about 1 ns, and the rest is the four sense tails, the timing block's
-chains and buffers, and the controller's clocked flops.
+over the same cycles. At tt it gave the figures below (AS2, on the drawn cell, decoder and slice
+with chain B at five pairs, the main bank of C14), whose total is the avg bench's 138.6 uA; AS1, on
+the circuits of C12, gave 128.8 uA. The review's budget of 110 uA (design review R10) is not met
+after three recorded attempts (notes/attempts/avg_budget.md): ending a read's word line saved
+little, since a cell takes its bit line to VSS within about 1 ns, and the rest is the four sense
+tails, the timing block's chains and buffers, and the controller's clocked flops.
 
-| block | uA |
-|---|---|
-| controller | 35.24 |
-| timing | 28.00 |
-| row decoder | 6.56 |
-| column decoder | 4.70 |
-| array | 0.13 |
-| column slices, four (13.16, 12.89, 13.25, 13.29) | 52.58 |
-| output latches, four | 1.58 |
-| total | 128.79 |
+| block | AS1 (uA) | AS2 (uA) |
+|---|---|---|
+| controller | 35.24 | 36.30 |
+| timing | 28.00 | 28.89 |
+| row decoder | 6.56 | 9.79 |
+| column decoder | 4.70 | 4.92 |
+| array | 0.13 | 0.17 |
+| column slices, four | 52.58 | 56.99 |
+| output latches, four | 1.58 | 1.58 |
+| total | 128.79 | 138.63 |
 
 The controller's own cells, each group on a supply of its own in the avg deck run by hand, draw
 as follows.
@@ -497,7 +499,7 @@ crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one
 designing), `make model-sim CORNER=ss_cold` (the timed model's bench at one corner), `make
 test-ctrl-model` (the controller's bench on the timed model, Icarus and Verilator), `make waveforms` (the datasheet's timing diagrams doc/timing_*.png, from the short decks
 benches/wave_*.sp at tt, which no row uses and CI does not run) and `make datasheet RUN=C14 WAVES=W4
-SPLIT=AS1=build/avg_split` (doc/datasheet.rst from doc/datasheet.in.rst, the reports of a whole
+SPLIT=AS2=build/avg_split` (doc/datasheet.rst from doc/datasheet.in.rst, the reports of a whole
 sign-off run in build/signoff/ and a run of `make avg-split`; `make test` checks its generator on the cases in tests/cases/datasheet/).
 
 ## Layout of the repository

@@ -601,5 +601,6 @@ with the estimated array loads.
   line is on longer. Fix, after three attempts that missed (notes/attempts/avg_current_rb.md): the
   replica word line in reads only, RD taking a real row's address input in rowdec_replica's NAND3,
   since in a write its predecoder line, RWL, RBL and the dummy data line swung for nothing: 148.47
-  uA at tt (run AA4). A write's word line ended after the flip (attempt 3) had cost 3 uA more:
+  uA at tt (run AA4), with read_access_rb 4.749 ns at ss 85 C 1.08 V (RRA), sense_margin_rb 35.7
+  sigma least at sf_cold (SRA) and pd_current_rb 0.824 uA at ff_hot (PRA) as before. A write's word line ended after the flip (attempt 3) had cost 3 uA more:
   the bit lines reach VSS within 0.6 ns of the word line at tt, so it saved no swing.

@@ -35,6 +35,13 @@ It was 133.9 uA on commit 06c64da: slices 56.5, timing 27.3, controller 36.6 uA.
 
 ## Where the rest is
 
-The split of the final circuits (bench avg_split, `make avg-split`) gives each block's share. Reaching
-110 uA needs about 20 uA more: a smaller or shorter sense tail (the drawn slice), a timing block whose
-chains and buffers switch less, and fewer clocked flops in the controller.
+The split of the circuits of C14 (AS2, `make avg-split`, 138.63 uA) gives the controller 36.30, the
+timing block 28.89, the row decoder 9.79, the column decoder 4.92, the array 0.17, the four slices
+56.99 and the latches 1.58 uA. The avg deck of the same circuits, run by hand with probes on SE and
+the bit lines (AVD), shows where the slices' share goes: SE is high 1.53 to 1.55 ns a read at tt,
+and the core draws about 500 uA while it is (the four amplifiers' tails of about 100 uA and their
+restoring stages), 754 to 794 fC a read, 19.3 uA of the average. A read's word line ends with the
+bit line at about 0.43 V, so the bit lines' share is small. Reaching 110 uA needs about 29 uA
+more: a smaller or shorter sense tail (chains C to E hold SE for 15 pairs, set by the amplifier's
+settling at 85 C and the output latch's window), a timing block whose chains and buffers switch
+less, and fewer clocked flops in the controller.

@@ -25,8 +25,8 @@ missed once the arrays took the drawn cell and decoder: 153.5 uA in run C13 (the
 - Tried: a write chain in the timing block's front (WDEN delayed by eight pairs, cut when chain A's
   copy falls) setting the word-line stop latch, so that a write's word line falls about 1 ns after
   it rises in place of at the CLK fall. The cell's flip comes 2.5 to 2.8 pairs after word line 15
-  rises at every corner (write bench, tt to ss 85 C 1.08 V), so eight pairs left about three times
-  the nominal flip.
+  rises at every corner (run WF1: the write bench with a probe on word line 15 at the five
+  corners, the probe not committed), so eight pairs left about three times the nominal flip.
 - Figure: 156.95 uA at tt (run AW8), against 153.92 uA for the same commit without it (AB0).
 - Why it missed: the 16-row bit lines are light and a half-selected column's bit line reaches VSS
   within 0.6 ns of the word line at tt, so a shorter word line moved no less charge; the chain's
