@@ -221,15 +221,15 @@ stimulus of the average-current row (run @@SPLIT@@, bench avg_split at @@SPLIT_A
 A second core, tomestore_rb, times its sense enable from a replica bit line instead of chain B. It
 has the same controller, array, decoders, column slices and output latches. A seventeenth column
 beside the array holds four cells that always read 0 on RBL, and its word line RWL is driven by a
-copy of a real row's path placed past the farthest row, which fires in reads only. Below the column a copy of one slice
-column's read path (loads, park device, a transmission gate held on, a dummy data line and an
-amplifier input device) loads RBL as a read cell's bit line and data line are loaded. RBL falls
-at four cells' current, and the trip latch that it sets gives SE and ends the read's word line. The
-latch is cleared by the precharge, and SE ends with the output latch's window as in the main bank.
-SE follows the cells' current only in part, since the gates between the trip and SE set most of the
-differential at SE. On the drawn cell and decoder that differential spreads over the corners about
-as much as chain B's, and the replica bank reads later. The chain-timed core is the product's main
-bank.
+copy of a real row's path placed past the farthest row, which fires in reads only. Below the column
+a copy of one slice column's read path (loads, park device, a transmission gate held on, a dummy
+data line and an amplifier input device) loads RBL as a read cell's bit line and data line are
+loaded. RBL falls at four cells' current, and the trip latch that it sets gives SE and ends the
+read's word line. The latch is cleared by the precharge, and SE ends with the output latch's window
+as in the main bank. SE follows the cells' current only in part, since the gates between the trip
+and SE set most of the differential at SE. On the drawn cell and decoder that differential spreads
+over the corners about as much as chain B's, and the replica bank reads later. The chain-timed core
+is the product's main bank.
 
 The replica bank is held to the rows below. Its function sequence runs at the typical corner in
 this sign-off, and at the other four corners by a separate run whose result is recorded with its

@@ -53,6 +53,7 @@ the tables name are listed below.
 
 | run | commit | what was run |
 |---|---|---|
+| C15 | 39bb678 | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (5,240 s, exit 0): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, the replica bank SIGNOFF PASS, the main bank SIGNOFF OPEN on avg_budget only; every main-bank figure equal to C14's |
 | C14 | b7e8b5e | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (4,150 s, exit 0): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, both banks SIGNOFF OPEN on their pending rows only |
 | C13 | a3e857b | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME: the seven configurations side by side (4,279 s), the macro on the drawn bit cell, row decoder and slice |
 | C12 | 89482ec | the complete `.ci/run` of the round before (4,319 s), on the schematic cell and decoder with estimated array loads |
@@ -79,44 +80,44 @@ The rows of the specification are listed below.
 
 | row (specification, 2.3) | limit | figure | where | run |
 |---|---|---|---|---|
-| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | C14 |
-| read_access: CLK to DOUT | <= 5.0 ns | 4.36 ns worst (ss, 85 C, 1.08 V); 1.83 ns best | 20 points | C14 |
-| read_access_typ (stretch, extracted) | <= 3.5 ns | 2.76 ns | tt | C14 |
-| write_time: CLK to cell node | <= 3.0 ns | 2.52 ns worst (ss, 85 C, 1.08 V), the later of Q and QB | 20 points | C14 |
-| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 44.21 ns worst (ss_cold); 42.14 best | every corner | C14 |
-| read_snm: lowest of 200 samples, 1.08 V, schematic cell | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C14 |
-| sense_margin: differential at SE over offset sigma | >= 5 | 25.2 sigma worst (fs, -40 C, 1.08 V); 39.4 best | 20 points | C14 |
-| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.758 uA | ff_hot | C14 |
-| avg_current: 50 MHz, read and write alternating | <= 150 uA | 138.6 uA | tt | C14 |
-| read_energy (stretch): over every column's loads on | <= 0.5 | 0.939, missed (0.209 in C9, before the word line was ended early) | tt | C14 |
-| model_read: timed model against transistors, read access error | <= 15 % | 0.55 % worst (tt); 0.25 % best | every corner | C14 |
-| ctrl_icarus, ctrl_verilator: the controller's bench, failures | 0 | 0 and 0 | no corner | C14 |
-| flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.48 ns | no corner | C14 |
-| flow_hold: worst hold slack, fast Liberty (1.32 V, -40 C), routed | >= 0 ns | 0.119 ns (RDY's flop into the READY clock gate) | no corner | C14 |
-| flow_drc: the kit's KLayout decks on the controller's GDS | 0 | 0 | no corner | C14 |
+| function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | C15 |
+| read_access: CLK to DOUT | <= 5.0 ns | 4.36 ns worst (ss, 85 C, 1.08 V); 1.83 ns best | 20 points | C15 |
+| read_access_typ (stretch, extracted) | <= 3.5 ns | 2.76 ns | tt | C15 |
+| write_time: CLK to cell node | <= 3.0 ns | 2.52 ns worst (ss, 85 C, 1.08 V), the later of Q and QB | 20 points | C15 |
+| wake_up: PD low sampled to first correct DOUT | <= 45 ns | 44.21 ns worst (ss_cold); 42.14 best | every corner | C15 |
+| read_snm: lowest of 200 samples, 1.08 V, schematic cell | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C15 |
+| sense_margin: differential at SE over offset sigma | >= 5 | 25.2 sigma worst (fs, -40 C, 1.08 V); 39.4 best | 20 points | C15 |
+| pd_current: core in power-down, CLK running | <= 1.0 uA | 0.758 uA | ff_hot | C15 |
+| avg_current: 50 MHz, read and write alternating | <= 150 uA | 138.6 uA | tt | C15 |
+| read_energy (stretch): over every column's loads on | <= 0.5 | 0.939, missed (0.209 in C9, before the word line was ended early) | tt | C15 |
+| model_read: timed model against transistors, read access error | <= 15 % | 0.55 % worst (tt); 0.25 % best | every corner | C15 |
+| ctrl_icarus, ctrl_verilator: the controller's bench, failures | 0 | 0 and 0 | no corner | C15 |
+| flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.48 ns | no corner | C15 |
+| flow_hold: worst hold slack, fast Liberty (1.32 V, -40 C), routed | >= 0 ns | 0.119 ns (RDY's flop into the READY clock gate) | no corner | C15 |
+| flow_drc: the kit's KLayout decks on the controller's GDS | 0 | 0 | no corner | C15 |
 
 The project's own rows (design review) are listed below.
 
 | row | bound | figure | where | run |
 |---|---|---|---|---|
-| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C14 |
+| decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C15 |
 | address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | 0 bits wrong of 128, 140, 96 and 96 (reset mid-write included) | tt | G2 |
-| capt_hold: SE falls after the latch closes | >= 150 ps | 242.7 ps least | 20 points | C14 |
-| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.11 % at most | 20 points | C14 |
-| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 284.2 and 284.7 ps least (ff, -40 C, 1.32 V) | 20 points | C14 |
-| latch_setup: SAO settled before the latch closes | >= 100 ps | 406.4 ps least | 20 points | C14 |
-| capt_open: the latch opens after SAO settles | >= 0 ps | 110.3 ps least (ff, 85 C, 1.32 V) | 20 points | C14 |
-| dout_glitch: DOUT in a read of the value it holds | <= 10 % VDD | 0.40 % at most | 20 points | C14 |
-| dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.29 % at most | 20 points | C14 |
-| model_latch_setup: the model's read 0 settled on SAO before the latch closes | >= 100 ps | 408.1 ps least (ff_hot) | every corner | C14 |
-| rail_excursion: read-path nodes beyond either rail | <= 200 mV | 152.3 mV worst (sf, -40 C, 1.32 V) | 20 points | C14 |
-| write_flip: write on the later of Q and QB | <= 2.7 ns | 2.52 ns worst (ss, 85 C, 1.08 V); 1.04 ns best | 20 points | C14 |
-| wden_lead_write: WDEN after WE_Q and the changing DIN_Q | >= 150 ps | 200.7 ps least (ff, -40 C, 1.32 V) | 20 points | C14 |
-| write_margin: lowest flip level of 200 cells, 1.08 V | >= 220 mV | 250.3 mV | sf_cold, ss_cold | C14 |
-| pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.802 uA | ff_hot | C14 |
-| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 4.06 uA | ff_hot | C14 |
-| avg_budget: average current within the review's budget | <= 110 uA | 138.6 uA, not met (pending after three attempts, notes/attempts/avg_budget.md) | tt | C14 |
-| cp_lines: critical-path array's BL0, BLB0 and WL7 capacitance against the whole array's | <= 2 % | 0.0003 % at most | every corner | C14 |
+| capt_hold: SE falls after the latch closes | >= 150 ps | 242.7 ps least | 20 points | C15 |
+| sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.11 % at most | 20 points | C15 |
+| wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 284.2 and 284.7 ps least (ff, -40 C, 1.32 V) | 20 points | C15 |
+| latch_setup: SAO settled before the latch closes | >= 100 ps | 406.4 ps least | 20 points | C15 |
+| capt_open: the latch opens after SAO settles | >= 0 ps | 110.3 ps least (ff, 85 C, 1.32 V) | 20 points | C15 |
+| dout_glitch: DOUT in a read of the value it holds | <= 10 % VDD | 0.40 % at most | 20 points | C15 |
+| dout_close: DOUT from its rail when the latch closes | <= 10 % VDD | 0.29 % at most | 20 points | C15 |
+| model_latch_setup: the model's read 0 settled on SAO before the latch closes | >= 100 ps | 408.1 ps least (ff_hot) | every corner | C15 |
+| rail_excursion: read-path nodes beyond either rail | <= 200 mV | 152.3 mV worst (sf, -40 C, 1.32 V) | 20 points | C15 |
+| write_flip: write on the later of Q and QB | <= 2.7 ns | 2.52 ns worst (ss, 85 C, 1.08 V); 1.04 ns best | 20 points | C15 |
+| wden_lead_write: WDEN after WE_Q and the changing DIN_Q | >= 150 ps | 200.7 ps least (ff, -40 C, 1.32 V) | 20 points | C15 |
+| write_margin: lowest flip level of 200 cells, 1.08 V | >= 220 mV | 250.3 mV | sf_cold, ss_cold | C15 |
+| pd_mismatch: pd with the kit's mismatch sections, three draws | <= 0.85 uA | 0.802 uA | ff_hot | C15 |
+| pd_clk: core and controller in power-down, CLK running | <= 10 uA | 4.06 uA | ff_hot | C15 |
+| avg_budget: average current within the review's budget | <= 110 uA | 138.6 uA, not met (pending after three attempts, notes/attempts/avg_budget.md) | tt | C15 |
+| cp_lines: critical-path array's BL0, BLB0 and WL7 capacitance against the whole array's | <= 2 % | 0.0003 % at most | every corner | C15 |
 
 The drawn slice (signoff/colslice.toml) is DRC-clean in the kit's KLayout deck and LVS-matched in
 netgen, 11.52 x 62.32 um (718 um2) at a 2.88 um bit-cell pitch, and its own row (SE to SAO on a
@@ -408,36 +409,36 @@ at tt in CI; at the other four corners it read 192 bits each, waking in 42.17 to
 
 | row | bound | figure | where | run |
 |---|---|---|---|---|
-| function_rb: bits right | >= 192 | 192, no protocol error, wake-up 43.05 ns | tt | C14 |
-| read_access_rb | <= 5.0 ns | 4.75 ns worst (ss, 85 C, 1.08 V); 2.00 ns best | 20 points | C14 |
-| latch_setup_rb | >= 100 ps | 428.8 ps least | 20 points | C14 |
-| capt_hold_rb | >= 150 ps | 243.7 ps least | 20 points | C14 |
-| dout_close_rb | <= 10 % VDD | 0.29 % at most | 20 points | C14 |
-| dout_glitch_rb | <= 10 % VDD | 0.40 % at most | 20 points | C14 |
-| sense_margin_rb: the replica's own spread in the sigma | >= 5 | 29.8 sigma worst; 44.8 best | 20 points | C14 |
-| rwl_lag_rb: RWL after word line 15 | >= 0 ps | 42.4 ps least | 20 points | C14 |
-| pd_current_rb | <= 1.0 uA | 0.826 uA | ff_hot | C14 |
-| avg_current_rb | <= 150 uA | 153.9 uA, not met (pending, notes/attempts/avg_current_rb.md) | tt | C14 |
+| function_rb: bits right | >= 192 | 192, no protocol error, wake-up 43.08 ns | tt | C15 |
+| read_access_rb | <= 5.0 ns | 4.75 ns worst (ss, 85 C, 1.08 V); 2.00 ns best | 20 points | C15 |
+| latch_setup_rb | >= 100 ps | 432.1 ps least | 20 points | C15 |
+| capt_hold_rb | >= 150 ps | 243.6 ps least | 20 points | C15 |
+| dout_close_rb | <= 10 % VDD | 0.29 % at most | 20 points | C15 |
+| dout_glitch_rb | <= 10 % VDD | 0.40 % at most | 20 points | C15 |
+| sense_margin_rb: the replica's own spread in the sigma | >= 5 | 29.8 sigma worst; 44.8 best | 20 points | C15 |
+| rwl_lag_rb: RWL after word line 15 | >= 0 ps | 42.4 ps least | 20 points | C15 |
+| pd_current_rb | <= 1.0 uA | 0.824 uA | ff_hot | C15 |
+| avg_current_rb | <= 150 uA | 148.5 uA (153.9 in C14, before RWL was kept to reads) | tt | C15 |
 
-The two banks are compared below from the same benches in run C14.
+The two banks are compared below from the same benches in run C15.
 
 | quantity | chain B | replica |
 |---|---|---|
 | read access, worst of 20 points | 4.36 ns | 4.75 ns |
 | read access, best of 20 points | 1.83 ns | 2.00 ns |
-| bit-line differential at SE, lowest of 20 points | 248.9 mV (ss, -40 C, 1.08 V) | 316.8 mV |
-| bit-line differential at SE, highest of 20 points | 437.1 mV (ff, 85 C, 1.32 V) | 610.8 mV |
+| bit-line differential at SE, lowest of 20 points | 248.9 mV (ss, -40 C, 1.08 V) | 333.4 mV (ss, -40 C, 1.08 V) |
+| bit-line differential at SE, highest of 20 points | 437.1 mV (ff, 85 C, 1.32 V) | 569.7 mV (fs, 85 C, 1.32 V) |
 | sense margin, worst of 20 points | 25.2 sigma | 29.8 sigma |
-| average current, tt | 138.6 uA | 153.9 uA |
-| power-down current, ff_hot | 0.758 uA | 0.826 uA |
+| average current, tt | 138.6 uA | 148.5 uA |
+| power-down current, ff_hot | 0.758 uA | 0.824 uA |
 
-The figures are those of run C14, on the drawn cell and decoder, with chain B at five pairs (three
+The figures are those of run C15, on the drawn cell and decoder, with chain B at five pairs (three
 in C12, when chain B's differential spread 3.1 to 1 and the replica's 1.6 to 1). The replica now
-holds the differential at SE within 1.9 to 1 over the 20 points and chain B within 1.8 to 1, so
-on the drawn blocks it no longer tracks the cells better than the chain; it fires later, reads
-0.17 to 0.39 ns slower and draws more current, since its column, dummy row and trip latch switch in
-every access and its word line stays on longer. Its average current stands over the 150 uA row
-in signoff/pending (notes/attempts/avg_current_rb.md). The replica's own spread (SE's sigma over 40
+holds the differential at SE within 1.71 to 1 over the 20 points and chain B within 1.76 to 1, so
+on the drawn blocks it tracks the cells about as well as the chain; it fires later, reads 0.17 to
+0.39 ns slower and draws more current, since its trip latch switches in every read and its word
+line stays on longer. With RWL in reads only its average current is under the 150 uA row (153.9 uA
+in C14, notes/attempts/avg_current_rb.md). The replica's own spread (SE's sigma over 40
 mismatched copies of the column, trip latch and sense timing, times the data line's slope) adds 4.3
 to 9.2 mV to the amplifier's 9.8 to 13.4 mV of offset sigma (C12, sense_rb).
 
@@ -477,11 +478,13 @@ of the main bank. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 everything that failed stands in `signoff/pending`, with its reason and best figure, and `.ci/run`
 prints that list and its own time.
 
-CI took 4,279 s in C13 and 4,150 s in C14 (4,319 s in C12), over the 3,600 s planned, and ci_time stands in signoff/pending again
-(notes/attempts/ci_time.md). Seven configurations run side by side; the six function runs took 48.4
-to 56.9 minutes each in C14 against 36 to 38 alone (ss_cold 50.48, the replica bank's 56.90), the
-main bank's rows were judged 3,530 s in with its planted faults 511 s after them, and the replica
-bank's rows 4,045 s in. C9, before the replica bank, took 3,131 s.
+CI took 5,240 s in C15, 4,150 s in C14 and 4,279 s in C13, over the 3,600 s planned, and ci_time
+stands in signoff/pending (notes/attempts/ci_time.md). Seven configurations run side by side; the
+six function runs took 59.3 to 70.2 minutes each in C15 against 36 to 38 alone (ss_cold 61.80, the
+replica bank's 70.24), the main bank's rows were judged 4,452 s in with its planted faults 684 s
+after them, and the replica bank's rows 5,087 s in. The main bank's decks were those of C14, so the
+same work took about a quarter longer on the machine in C15. C9, before the replica bank, took
+3,131 s.
 
 The design review's address and half-select gates are whole-macro runs of 37 to 45 cycles; they
 run outside CI, by `make gates`, so that they do not lengthen CI, and their last result is
@@ -498,7 +501,7 @@ PWL and .ic includes, from `benches/stimulus.py`), `make crossings` (the block b
 crossings of the ranges), `make sim BENCH=read CORNER=ss_cold` (one bench at one corner while
 designing), `make model-sim CORNER=ss_cold` (the timed model's bench at one corner), `make
 test-ctrl-model` (the controller's bench on the timed model, Icarus and Verilator), `make waveforms` (the datasheet's timing diagrams doc/timing_*.png, from the short decks
-benches/wave_*.sp at tt, which no row uses and CI does not run) and `make datasheet RUN=C14 WAVES=W4
+benches/wave_*.sp at tt, which no row uses and CI does not run) and `make datasheet RUN=C15 WAVES=W4
 SPLIT=AS2=build/avg_split` (doc/datasheet.rst from doc/datasheet.in.rst, the reports of a whole
 sign-off run in build/signoff/ and a run of `make avg-split`; `make test` checks its generator on the cases in tests/cases/datasheet/).
 

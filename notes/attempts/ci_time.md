@@ -135,3 +135,14 @@ the iterations of the function run itself, which this analysis had taken as fixe
 C14, of commit b7e8b5e (the drawn decoder's fix and chain B at five pairs on top of C13), took 4,150
 s from a clean clone, exit 0: the function runs 48.4 to 56.9 minutes each, the main bank's rows
 judged 3,530 s in and its faults 511 s after, the replica bank's rows 4,045 s in.
+
+C15, of commit 39bb678 (the replica word line in reads only; the main bank's decks as in C14), took
+5,240 s from a clean clone, exit 0: the function runs 59.3 to 63.1 minutes each in the main bank and
+70.2 in the replica bank, the main bank's rows judged 4,452 s in and its faults 684 s after, the
+replica bank's rows 5,087 s in. The same main-bank work as C14's took about a quarter longer. The
+run folders' times show the replica bank's critical path: with three cores, its function run took
+one for 70 minutes while read_rb and sense_rb at the 20 points (about 3.7 and 4.4 minutes a point)
+held the other two until 77 minutes in, and avg_rb, last in the configuration's order, ran from 76
+to 85 minutes. Not an attempt: nothing was changed for it. Next: avg_rb and pd_rb ahead of the
+20-point benches in signoff/tomestore_rb.toml, a fourth core for the replica bank, and the
+replica bank's read and sense in one command bench (attempt 5's next step).
