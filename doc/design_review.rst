@@ -28,10 +28,10 @@ of commit 7e45acf, which puts the routed controller in every whole-macro bench (
 C12 is the complete ``.ci/run`` of commit 89482ec, with the write, word-line and latch
 repairs of section 5 and the replica bank of section 6. The N runs are ``signoff sim`` runs of the
 main bank's repairs on the way to it, the RB runs those of the replica bank, the Q runs those of
-the controller's flow, AS1 is ``make avg-split`` and FR1 ``make func-rb-corners`` on the same
+the controller's flow, AS1 is ``make avg-split`` (AS2 the same on the drawn blocks of C14) and FR1 ``make func-rb-corners`` on the same
 circuits (README, notes/failures.md).
-C13 and C14 are the complete ``.ci/run`` of commits a3e857b and b7e8b5e, in which every bench takes
-the drawn bit cell, row decoder and slice; the W, R, S, CPL and RWL runs are ``signoff sim`` runs on
+C13, C14 and C15 are the complete ``.ci/run`` of commits a3e857b, b7e8b5e and 39bb678, in which
+every bench takes the drawn bit cell, row decoder and slice; the W, R, S, CPL and RWL runs are ``signoff sim`` runs on
 the way to them (README, notes/failures.md).
 Reports and run folders are under ``build/`` and are not committed.
 
@@ -291,8 +291,9 @@ the findings and their fixes.
        only. Ended at the output latch's close it saved nothing, since a cell takes its bit line to
        VSS within about 1 ns at tt. The controller's flow puts no buffer on its inputs. Bench
        avg_split gives the current block by block.
-     - Row avg_budget (at most 110 uA, tt): 128.8 uA (controller 35.2, slices 52.6, timing 28.0 uA in AS1) (C12), not met after three recorded
-       attempts and listed in signoff/pending. Split by block in run AS1. The stretch row
+     - Row avg_budget (at most 110 uA, tt): 138.6 uA on the drawn blocks (C15; controller 36.3,
+       slices 57.0, timing 28.9 uA in AS2), 128.8 uA in C12 (AS1), not met after three recorded
+       attempts and listed in signoff/pending. The stretch row
        read_energy reads 0.966, missed (0.209 in C9) (C12): the reference core with every load on now also
        ends its word line early, so its loads fight a cell for about 1 ns instead of 9 ns.
    * - R11
@@ -327,7 +328,8 @@ reviewed before it was built. The table lists the findings and what the built ba
      - The replica column carries the array's and the slice's bit-line wire and a copy of one slice
        column (loads, park pair, a transmission gate held on, a dummy data line with the extracted
        DL's capacitance and its devices). RWL comes from a copy of a real row's path past row 15,
-       loaded as a word line. Four cells on RWL. A planted fault takes RWL from WLEN.
+       loaded as a word line, with RD on a real row's address input, so it fires in reads only.
+       Four cells on RWL. A planted fault takes RWL from WLEN.
      - Row sense_margin_rb (20 points, the replica's own spread in its sigma): 31.7 sigma worst (fs -40 C 1.08 V), the replica adding 4.3 to 9.2 mV to the amplifier's 9.8 to 13.4 mV of sigma
        (C12). Row rwl_lag_rb (RWL after word line 15): 4.19 ps least (C12). Fault rwl_from_wlen
        caught (C12).
@@ -338,7 +340,8 @@ reviewed before it was built. The table lists the findings and what the built ba
      - A trip latch, set by RD and RBL below the trip stage's threshold, cleared by PRE and PARK.
        SE = TRIP and not T4 in the main bank's sense timing. The trip also ends the read's word
        line and RWL.
-     - Row avg_current_rb (tt): 141.9 uA, against 128.8 for the main bank (C12). Latch rows of the replica bank at 20 points:
+     - Row avg_current_rb (tt): 148.5 uA with RWL in reads only, against 138.6 for the main bank
+       (C15); 153.9 uA in C14 and 141.9 in C12. Latch rows of the replica bank at 20 points:
        latch_setup_rb 404.0 ps, capt_hold_rb 243.0 ps least, dout_close_rb 0.29 % and dout_glitch_rb 0.39 % at most (C12).
    * - P3
      - Five more function runs of about 37 minutes would take CI past 74 minutes on 8 cores.
