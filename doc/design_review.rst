@@ -29,7 +29,7 @@ C12 is the complete ``.ci/run`` of commit 89482ec, with the write, word-line and
 repairs of section 5 and the replica bank of section 6. The N runs are ``signoff sim`` runs of the
 main bank's repairs on the way to it, the RB runs those of the replica bank, the Q runs those of
 the controller's flow, AS1 is ``make avg-split`` (AS2 the same on the drawn blocks of C14) and FR1 ``make func-rb-corners`` on the same
-circuits (README, notes/failures.md).
+circuits (FR2 and G3 the same and ``make gates`` on the circuits of C15) (README, notes/failures.md).
 C13, C14 and C15 are the complete ``.ci/run`` of commits a3e857b, b7e8b5e and 39bb678, in which
 every bench takes the drawn bit cell, row decoder and slice; the W, R, S, CPL and RWL runs are ``signoff sim`` runs on
 the way to them (README, notes/failures.md).
@@ -70,7 +70,8 @@ the budgets (B). The table lists their findings.
      - Two gates of the project's own: decode (one-hot word lines and column selects) and the
        address and half-select benches.
      - Row decode (every corner): 0 wrong samples of 2,580 at every corner (C1). address_lo, address_hi, halfsel_lo and
-       halfsel_hi run outside CI by ``make gates``: 0 bits wrong of 128, 140, 96 and 96 (G1).
+       halfsel_hi run outside CI by ``make gates``: 0 bits wrong of 128, 140, 96 and 96 (G1; the
+       same on the drawn blocks, G3).
    * - O4
      - The WLEN chain started at the CLK pin, behind the controller's clock tree, so the word line
        could fire on the old address.
@@ -348,8 +349,9 @@ reviewed before it was built. The table lists the findings and what the built ba
      - medium
      - The replica bank's function run at tt in CI, in a configuration of its own that runs beside
        the main bank's; the other four corners by ``make func-rb-corners``.
-     - function_rb: 192 bits at tt, wake 42.90 ns (C12). The other corners: 192 bits each, wake 42.17 to 44.39 ns
-       (FR1, notes/func_rb.txt). CI: 4,319 s, over the 3,600 s planned (ci_time pending, notes/attempts/ci_time.md) (C12).
+     - function_rb: 192 bits at tt, wake 42.90 ns (C12), 43.08 ns (C15). The other corners: 192 bits
+       each, wake 42.17 to 44.39 ns (FR1) and, on the drawn blocks, 42.28 to 44.61 ns (FR2,
+       notes/func_rb.txt). CI: 4,319 s, over the 3,600 s planned (ci_time pending, notes/attempts/ci_time.md) (C12).
    * - P4
      - The critical-path array of the read, write and model benches read its wire loads from
        spice/array.spice; once the drawn cell's extraction holds them, the copy would stop or run

@@ -61,12 +61,14 @@ the tables name are listed below.
 | WD1 to WD6, WR4 to WR6, WS1 to WS3 | 50472c5 | the write driver on the drawn cell's bit lines: write at the 20 points, reads at the corners, the output inverter (notes/failures.md) |
 | W3, R4, S4, RS5, RS6, R6F, CPL1, RWL1 to RWL3, RWLF1 | 2f91fe4 to a3e857b | `signoff sim` of write, read, sense, cp_lines and rwl_rb while the macro took the drawn blocks (notes/failures.md) |
 | SC1, SC2 | 35b0caf | the sense benches on the critical-path core, against C12's figures at tt (notes/attempts/ci_time.md) |
-| FR1 | 89482ec | `make func-rb-corners`: the replica bank's function run at ss_cold, ff_hot, sf_cold and fs_hot (notes/func_rb.txt) |
+| FR2 | 8a27238 | `make func-rb-corners`: the replica bank's function run at ss_cold, ff_hot, sf_cold and fs_hot (notes/func_rb.txt), on the circuits of 39bb678 |
+| FR1 | 89482ec | `make func-rb-corners` on the circuits of C12 |
 | AB0, AW8, AA4, WF1, RWA, RRA, SRA, PRA, AVD | 1ed9a5e, 39bb678 | `signoff sim` while mending the replica bank's average current: avg_rb at tt before (AB0), with a write's word line ended after the flip (AW8, dropped) and with RWL in reads only (AA4); the write bench at the five corners (WF1); rwl_rb at tt, read_rb at ss_cold, sense_rb at sf_cold and pd_rb at ff_hot with RWL in reads only; the main bank's avg deck with probes on SE and the bit lines (AVD, notes/attempts/avg_budget.md) (notes/attempts/avg_current_rb.md, notes/failures.md) |
 | AS2 | 39bb678 | `make avg-split`: the average current block by block at tt (the main bank of C14) |
 | AS1 | 9f387ed | `make avg-split` on the circuits of 89482ec |
 | W4 | 281a2c5 | `make waveforms`: the datasheet's timing diagrams at tt |
-| G2 | c2f6a74 | `make gates`: the address and half-select gates at tt (notes/gates.txt), on the circuits of 89482ec |
+| G3 | 8a27238 | `make gates`: the address and half-select gates at tt (notes/gates.txt), on the drawn blocks (the circuits of 39bb678) |
+| G2 | c2f6a74 | `make gates` on the circuits of 89482ec |
 | X1 | c7bc3d8 | `make crossings` (notes/crossings.md) |
 | BK1 to BK5 | 2aada41, cec4a48, a68aac1 | the drawn bank: `signoff run signoff/bank.toml` before its read (BK1, 2aada41), with it (BK4) and with its planted fault (BK5, a68aac1), its read bench at tt (BK2) and at ss_cold and ff_hot (BK3) |
 | S6, R1, B8 | a6a0a9f, db3c6dd | the drawn row decoder: `signoff run signoff/rowdec.toml` (S6), its bench on word line 0 (R1) and on the schematic (B8); earlier D, B and S runs are in notes/failures.md |
@@ -101,7 +103,7 @@ The project's own rows (design review) are listed below.
 | row | bound | figure | where | run |
 |---|---|---|---|---|
 | decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C15 |
-| address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | 0 bits wrong of 128, 140, 96 and 96 (reset mid-write included) | tt | G2 |
+| address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | 0 bits wrong of 128, 140, 96 and 96 (reset mid-write included) | tt | G3 |
 | capt_hold: SE falls after the latch closes | >= 150 ps | 242.7 ps least | 20 points | C15 |
 | sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.11 % at most | 20 points | C15 |
 | wlen_lead_read, wlen_lead_write: WLEN after the last A_Q | >= 150 ps | 284.2 and 284.7 ps least (ff, -40 C, 1.32 V) | 20 points | C15 |
@@ -405,7 +407,8 @@ discharge is still 43 to 53 % of the time from RWL to TRIP. Over the 20 points k
 the differential (RBX3). A tighter replica needs a shorter path from TRIP to SE than tm_sense's.
 
 The replica bank is held to the rows below (signoff/tomestore_rb.toml). Its function sequence runs
-at tt in CI; at the other four corners it read 192 bits each, waking in 42.17 to 44.39 ns (FR1).
+at tt in CI; at the other four corners it read 192 bits each, waking in 42.28 to 44.61 ns (FR2, ss_cold
+the latest).
 
 | row | bound | figure | where | run |
 |---|---|---|---|---|
