@@ -39,6 +39,7 @@ missed once the arrays took the drawn cell and decoder: 153.5 uA in run C13 (the
   with its dummy data line no longer swing in a write, where nothing uses them. RD settles from the
   access flops before WLEN rises, as a real row's address does, so RWL's delay from WLEN is unchanged
   (rwl_lag_rb 47.6 to 76.3 ps at tt, run RWA).
-- Figure: 148.47 uA at tt (run AA4): the row is met. The waveforms of AB0 gave the split: a write
-  cycle of the replica bank took about 310 fC more from the core supply than one of the main bank
-  (AV11), most of it the replica path.
+- Figure: 148.47 uA at tt (run AA4): the row is met. The waveforms of AB0 against those of the main
+  bank's avg deck (AVD) showed a write cycle of the replica bank taking about 310 fC more from the
+  core supply than one of the main bank; AA4 saved 5.45 uA, about 220 fC a write, so the replica
+  path's swing in writes was most of it.
