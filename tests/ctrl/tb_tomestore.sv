@@ -14,12 +14,23 @@ module tb_tomestore;
     parameter int unsigned SEED   = 32'h2f6e_1d35;  // random stretch, fixed
     parameter int          CYCLES = 4000;           // its length in CLK cycles
 
+    // Power-up reset: RST_N high and asserted at 2 ns, or low from time zero (LOW_AT_ZERO) with
+    // CLK running or, with CLOCK_LATE, stopped until 19 ns after the release. A level held from
+    // time zero is no edge in an event simulator, so the last two find any state that the model
+    // clears on RST_N's fall alone.
+    parameter bit          LOW_AT_ZERO = 1'b0;
+    parameter bit          CLOCK_LATE  = 1'b0;
+
     localparam real PERIOD    = 20.0;
     localparam real T_SAMPLE  = 5.0;    // read access limit: DOUT is sampled here after the rise
     localparam real T_WAKE    = 45.0;   // wake-up limit, from the rise that samples PD low
     localparam real TOLERANCE = 0.002;  // on the model's own read times
 
-    logic       CLK = 1'b0, RST_N = 1'b1, CE = 1'b0, WE = 1'b0, PD = 1'b0;
+    localparam bit  STOPPED     = LOW_AT_ZERO && CLOCK_LATE;
+    localparam real RELEASE_AT  = 40.0;                          // with CLK stopped
+    localparam real CLOCK_START = STOPPED ? RELEASE_AT + 9.0 : 0.0;
+
+    logic       CLK = 1'b0, RST_N = !LOW_AT_ZERO, CE = 1'b0, WE = 1'b0, PD = 1'b0;
     logic [5:0] A = '0;
     logic [3:0] DIN = '0;
     wire  [3:0] DOUT;
@@ -27,7 +38,10 @@ module tb_tomestore;
 
     tomestore dut (.*);
 
-    always #(PERIOD / 2) CLK = ~CLK;
+    initial begin
+        #(CLOCK_START);
+        forever #(PERIOD / 2) CLK = ~CLK;
+    end
 
     // ---- failures -------------------------------------------------------------------------------
     // (a reduction rather than $isunknown, which Icarus 13 gets wrong on a concatenation with a net)
@@ -201,12 +215,19 @@ module tb_tomestore;
     logic [31:0] r;
     initial begin
         // 1. reset from power-up: outputs known from the release on, RDY by the PD rule
-        #2.0 RST_N = 1'b0;
-        edge_(1, 1, 0, 6'h2a, 4'h5);
-        edge_(1, 0, 0, 6'h2a, 4'h0);
-        @(negedge CLK);
-        RST_N = 1'b1; CE = 1'b0;
-        edge_(1, 1, 0, 6'h00, 4'hf);             // E0: refused
+        if (STOPPED) begin
+            CE = 1'b1; WE = 1'b1; A = 6'h2a; DIN = 4'h5;
+            #(RELEASE_AT) RST_N = 1'b1;
+            A = 6'h00; DIN = 4'hf;               // E0: refused
+        end else begin
+            if (!LOW_AT_ZERO)
+                #2.0 RST_N = 1'b0;
+            edge_(1, 1, 0, 6'h2a, 4'h5);
+            edge_(1, 0, 0, 6'h2a, 4'h0);
+            @(negedge CLK);
+            RST_N = 1'b1; CE = 1'b0;
+            edge_(1, 1, 0, 6'h00, 4'hf);         // E0: refused
+        end
         edge_(1, 0, 0, 6'h00, 4'h0);             // E1: refused
 
         // 2. every word written and read back
@@ -274,8 +295,8 @@ module tb_tomestore;
         idle(0);
         @(negedge CLK);
 
-        $display("tb_tomestore: %0d reads, %0d writes, %0d wakes, %0d resets; %0d checks, %0d failures",
-                 reads, writes, wakes, resets, checks, failures);
+        $display("tb_tomestore (LOW_AT_ZERO %0d, CLOCK_LATE %0d): %0d reads, %0d writes, %0d wakes, %0d resets; %0d checks, %0d failures",
+                 LOW_AT_ZERO, CLOCK_LATE, reads, writes, wakes, resets, checks, failures);
         $display("failures = %0d", failures);
         $finish;
     end
