@@ -3,7 +3,7 @@
 // ==================================================================================================
 // Driven by the controller's outputs as the transistor-level core is. Times are from the CLK rise
 // (CKO carries no delay in the controller's RTL), summed from the stages by model/tomestore.sv; the
-// defaults are the typical corner's sums.
+// defaults are the sums of that file's defaults.
 
 `timescale 1ns/1ps
 `default_nettype none
@@ -67,9 +67,12 @@ module tomestore_core #(
     // ---- output latches: reset low by RST_N, else loaded by reads ------------------------------
     int unsigned resets = 0;             // RST_N falls seen: an access in flight at one is ended
     always @(negedge RST_N) resets++;
-    /* verilator lint_off LATCH */
-    always @(RST_N) if (!RST_N) dout_q = 4'b0000;
-    /* verilator lint_on LATCH */
+    // level-sensitive from time zero, where a reset held low since power-up is no event
+    always begin
+        if (!RST_N)
+            dout_q = 4'b0000;
+        @(RST_N);
+    end
     assign DOUT = dout_q;
 
     // ---- one cycle from each CLK rise ---------------------------------------------------------

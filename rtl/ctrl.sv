@@ -27,12 +27,28 @@ module ctrl (
     output wire       CKO,
     output wire       RDY
 );
+    // ---- reset ---------------------------------------------------------------------------------
+    // In an event simulator a reset held low from time zero is no negedge, where the chip's flops
+    // reset on the level. rst_n starts high and takes RST_N's level once every flop waits on it.
+`ifdef SYNTHESIS
+    wire rst_n = RST_N;
+`else
+    logic rst_n = 1'b1;
+    initial begin
+        #0;
+        forever begin
+            rst_n = RST_N;
+            @(RST_N);
+        end
+    end
+`endif
+
     // ---- sequencer: the only flops on the free-running CLK -------------------------------------
     // park_q is PD as sampled at the last edge; rdy_q is PD low at this edge and the last, so RDY
     // rises at the first edge after the one that samples PD low, with no decode before the pins
     logic park_q, rdy_q;
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge rst_n)
+        if (!rst_n) begin
             park_q <= 1'b1;
             rdy_q  <= 1'b0;
         end else begin
@@ -51,8 +67,8 @@ module ctrl (
 
     // ---- access flops --------------------------------------------------------------------------
     logic acc_q;
-    always_ff @(posedge gclk or negedge RST_N)
-        if (!RST_N) acc_q <= 1'b0;
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) acc_q <= 1'b0;
         else        acc_q <= accept;
 
     // bus inputs held off the flops' D pins while RDY is low (no toggling in power-down)
@@ -64,8 +80,8 @@ module ctrl (
     logic [5:0] a_q;
     logic [3:0] din_q;
     logic       we_q;
-    always_ff @(posedge gclk or negedge RST_N)
-        if (!RST_N) begin
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n) begin
             a_q   <= '0;
             din_q <= '0;
             we_q  <= 1'b0;

@@ -24,6 +24,17 @@ build/signoff/, not committed).
 - **Unknown outputs in the RTL test.** Symptom: A_Q stayed X. Cause: RST_N started at 0 at time 0,
   which is no negedge, so the gated flops never reset in the event simulator. Fix: the test starts
   RST_N high and asserts it at 2 ns (the netlist's flops reset on the level in ngspice anyway).
+- **Model outputs unknown after a reset held low from time zero (runs Z1, Z2).** Symptom: with
+  RST_N declared low at time zero and released, the timed model's DOUT read `xxxx` at every CLK
+  rise until the first read, and with CLK stopped until after the release RDY was unknown at the
+  first rise and rose one edge early in Verilator. The model bench, now run with RST_N asserted at
+  2 ns, low from time zero, and low from time zero with CLK stopped, gave 211 failures in Icarus
+  and 212 in Verilator (Z1). Cause: the output latches cleared on an `@(RST_N)` event and the
+  controller's flops on `negedge RST_N`, and a level held from time zero is no event. The earlier
+  note above mended the RTL test's stimulus instead of the model. Fix: the latches take RST_N's
+  level at time zero, and under simulation the flops' reset net starts high and follows RST_N
+  from time zero on (the synthesised netlist is unchanged, compared line by line). Z2: 0 and 0
+  failures over the three resets, tb_ctrl 1289 passed at RTL and gate level.
 - **Kit cell models in Icarus.** Symptom: Icarus refuses the kit's cell Verilog (an `ifnone` with an
   edge-sensitive path), and without the `specify` blocks the `delayed_*` nets float, so every output
   is X. Fix: scripts/cells4icarus.py writes a run-time copy without the blocks, each `delayed_X`
