@@ -7,7 +7,8 @@ tomestore: 64 x 4 SRAM, IHP SG13G2
 
 tomestore is a 64-word by 4-bit single-port synchronous SRAM hard macro for IHP SG13G2. It runs from
 one supply of 1.08 to 1.32 V over -40 to 85 C with a 50 MHz clock. It is designed to read in at most
-5 ns and to keep its contents through power-down on less than 1 uA, and section 4 gives the figures.
+5 ns, and its transistor-level core keeps its contents through power-down on less than 1 uA. The
+controller adds its own current in power-down (section 4.4). Section 4 gives the figures.
 Every device of the core is an sg13_lv MOS transistor. The power-down and wake sequencer is built
 from the kit's sg13g2 standard cells.
 
@@ -176,11 +177,18 @@ The table below gives every row of the specification with its limit and its figu
 An empty cell is a corner at which the row does not apply. The tag says what was simulated. It is
 *extracted* where the bench holds drawn blocks (the bit cell, the row decoder, the column slice) as
 extracted from their layouts (the timing block, the column decoder and the output latches stay
-schematic with estimated wire loads), *schematic* where the bench holds no drawn block, and *model* for rows of the timed SystemVerilog model. The controller's slack and DRC rows
+schematic and carry no wire load, nor do the wires that join them to the bank), *schematic* where
+the bench holds no drawn block, and *model* for rows of the timed SystemVerilog model. The model's
+read error and latch setup are taken with the stage figures that the model bench measures and sets
+at each corner. The model's own defaults come from the circuit of run C9, before the bit cell and
+the row decoder were drawn, and with them the model reads sooner than the macro at the typical
+corner. The controller's slack and DRC rows
 come from its routed layout in OpenROAD and the kit's KLayout deck; every whole-macro bench
 simulates that routed netlist, with its clock tree and the router's wire capacitance, as the
-controller. A stretch row is a goal beyond the specification. Each run is described, with its
-commit, in the Results section of the project's readme.
+controller. The average-current row is taken over four writes and four reads in turn, each to a
+different word, with the written data changing at every write (the avg bench's sequence). A stretch
+row is a goal beyond the specification. Each run is described, with its commit, in the Results
+section of the project's readme.
 
 @@specification@@
 
@@ -199,10 +207,10 @@ its own.
 
 The power-down row counts the transistor-level core alone. The table below adds the controller's
 leakage, summed from the kit's fast library over the cells of its routed netlist. That library is
-characterised at -40 C, so its figure is lower than the controller's leakage at 85 C. The last row
-simulates the routed controller, with its clock tree and wire capacitance, at transistor level with
-the core, and includes the switching of the two state flops and the clock gate that stay clocked
-in power-down.
+characterised at -40 C, and at 85 C the controller leaks many times its library figure, so the sum
+in the third row is not the macro's current at ff_hot. The last row simulates the routed
+controller, with its clock tree and wire capacitance, at transistor level with the core, and
+includes the switching of the two state flops and the clock gate that stay clocked in power-down.
 
 @@power_down@@
 
@@ -211,7 +219,10 @@ in power-down.
 
 The table below splits the average supply current of alternating reads and writes at the typical
 corner by block. Each block of the core and the controller runs on a supply of its own, with the
-stimulus of the average-current row (run @@SPLIT@@, bench avg_split at @@SPLIT_AT@@).
+stimulus of the average-current row (run @@SPLIT@@, bench avg_split at @@SPLIT_AT@@),
+in which addresses and data change from access to access. A sequence that changes every address
+bit at every access and flips every cell that it writes draws more current and exceeds the
+specification's 150 uA.
 
 @@split@@
 
@@ -271,6 +282,6 @@ its subcircuit of those blocks in its own configuration.
 
 @@not_run@@
 
-The column decoder, the timing block and the output latches are not drawn, and no figure includes
-their layout parasitics beyond the estimated wire loads. The macro was run at 50 MHz
-only.
+The column decoder, the timing block and the output latches are not drawn. No figure includes any
+wire capacitance of theirs, nor of the wires that join them to the bank or the controller to the
+core. The macro was run at 50 MHz only.

@@ -375,7 +375,7 @@ def power_down(macro, netlist):
              number(core) if core is not None else "not run",
              f"{macro.tag_of(core_row)}, run {macro.run_of(core_row)}" if core is not None else "not run"],
             ["Controller leakage, library figure", f"{leak_ua:.4f}", source],
-            ["Macro in power-down, core and controller leakage",
+            ["Core at ff_hot plus the controller's library leakage",
              number(core + leak_ua) if core is not None else "not run", "sum of the two rows above"],
             ["Core and controller at transistor level, CLK running (pd_clk, ff_hot)",
              number(with_clock) if with_clock is not None else "not run",

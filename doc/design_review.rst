@@ -32,7 +32,8 @@ the controller's flow, AS1 is ``make avg-split`` (AS2 the same on the drawn bloc
 circuits (FR2 and G3 the same and ``make gates`` on the circuits of C15) (README, notes/failures.md).
 C13, C14 and C15 are the complete ``.ci/run`` of commits a3e857b, b7e8b5e and 39bb678, in which
 every bench takes the drawn bit cell, row decoder and slice; the W, R, S, CPL and RWL runs are ``signoff sim`` runs on
-the way to them (README, notes/failures.md).
+the way to them (README, notes/failures.md). Z1 and Z2 are runs of the controller's bench on the
+timed model before and after its reset repair (README).
 Reports and run folders are under ``build/`` and are not committed.
 
 2. Findings on the plan
@@ -305,6 +306,18 @@ the findings and their fixes.
        of the value it already holds.
      - Row capt_open (at least 0 ps, 20 points): 48.5 ps least (ff 85 C 1.32 V); -34.7 ps before (C12). Row dout_glitch (at most
        10 % of VDD): 0.40 % at most (C12). read_access 4.037 ns worst (C12).
+   * - M6
+     - RST_N low from time zero left the model's DOUT and RDY unknown.
+     - medium
+     - Latches and flops take RST_N's level at time zero. Three power-up resets are benched.
+     - Rows ctrl_icarus and ctrl_verilator: 0 and 0 (Z2), 211 and 212 before (Z1).
+   * - D1
+     - Documents claimed more than the runs show (current pattern, power-down, model defaults, wire
+       loads).
+     - medium
+     - They name the avg bench's pattern, the core alone under 1 uA, the defaults' run (C9) and no
+       wire on undrawn blocks.
+     - Figures unchanged (C15).
 
 6. Findings on the later-work plan
 ==================================

@@ -4,8 +4,10 @@
 // The controller is rtl/ctrl.sv itself; the core is behavioural (model/tomestore_core.sv), timed by
 // the stages below. Each parameter is one stage or one block's charge, measured on transistors by
 // the block decks of the model bench (benches/model.py), which sets them at each corner. The
-// defaults are that bench's figures at the typical corner. Times are from the CLK rise at the pin
-// (or the CLK fall, where named), in ns, to a VDD/2 crossing.
+// defaults are that bench's figures at the typical corner on the circuit of run C9, before the bit
+// cell and the row decoder were drawn, and with them the model reads sooner than the macro there.
+// The model's read error against transistors holds only with the figures that the bench sets.
+// Times are from the CLK rise at the pin (or the CLK fall, where named), in ns, to a VDD/2 crossing.
 
 `timescale 1ns/1ps
 `default_nettype none

@@ -2,10 +2,11 @@
 
 tomestore is a 64-word by 4-bit single-port SRAM hard macro on IHP SG13G2 (sg13_lv devices, one
 supply) for the always-on sensor hub of a wearable patch. It is specified to read in 5 ns from
-1.08 to 1.32 V and -40 to 85 C, and to keep its contents through power-down on under 1 uA. Its
-bit lines are precharged by power-down Y-controlled PMOS loads (PDYCP): a column's loads are on only
-while the clock is low, the word line is off and the column is not selected, and a park pair cuts
-them and holds the bit lines at VSS in power-down.
+1.08 to 1.32 V and -40 to 85 C. Its transistor-level core keeps its contents through power-down on
+under 1 uA, and the controller adds its own current (datasheet, section 4.4). Its bit lines are
+precharged by power-down Y-controlled PMOS loads (PDYCP): a column's loads are on only while the
+clock is low, the word line is off and the column is not selected, and a park pair cuts them and
+holds the bit lines at VSS in power-down.
 
 The core is hand-written SPICE at transistor level; the power-down and wake sequencer is
 SystemVerilog placed and routed on the kit's sg13g2 standard cells by the kit's OpenROAD flow and
@@ -47,8 +48,9 @@ each device with the reason for its size beside it.
 ## Results
 
 Figures are at transistor level with the bit cell, the row decoder and the column slice extracted
-(C only) from their drawn layouts; only the wires between blocks that are not drawn yet (the timing
-block, the column decoder and the output latches) carry estimated capacitance. The runs that
+(C only) from their drawn layouts, and with the routed controller's wire capacitance. The timing
+block, the column decoder and the output latches are not drawn yet and carry no wire capacitance,
+and neither do the wires that join them to the bank or the controller to the core. The runs that
 the tables name are listed below.
 
 | run | commit | what was run |
@@ -64,6 +66,7 @@ the tables name are listed below.
 | FR2 | 8a27238 | `make func-rb-corners`: the replica bank's function run at ss_cold, ff_hot, sf_cold and fs_hot (notes/func_rb.txt), on the circuits of 39bb678 |
 | FR1 | 89482ec | `make func-rb-corners` on the circuits of C12 |
 | AB0, AW8, AA4, WF1, RWA, RRA, SRA, PRA, AVD | 1ed9a5e, 39bb678 | `signoff sim` while mending the replica bank's average current: avg_rb at tt before (AB0), with a write's word line ended after the flip (AW8, dropped) and with RWL in reads only (AA4); the write bench at the five corners (WF1); rwl_rb at tt, read_rb at ss_cold, sense_rb at sf_cold and pd_rb at ff_hot with RWL in reads only; the main bank's avg deck with probes on SE and the bit lines (AVD, notes/attempts/avg_budget.md) (notes/attempts/avg_current_rb.md, notes/failures.md) |
+| Z1, Z2 | cce046a, 9f8ae4d | the controller's bench on the timed model (`bash benches/ctrl_sim.sh`) with RST_N asserted at 2 ns, low from time zero, and low from time zero with CLK stopped, before (Z1: 211 and 212 failures) and after (Z2) the model's latches and the controller's flops took RST_N's level at time zero; with Z2, `signoff sim` of ctrl_sim, of flow and of model at tt (notes/failures.md) |
 | AS2 | 39bb678 | `make avg-split`: the average current block by block at tt (the main bank of C14) |
 | AS1 | 9f387ed | `make avg-split` on the circuits of 89482ec |
 | W4 | 281a2c5 | `make waveforms`: the datasheet's timing diagrams at tt |
@@ -90,10 +93,10 @@ The rows of the specification are listed below.
 | read_snm: lowest of 200 samples, 1.08 V, schematic cell | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C15 |
 | sense_margin: differential at SE over offset sigma | >= 5 | 25.2 sigma worst (fs, -40 C, 1.08 V); 39.4 best | 20 points | C15 |
 | pd_current: core in power-down, CLK running | <= 1.0 uA | 0.758 uA | ff_hot | C15 |
-| avg_current: 50 MHz, read and write alternating | <= 150 uA | 138.6 uA | tt | C15 |
+| avg_current: 50 MHz, read and write alternating, addresses and data changing from access to access (the avg bench's sequence) | <= 150 uA | 138.6 uA | tt | C15 |
 | read_energy (stretch): over every column's loads on | <= 0.5 | 0.939, missed (0.209 in C9, before the word line was ended early) | tt | C15 |
 | model_read: timed model against transistors, read access error | <= 15 % | 0.55 % worst (tt); 0.25 % best | every corner | C15 |
-| ctrl_icarus, ctrl_verilator: the controller's bench, failures | 0 | 0 and 0 | no corner | C15 |
+| ctrl_icarus, ctrl_verilator: the controller's bench, failures, three power-up resets | 0 | 0 and 0 | no corner | Z2 |
 | flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.48 ns | no corner | C15 |
 | flow_hold: worst hold slack, fast Liberty (1.32 V, -40 C), routed | >= 0 ns | 0.119 ns (RDY's flop into the READY clock gate) | no corner | C15 |
 | flow_drc: the kit's KLayout decks on the controller's GDS | 0 | 0 | no corner | C15 |
@@ -308,12 +311,16 @@ sense amplifier and its cells beside them. A read 0 takes the later of CAPT and 
 The core reads unknown data when a read 0 would not reach DOUT before the latch closes, when the
 bit lines were not precharged at the CLK rise, or when the low predecode settles after the gated
 one rises. Supply current per mode is the sum of each block's charge in one cycle of that mode, at
-50 MHz. At tt the model reads in 2.493 ns (a 1 after a 0) and 2.574 ns (a 0 after a 1) against
-2.503 and 2.570 ns on transistors, wakes in 42.57 ns (43.79 at ss_cold and 41.92 at ff_hot,
-against 43.94 and 41.99 in the function runs), and draws 145.0 uA in alternating reads and writes
-against the avg bench's 128.8 uA, since its cycles change every address and data bit (C12). Parked
-at ff_hot it draws 4.07 uA, controller included, against 4.04 uA in the pd_clk bench. The model bench
-takes 3.1 to 3.6 minutes a corner on one core, about a third of it the macro's read (C2).
+50 MHz. The model bench sets every stage at each corner before it times the model. The model's
+defaults are that bench's figures at tt on the circuit of run C9, before the bit cell and the row
+decoder were drawn, and with them the model reads sooner than the macro at tt. In run C12, on the
+schematic cell and decoder, the model bench gave the following at tt. The model read in 2.493 ns
+(a 1 after a 0) and 2.574 ns (a 0 after a 1) against 2.503 and 2.570 ns on transistors, woke in
+42.57 ns (43.79 at ss_cold and 41.92 at ff_hot, against 43.94 and 41.99 in the function runs), and
+drew 145.0 uA in alternating reads and writes against the avg bench's 128.8 uA, since its cycles
+change every address and data bit. Parked at ff_hot it drew 4.07 uA, controller included, against
+4.04 uA in the pd_clk bench. The model bench takes 3.1 to 3.6 minutes a corner on one core, about
+a third of it the macro's read (C2).
 
 **Controller layout.** The controller goes through the OpenROAD flow scripts on the kit's
 platform (flow/), timed at the kit's slow and fast Liberty with 5 % derates, inputs 10 ns before
@@ -333,9 +340,12 @@ The flow reports the controller's library leakage as 41.7 nW at the fast Liberty
 1.32 V and -40 C) and 73.9 nW at the slow one (68 nA at 1.08 V and 125 C). The kit's density
 rules are not run on the block, since they hold over a whole die.
 
-**Average current.** Bench avg_split (`make avg-split`) runs the avg bench's stimulus with the
-controller and each block of the core on a supply of its own, and prints each one's mean current
-over the same cycles. At tt it gave the figures below (AS2, on the drawn cell, decoder and slice
+**Average current.** The avg bench alternates four writes and four reads at 50 MHz, each to a
+different word, with the written data changing at every write. A sequence that changes every
+address bit at every access and flips every cell that it writes draws more than this one and
+exceeds the specification's 150 uA. Bench avg_split (`make avg-split`) runs the avg bench's
+stimulus with the controller and each block of the core on a supply of its own, and prints each
+one's mean current over the same cycles. At tt it gave the figures below (AS2, on the drawn cell, decoder and slice
 with chain B at five pairs, the main bank of C14), whose total is the avg bench's 138.6 uA; AS1, on
 the circuits of C12, gave 128.8 uA. The review's budget of 110 uA (design review R10) is not met
 after three recorded attempts (notes/attempts/avg_budget.md): ending a read's word line saved
