@@ -87,14 +87,14 @@ The rows of the specification are listed below.
 |---|---|---|---|---|
 | function_tt, function: bits right | >= 192 | 192 at every corner, no protocol error | every corner | C15 |
 | read_access: CLK to DOUT | <= 5.0 ns | 4.36 ns worst (ss, 85 C, 1.08 V); 1.83 ns best | 20 points | C15 |
-| read_access_typ (stretch, extracted) | <= 3.5 ns | 2.76 ns | tt | C15 |
+| read_access_typ (stretch, gating, extracted) | <= 3.5 ns | 2.76 ns | tt | C15 |
 | write_time: CLK to cell node | <= 3.0 ns | 2.52 ns worst (ss, 85 C, 1.08 V), the later of Q and QB | 20 points | C15 |
 | wake_up: PD low sampled to first correct DOUT | <= 45 ns | 44.21 ns worst (ss_cold); 42.14 best | every corner | C15 |
 | read_snm: lowest of 200 samples, 1.08 V, schematic cell | >= 60 mV | 103.6 mV worst (ff_hot) | every corner | C15 |
 | sense_margin: differential at SE over offset sigma | >= 5 | 25.2 sigma worst (fs, -40 C, 1.08 V); 39.4 best | 20 points | C15 |
 | pd_current: core in power-down, CLK running | <= 1.0 uA | 0.758 uA | ff_hot | C15 |
 | avg_current: 50 MHz, read and write alternating, addresses and data changing from access to access (the avg bench's sequence) | <= 150 uA | 138.6 uA | tt | C15 |
-| read_energy (stretch): over every column's loads on | <= 0.5 | 0.939, missed (0.209 in C9, before the word line was ended early) | tt | C15 |
+| read_energy (stretch, gating): over every column's loads on | <= 0.5 | 0.939, not met, pending (0.209 in C9, before the word line was ended early) | tt | C15 |
 | model_read: timed model against transistors, read access error | <= 15 % | 0.55 % worst (tt); 0.25 % best | every corner | C15 |
 | ctrl_icarus, ctrl_verilator: the controller's bench, failures, three power-up resets | 0 | 0 and 0 | no corner | Z2 |
 | flow_setup: worst setup slack, slow Liberty (1.08 V, 125 C), routed | >= 0 ns | 8.48 ns | no corner | C15 |
