@@ -55,6 +55,7 @@ the tables name are listed below.
 
 | run | commit | what was run |
 |---|---|---|
+| C16 | b7983ed | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (7,755 s, exit 2): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, the main bank SIGNOFF OPEN on avg_budget and read_energy only, every fault caught; the replica bank SIGNOFF FAIL, its function run stopped by the 100-minute time-out on a machine on which the same function runs took half as long again as in C15 (notes/attempts/ci_time.md) |
 | C15 | 39bb678 | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (5,240 s, exit 0): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, the replica bank SIGNOFF PASS, the main bank SIGNOFF OPEN on avg_budget only; every main-bank figure equal to C14's |
 | C14 | b7e8b5e | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (4,150 s, exit 0): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, both banks SIGNOFF OPEN on their pending rows only |
 | C13 | a3e857b | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME: the seven configurations side by side (4,279 s), the macro on the drawn bit cell, row decoder and slice |

@@ -146,3 +146,14 @@ held the other two until 77 minutes in, and avg_rb, last in the configuration's 
 to 85 minutes. Not an attempt: nothing was changed for it. Next: avg_rb and pd_rb ahead of the
 20-point benches in signoff/tomestore_rb.toml, a fourth core for the replica bank, and the
 replica bank's read and sense in one command bench (attempt 5's next step).
+
+C16, of commit b7983ed (the main bank's and the replica bank's decks as in C15), took 7,755 s from a
+clean clone and failed: the five main-bank function runs took 89.8 to 93.4 minutes each against
+59.3 to 63.1 in C15, and the replica bank's function run was stopped by signoff's 100-minute
+time-out, so function_rb had no value. The run used 918 core-minutes (time's user figure), which
+alone take 115 minutes on 8 cores. The main bank's rows were judged 6,694 s in and its faults 910 s
+after; read_rb and sense_rb at the 20 points held the replica bank's two other cores until 113
+minutes in, and avg_rb ran from 111 to 122 minutes. Not an attempt: the function benches' time-out
+was raised to 150 minutes, and nothing else was changed for it. On a machine of this speed CI must
+lose about a fifth of its work, so attempt 5's next step (the replica bank's read and sense in one
+command bench) comes first.
