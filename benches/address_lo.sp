@@ -13,7 +13,8 @@ CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
 .save v(CLK) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
-.tran 0.4n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.4n {t_stop} 0 2n
 .control
 run
 set wr_singlescale

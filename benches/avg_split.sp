@@ -34,7 +34,8 @@ CRDY RDY 0 20f
 
 .save i(VDDC) i(VDDTIM) i(VDDROW) i(VDDCOL) i(VDDARR) i(VDDS0) i(VDDS1) i(VDDS2) i(VDDS3)
 + i(VDDL0) i(VDDL1) i(VDDL2) i(VDDL3) v(tmf) v(tmt)
-.tran 0.4n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.4n {t_stop} 0 2n
 .control
 run
 let tf = v(tmf)[0]

@@ -25,7 +25,8 @@ CDB3 DB3 0 20f
 CRDY RDY 0 20f
 
 .save i(VDDA) i(VDDB) v(CLK) v(VDDA) v(tmf) v(tmt) v(nmeas)
-.tran 0.4n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.4n {t_stop} 0 2n
 .control
 run
 let tf = v(tmf)[0]

@@ -13,14 +13,12 @@ CD2 DOUT2 0 20f
 CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
-* Trapezoidal integration for this deck alone (the configuration's options set gear): at the same
-* reltol of 2e-4 it takes about a quarter fewer Newton iterations on the whole macro (run T2, the
-* first 250 ns at tt: 10,962 against 14,776). Its read delays come out 0.5 % slower than gear's
-* (read bench, tt: 2.3486 against 2.3362 ns; gear and trap at reltol 1e-4 give 2.3071 and 2.3009 ns,
-* run T1); this deck's figures are the bits sampled 5 ns after CLK and the wake time.
-.option method=trap
+* Trapezoidal integration comes from the configuration's options (this deck alone had it from run
+* C5 to C16). Steps up to 2 ns between edges, where the stimulus's 0.4 ns print step would cap them
+* (about 13 % of the time points, run TS3); the figures are the bits sampled 5 ns after CLK and
+* the wake time.
 .save v(CLK) v(RST_N) v(PD) v(RDY) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(VDD)
-.tran 0.4n {t_stop}
+.tran 0.4n {t_stop} 0 2n
 .control
 run
 set wr_singlescale

@@ -16,6 +16,7 @@ CD2 DOUT2 0 20f
 CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
+* The transient takes steps up to 2 ns between edges (a tenth of the clock period).
 .save v(clk) v(vhalf) v(tmf) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xdut.aq2) v(xdut.aq3) v(xdut.aq4) v(xdut.aq5)
 + v(xdut.xcore.wlen) v(xdut.xcore.se) v(xdut.xcore.capt)
@@ -28,7 +29,7 @@ CRDY RDY 0 20f
 + v(xdut.xcore.xs2.n1) v(xdut.xcore.xs2.out) v(xdut.xcore.xs2.mir)
 + v(xdut.xcore.bl15) v(xdut.xcore.blb15) v(xdut.xcore.xs3.dl) v(xdut.xcore.xs3.dlb)
 + v(xdut.xcore.xs3.n1) v(xdut.xcore.xs3.out) v(xdut.xcore.xs3.mir)
-.tran 0.2n {t_stop}
+.tran 0.2n {t_stop} 0 2n
 .control
 run
 let vh = v(vhalf)[0]

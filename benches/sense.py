@@ -50,7 +50,7 @@ def part_a(path='sense_path.sp', extra=()):
                       f'v(xcore.xarr.xr{r}.xc{c}.qb)={(1 - q) * VDD}')
     saves = ' '.join(f'v(xcore.xs{b}.dl) v(xcore.xs{b}.dlb) v(xcore.sao{b})' for b in range(4))
     ctl = ['.control', 'set num_threads=1', f'save v(xcore.se) v(xcore.capt) v(vhalf) {saves}',
-           'tran 20p 8n', 'let vh = v(vhalf)[0]',
+           'tran 20p 8n 0 100p', 'let vh = v(vhalf)[0]',
            'meas tran tse when v(xcore.se)=vh rise=1',
            'meas tran tcl when v(xcore.capt)=vh fall=1']
     for b in range(4):

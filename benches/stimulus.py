@@ -407,10 +407,28 @@ def wave_write():
     return s
 
 
+def mode_release():
+    """Design review R17: RST_N low from the start and released at the CLK fall between rises 1
+    and 2, where an integrator's mode change may release it; rise 2 is E0 and rise 3 raises RDY.
+    Then a write of 0101 into word 63 (row 15), preset to 1010 so that every bit flips, its read,
+    and a read of word 0 (row 0), preset to 1010."""
+    s = Seq("mode")
+    s.arrays = ["xdut.xcore.xarr"]
+    s.release = t_edge(1) + PERIOD / 2 - EDGE / 2   # RST_N's edge centred on the CLK fall
+    s.idle(4, RST_N=1, PD=0)
+    s.preset = {63: 0b1010, 0: 0b1010}
+    s.mem = dict(s.preset)
+    s.write(63, 0b0101)
+    s.read(63)
+    s.read(0)
+    return s
+
+
 SEQUENCES = {"pd_clk": pd_clk, "address_lo": address_lo, "address_hi": address_hi,
              "halfsel_lo": halfsel_lo, "halfsel_hi": halfsel_hi, "func": function, "avg": average, "energy": energy, "read": read_path,
              "write": write_path, "wave_read": wave_read, "wave_write": wave_write,
-             "wave_wake": wake, "model_read": model_read, "model_modes": model_modes}
+             "wave_wake": wake, "model_read": model_read, "model_modes": model_modes,
+             "mode": mode_release}
 
 
 CP_ROWS = (0, 15)       # whole rows of the critical-path array: the first and the last word line

@@ -17,7 +17,8 @@ CRDY RDY 0 20f
 .save v(clk) v(vhalf) v(vdd) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5)
 + v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xdut.xcore.bl3) v(xdut.xcore.blb3) v(xdut.xcore.se)
-.tran 0.2n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.2n {t_stop} 0 2n
 .control
 run
 let vh = v(vhalf)[0]

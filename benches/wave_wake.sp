@@ -17,7 +17,8 @@ CRDY RDY 0 20f
 * rise 11 (benches/stimulus.py, wake). Every bit of DOUT changes on that read.
 .save v(clk) v(vhalf) v(vdd) v(rst_n) v(ce) v(we) v(pd) v(rdy) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5)
 + v(din0) v(din1) v(din2) v(din3) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.park)
-.tran 0.2n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.2n {t_stop} 0 2n
 .control
 run
 let vh = v(vhalf)[0]

@@ -17,7 +17,8 @@ CRDY RDY 0 20f
 .save v(clk) v(vhalf) v(vdd) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5)
 + v(din0) v(din1) v(din2) v(din3)
 + v(xdut.xcore.xarr.xr15.xc3.q) v(xdut.xcore.xarr.xr15.xc3.qb) v(xdut.xcore.wl15)
-.tran 0.2n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.2n {t_stop} 0 2n
 .control
 run
 let vh = v(vhalf)[0]

@@ -20,7 +20,8 @@ CRDY RDY 0 20f
 + v(xdut.xcore.xarr.xr15.xc3.q) v(xdut.xcore.xarr.xr15.xc7.q) v(xdut.xcore.xarr.xr15.xc11.q)
 + v(xdut.xcore.xarr.xr15.xc15.q) v(xdut.xcore.xarr.xr15.xc3.qb) v(xdut.xcore.xarr.xr15.xc7.qb)
 + v(xdut.xcore.xarr.xr15.xc11.qb) v(xdut.xcore.xarr.xr15.xc15.qb)
-.tran 0.2n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.2n {t_stop} 0 2n
 .control
 run
 let vh = v(vhalf)[0]

@@ -40,7 +40,8 @@ CDQ3 DQ3 0 2f
 CRDY RDY 0 20f
 
 .save v(clk) v(vhalf) v(cko) v(acc) v(park) v(rdy) v(aq0) v(aq1) v(aq2) v(aq3) v(aq4) v(aq5) i(vddc)
-.tran 0.2n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.2n {t_stop} 0 2n
 .control
 run
 let vh = v(vhalf)[0]

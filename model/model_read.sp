@@ -20,7 +20,8 @@ CRDY RDY   0 20f
 
 .save v(clk) v(vhalf) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.cko) v(xdut.xcore.wlen)
 + v(xdut.xcore.se) v(xdut.xcore.capt) v(xdut.xcore.sao0)
-.tran 0.2n {t_stop}
+* steps up to 2 ns between edges (a tenth of the clock period)
+.tran 0.2n {t_stop} 0 2n
 .control
 run
 * crossings are found by benches/model.py, which can then tell a read that never came (a lost

@@ -615,3 +615,29 @@ with the estimated array loads.
   uA at tt (run AA4), with read_access_rb 4.749 ns at ss 85 C 1.08 V (RRA), sense_margin_rb 35.7
   sigma least at sf_cold (SRA) and pd_current_rb 0.824 uA at ff_hot (PRA) as before. A write's word line ended after the flip (attempt 3) had cost 3 uA more:
   the bit lines reach VSS within 0.6 ns of the word line at tt, so it saved no swing.
+- **CI over its 7,200 s on a slower machine (C16 and the landing's CI).** Symptom: C16 took 7,755 s
+  and the landing's own CI was stopped at 7,200 s; the same decks as C15 ran half as long again.
+  Cause: the machine. The function deck's first 250 ns at tt took 424 s of one core on this
+  machine (TS3) against 211 s when attempt 6 measured it (FX-A), alone or beside three other runs
+  alike, so CI's 918 core-minutes could not end in 7,200 s on 8 cores. Fix: trapezoidal integration
+  in every bench of the two banks' configurations (it had been the function deck's alone since C5)
+  and transient steps allowed up to 2 ns between edges where a deck's print step had capped them
+  (0.2 or 0.4 ns), 100 ps in the sense benches' 8 ns read (20 ps before). The read bench at tt took
+  149 s against 219 s and read 2.7813 against 2.7600 ns (TS1: gear with the 2 ns cap alone 202 s
+  and 2.7628 ns); the sense benches' read 32.5 against 39.5 s with the differential at SE within
+  0.02 % (TS2), and the replica spread deck, whose 10 ps print step stays, 115 against 127 s with
+  SE's sigma 8.054 against 8.041 ps (50 ps steps there gave 8.61 ps, so they were not taken). The
+  function deck's first 250 ns took 403 against 424 s (TS3); reltol 1e-3 there (315 s), which had
+  stopped the function run in P1, was not taken. At tt's four points and tt itself the read
+  bench's figures moved by at most 1.2 % (read access at -40 C 1.08 V 3.3447 against 3.3039 ns in
+  C16) and capt_open by 21 ps (180.3 against 159.0 ps at 85 C 1.32 V), the sense margin by 1.2
+  sigma (29.49 against 28.31 at -40 C 1.08 V) (TS4). Runs: TS1 to TS3 by hand on the run folders of
+  C16, TS4 by `signoff sim`, then C17.
+- **RST_N released at a CLK fall (design review R17).** Symptom (the review's own deck, held out
+  of the project): "timestep too small" at ff_hot 450 ps after RST_N rose at a CLK fall, under gear
+  integration at reltol 2e-4, the circuit quiet. Bench: benches/mode.sp, the whole macro with RST_N
+  low from the start and released on the CLK fall at 50 ns, then a write of 0101 over 1010 into
+  word 63 and reads of words 63 and 0 (row mode_release, at least 8 bits right). Under gear it ran
+  through at ff_hot with 8 bits right (MR1, 5.6 minutes), so it does not reproduce the review's
+  stop; under the configuration's trapezoidal integration it ran through with 8 bits right at the
+  five corners (MR2, 4.4 minutes at ff_hot). The cause of the review's stop was not found.
