@@ -16,7 +16,11 @@ CD2 DOUT2 0 20f
 CD3 DOUT3 0 20f
 CRDY RDY 0 20f
 
-* The transient takes steps up to 2 ns between edges (a tenth of the clock period).
+* Gear integration and the 0.2 ns print step for this deck alone (the configuration takes
+* trapezoidal integration with steps up to 2 ns): under those the read at ss_cold -40 C 1.08 V
+* stopped with "timestep too small" at the CLK pin driver's inner node at 39.94 ns, as the CLK
+* edge began (run C18); under these it ran through at the 20 points in C15 and C16.
+.option method=gear
 .save v(clk) v(vhalf) v(tmf) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xdut.aq2) v(xdut.aq3) v(xdut.aq4) v(xdut.aq5)
 + v(xdut.xcore.wlen) v(xdut.xcore.se) v(xdut.xcore.capt)
@@ -29,7 +33,7 @@ CRDY RDY 0 20f
 + v(xdut.xcore.xs2.n1) v(xdut.xcore.xs2.out) v(xdut.xcore.xs2.mir)
 + v(xdut.xcore.bl15) v(xdut.xcore.blb15) v(xdut.xcore.xs3.dl) v(xdut.xcore.xs3.dlb)
 + v(xdut.xcore.xs3.n1) v(xdut.xcore.xs3.out) v(xdut.xcore.xs3.mir)
-.tran 0.2n {t_stop} 0 2n
+.tran 0.2n {t_stop}
 .control
 run
 let vh = v(vhalf)[0]

@@ -163,12 +163,13 @@ Shorter setup, hold, recovery and removal times were not characterised. Each out
 4.1 Corners
 -----------
 
-The transistor-level figures are simulated in ngspice 45 at the corners below, with the kit's models
-and the options ``klu method=trap reltol=2e-4 cshunt=1e-18`` (trapezoidal integration, the KLU
-solver, a relative tolerance of 2e-4 and 1e-18 F from every node to ground), every cell started on a
-rail by ``.ic`` and the latches and flops by RST_N low from the start. With these options the macro
-also runs through a release of RST_N at a falling edge of CLK, followed by a write and two reads, at
-the five corners (row mode_release). The read access,
+The transistor-level figures are simulated in ngspice 45 at the corners below, with the kit's models,
+every cell started on a rail by ``.ic`` and the latches and flops by RST_N low from the start. An
+integrator simulating the macro's transistor netlist should use the options ``klu method=trap
+reltol=2e-4 cshunt=1e-18`` (trapezoidal integration, the KLU solver, a relative tolerance of 2e-4
+and 1e-18 F from every node to ground), with which the macro runs through a release of RST_N at a
+falling edge of CLK, followed by a write and two reads, at the five corners (row mode_release, run
+C18); runs before C17 took gear integration in every bench but the function bench. The read access,
 write and sense margin rows are also run at 1.08 and 1.32 V and at -40 and 85 C on each corner's
 process, and a corner's figure is then the worst of those four points. The read noise margin is
 taken at 1.08 V as the lowest of 200 fixed-seed mismatch samples.

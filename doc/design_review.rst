@@ -33,7 +33,11 @@ circuits (FR2 and G3 the same and ``make gates`` on the circuits of C15) (README
 C13, C14 and C15 are the complete ``.ci/run`` of commits a3e857b, b7e8b5e and 39bb678, in which
 every bench takes the drawn bit cell, row decoder and slice; the W, R, S, CPL and RWL runs are ``signoff sim`` runs on
 the way to them (README, notes/failures.md). Z1 and Z2 are runs of the controller's bench on the
-timed model before and after its reset repair (README).
+timed model before and after its reset repair (README). C16 is the complete ``.ci/run`` of commit
+b7983ed, which failed on time (7,755 s); C17, that of commit b82450b, was stopped by hand at 85
+minutes; C18 is that of commit 057f198. TS1 to TS5 are runs of the read, sense and function decks
+under the simulator options before and after b82450b, and MR1 and MR2 runs of bench mode (README,
+notes/failures.md).
 Reports and run folders are under ``build/`` and are not committed.
 
 2. Findings on the plan
@@ -318,6 +322,25 @@ the findings and their fixes.
      - They name the avg bench's pattern, the core alone under 1 uA, the defaults' run (C9) and no
        wire on undrawn blocks.
      - Figures unchanged (C15).
+   * - R17
+     - A deck releasing RST_N at a CLK fall stopped with "timestep too small" at ff_hot under gear
+       integration at reltol 2e-4 (the review's deck, held out of the project).
+     - medium
+     - Both banks' benches take trapezoidal integration at reltol 2e-4 and steps up to 2 ns
+       between edges, and the datasheet states the options; the read deck alone keeps gear and
+       its 0.2 ns step, since under the others it stopped at ss_cold -40 C 1.08 V (C18, RF1). Bench mode releases RST_N at a CLK
+       fall, then writes and reads. It also ran through under gear at ff_hot (MR1), so it does not
+       reproduce the review's stop, whose cause was not found.
+     - Row mode_release (at least 8 bits, five corners): 8 bits at each (C18, MR2). The function run at ss_cold
+       took 70.5 minutes of one core in C18 (53.8 alone in TS5).
+   * - Q3
+     - CI took 7,755 s in C16 and failed; the machine ran the same decks half as long again as in
+       C15.
+     - high
+     - Trapezoidal integration and 2 ns steps (above). The replica bank's read and sense rows at
+       the 20 points run by ``make replica`` outside CI (signoff/pending, replica_points_ci).
+     - C18: 5,451 s (635 core-minutes), failing one read run (above); the read deck then went back
+       to gear (RF1). The plan's 90 minutes are not yet shown with every row passing.
 
 6. Findings on the later-work plan
 ==================================

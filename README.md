@@ -55,6 +55,11 @@ the tables name are listed below.
 
 | run | commit | what was run |
 |---|---|---|
+| C18 | 057f198 | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (5,451 s, exit 2; 635 core-minutes): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, the replica bank's CI rows SIGNOFF PASS; the main bank SIGNOFF FAIL on one run, the read bench at ss_cold -40 C 1.08 V, which stopped with "timestep too small" at the CLK pin driver as the CLK edge began (39.94 ns); every other row met but read_energy and avg_budget (pending), mode_release 8 bits at every corner, wake-up 44.21 ns worst, every fault caught. The read deck then went back to gear integration and its 0.2 ns step (run RF1) |
+| RF1 | this commit's benches/read.sp | `signoff sim` of the read bench at the 20 points and tt with gear integration and the 0.2 ns step back in benches/read.sp: all 21 runs through, every read row met with C15's and C16's figures to the printed digit (read access 4.3639 ns worst at ss 85 C 1.08 V, 2.760 ns at tt, capt_open 110.25 ps least) |
+| C17 | b82450b | the complete `.ci/run` of the commit with trapezoidal integration and 2 ns steps, stopped by hand 85 minutes in with the function runs not ended (notes/attempts/ci_time.md); its folders give read_access_rb at the 20 points (4.744 ns worst) |
+| TS1 to TS5 | b7983ed, b82450b | the read bench at tt, the replica bank's sense decks at tt 85 C 1.08 V and the function deck's first 250 ns at tt, each under the options of C16 and of b82450b, by hand on C16's run folders (TS1 to TS3); `signoff sim` of read and sense at tt (TS4); the function deck at tt, ss_cold and sf_cold under b82450b's options, by hand (TS5) (notes/failures.md) |
+| MR1, MR2 | b82450b | `signoff sim` of bench mode (RST_N released at a CLK fall) at ff_hot under gear integration (MR1) and at the five corners under the configuration's options (MR2) (notes/failures.md) |
 | C16 | b7983ed | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (7,755 s, exit 2): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, the main bank SIGNOFF OPEN on avg_budget and read_energy only, every fault caught; the replica bank SIGNOFF FAIL, its function run stopped by the 100-minute time-out on a machine on which the same function runs took half as long again as in C15 (notes/attempts/ci_time.md) |
 | C15 | 39bb678 | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (5,240 s, exit 0): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, the replica bank SIGNOFF PASS, the main bank SIGNOFF OPEN on avg_budget only; every main-bank figure equal to C14's |
 | C14 | b7e8b5e | the complete `.ci/run` from a clean clone on 8 cores with an empty HOME (4,150 s, exit 0): the bit cell, array, row decoder, bank and slice SIGNOFF PASS, both banks SIGNOFF OPEN on their pending rows only |
@@ -107,6 +112,7 @@ The project's own rows (design review) are listed below.
 | row | bound | figure | where | run |
 |---|---|---|---|---|
 | decode: one-hot word lines and column selects, wrong samples of 2,580 | 0 | 0 at every corner | every corner | C15 |
+| mode_release: RST_N released at a CLK fall, then a write and two reads (design review R17) | >= 8 bits | 8 at every corner | every corner | C18 |
 | address_lo, address_hi, halfsel_lo, halfsel_hi (outside CI) | 0 bits wrong | 0 bits wrong of 128, 140, 96 and 96 (reset mid-write included) | tt | G3 |
 | capt_hold: SE falls after the latch closes | >= 150 ps | 242.7 ps least | 20 points | C15 |
 | sao_low: restored read-0 output at latch close | <= 10 % VDD | 0.11 % at most | 20 points | C15 |
@@ -391,7 +397,10 @@ tomestore_rb (spice/tomestore_rb.spice, spice/sram_core_rb.spice) is the specifi
 work, a second macro whose sense enable comes from a replica bit line. It holds the same controller,
 array, decoders, slices and latches as tomestore, and only the source of SE changes. The
 chain-timed macro stays the product's main bank. Its rows stand in a configuration of their own,
-signoff/tomestore_rb.toml, which `make test` runs beside the main bank's.
+signoff/tomestore_rb.toml, run by `make replica`; `make test` runs its base rows
+(signoff/tomestore_rb_ci.toml: the function sequence at tt, power-down, average current, the replica
+word line and its planted fault) beside the main bank's, and its read and sense rows at the 20
+points run outside CI (signoff/pending, replica_points_ci).
 
 The replica column (spice/replica.spice) stands beside the array at its pitch. Four of its cells
 hold 0 on the RBL side with their word line on RWL, and the other twelve hold 1 with their word line
@@ -417,8 +426,9 @@ discharge is still 43 to 53 % of the time from RWL to TRIP. Over the 20 points k
 207 mV and 86 to 235 ps to SE, and at tt k = 8 saved about 50 mV but left the cells under 3 mV of
 the differential (RBX3). A tighter replica needs a shorter path from TRIP to SE than tm_sense's.
 
-The replica bank is held to the rows below (signoff/tomestore_rb.toml). Its function sequence runs
-at tt in CI; at the other four corners it read 192 bits each, waking in 42.28 to 44.61 ns (FR2, ss_cold
+The replica bank is held to the rows below (signoff/tomestore_rb.toml; the figures are C15's, when
+every row ran in CI). Its function sequence runs at tt in CI (192 bits and a wake of 43.07 ns in
+C18); at the other four corners it read 192 bits each, waking in 42.28 to 44.61 ns (FR2, ss_cold
 the latest).
 
 | row | bound | figure | where | run |
@@ -487,18 +497,20 @@ needs and checks for the rest.
 
 `make test` ends with `signoff run` on each configuration in signoff/ (colslice.toml, bitcell.toml,
 array.toml, rowdec.toml and bank.toml, the drawn blocks and bank, one core each; tomestore.toml, the
-macro, on 8; tomestore_rb.toml, the replica bank, on 3), side by side, so that the replica bank's function run starts at once instead of waiting behind every row
-of the main bank. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+macro, on 8; tomestore_rb_ci.toml, the replica bank's base rows, on 2), side by side, so that the
+replica bank's function run starts at once instead of waiting behind every row of the main bank.
+The replica bank's read and sense rows at the 20 points run with all its other rows by `make
+replica` (signoff/tomestore_rb.toml on 8 cores), which records the verdict in notes/replica.txt:
+with them CI could not end inside 7,200 s on this machine (signoff/pending, replica_points_ci). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, with its reason and best figure, and `.ci/run`
 prints that list and its own time.
 
-CI took 5,240 s in C15, 4,150 s in C14 and 4,279 s in C13, over the 3,600 s planned, and ci_time
-stands in signoff/pending (notes/attempts/ci_time.md). Seven configurations run side by side; the
-six function runs took 59.3 to 70.2 minutes each in C15 against 36 to 38 alone (ss_cold 61.80, the
-replica bank's 70.24), the main bank's rows were judged 4,452 s in with its planted faults 684 s
-after them, and the replica bank's rows 5,087 s in. The main bank's decks were those of C14, so the
-same work took about a quarter longer on the machine in C15. C9, before the replica bank, took
-3,131 s.
+C18 took 5,451 s (635 core-minutes) with trapezoidal integration, 2 ns steps and the replica
+bank's 20-point rows outside CI, and failed on one read run (the run table); C16, with gear
+integration and every replica row, took 7,755 s and failed on time, and C17 was stopped by hand
+near 85 minutes. In C18 the six function runs took 66.3 to 78.1 minutes of one core each (ss_cold
+70.47, the replica bank's 78.14) against 53 to 54 alone (TS5). ci_time stands in signoff/pending
+(notes/attempts/ci_time.md). C15 took 5,240 s and C9, before the replica bank, 3,131 s.
 
 The design review's address and half-select gates are whole-macro runs of 37 to 45 cycles; they
 run outside CI, by `make gates`, so that they do not lengthen CI, and their last result is
@@ -506,7 +518,7 @@ recorded in notes/gates.txt with the commit it ran on. Likewise `make func-rb-co
 replica bank's function sequence at the four corners that CI leaves out, side by side, and records
 its result in notes/func_rb.txt.
 
-Other targets: `make ctrl` (the controller synthesised, build/ctrl.v, for the gate-level test,
+Other targets: `make replica` (the replica bank's whole configuration, above), `make ctrl` (the controller synthesised, build/ctrl.v, for the gate-level test,
 and through OpenROAD and the kit's DRC in build/flow, its routed netlist with the router's wire
 capacitance in build/ctrl.spice; `make flow` is the second part alone), `make layout` (the drawn blocks' and the bank's GDS in
 build/layout/ and their pictures doc/*_layout.png), `make colrow` (four slices abutted, in

@@ -641,3 +641,10 @@ with the estimated array loads.
   through at ff_hot with 8 bits right (MR1, 5.6 minutes), so it does not reproduce the review's
   stop; under the configuration's trapezoidal integration it ran through with 8 bits right at the
   five corners (MR2, 4.4 minutes at ff_hot). The cause of the review's stop was not found.
+- **The read bench stopped at ss_cold -40 C 1.08 V under trapezoidal integration (run C18).**
+  Symptom: "timestep too small" at 39.94 ns, at the CLK pin driver's inner node (xdrv_clk.net1),
+  as the CLK source's edge began after a quiet stretch of 2 ns steps; the other 20 read runs and
+  every other bench ran through (C17's folders show the same stop). Cause: not found; it is the
+  stop that looser integration gave the function run at a CLK rise before (P1 to P4). Fix: the
+  read deck alone takes gear integration and its 0.2 ns print step again, as in C15 and C16. Run:
+  RF1, `signoff sim` of read at the 20 points and tt.

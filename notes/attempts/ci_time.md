@@ -157,3 +157,33 @@ minutes in, and avg_rb ran from 111 to 122 minutes. Not an attempt: the function
 was raised to 150 minutes, and nothing else was changed for it. On a machine of this speed CI must
 lose about a fifth of its work, so attempt 5's next step (the replica bank's read and sense in one
 command bench) comes first.
+
+## Attempt 7: trapezoidal integration and 2 ns steps everywhere; the replica bank's 20-point rows out of CI
+
+- Tried: on this machine the function deck's first 250 ns at tt took 424 s of one core against
+  211 s when attempt 6 measured it (TS3), so C16's 918 core-minutes could not end in 7,200 s on 8
+  cores. Both banks' configurations took trapezoidal integration at reltol 2e-4 and every transient
+  deck steps up to 2 ns between edges (commit b82450b; TS1 to TS5 in notes/failures.md); the read
+  bench at tt then took 149 s against 219 s, a function run 53 to 54 minutes of one core alone
+  (TS5). C17, the `.ci/run` of b82450b, was stopped by hand 85 minutes in: the main bank's function
+  runs had used 58 to 60 minutes of one core each and had not ended (six of them, the replica
+  bank's with them, shared eight cores with the 20-point benches at about 0.7 of a core each),
+  read, write, snm, sense and pd had ended, avg, energy and the model bench (two corners of five)
+  were running, and mode, decode, flow, wmargin and the planted faults had not started; the replica
+  bank's read_rb had ended and sense_rb had ended at 8 of its 20 points. Judged from its folders,
+  C17 would have ended near 120 minutes. Commit 057f198 then moved the replica bank's read and
+  sense rows at the 20 points (about 150 core-minutes) out of CI into `make replica`, the replica
+  bank's whole configuration (signoff/pending, replica_points_ci), and gave the replica bank's CI
+  rows two cores. A function deck at reltol 5e-4 (about a quarter less work in P-runs under gear,
+  where it had stopped at sf_cold) was written and dropped before any run, since a stop in CI would
+  cost the landing and there was no time to run its five corners first.
+- Figure: 5,451 s (run C18, commit 057f198, from a clean clone on 8 cores, empty HOME; 635
+  core-minutes), exit 2: every configuration signed off or open on its pending rows but the main
+  bank, whose read bench at ss_cold -40 C 1.08 V stopped with "timestep too small" at the CLK pin
+  driver's inner node at 39.94 ns, as the CLK edge began; C17's folders show the same stop there.
+  The read deck went back to gear integration and its 0.2 ns print step, which ran through at the
+  20 points in C15 and C16 (run RF1), at about 25 core-minutes more.
+- Why it missed: inside 7,200 s, but over the plan's 90 minutes (design review Q3), on one failing
+  run, and with the replica bank's 20-point rows outside CI; the function runs alone are 403
+  core-minutes in C18, 66 to 78 minutes of one core each beside the other runs.
+
