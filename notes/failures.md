@@ -648,3 +648,11 @@ with the estimated array loads.
   stop that looser integration gave the function run at a CLK rise before (P1 to P4). Fix: the
   read deck alone takes gear integration and its 0.2 ns print step again, as in C15 and C16. Run:
   RF1, `signoff sim` of read at the 20 points and tt.
+- **Figures that moved the wrong way under trapezoidal integration (run C18 against C15).** With
+  the circuits unchanged, C18 gave: avg_current 139.05 against 138.63 uA, pd_current 0.765 against
+  0.758 uA, pd_mismatch 0.811 against 0.802 uA (0.85 bound), pd_clk 4.09 against 4.06 uA,
+  model_read's error 0.82 against 0.55 % (sf_cold), avg_current_rb 148.67 against 148.47 uA (150
+  bound) and pd_current_rb 0.830 against 0.824 uA; write_time's worst 2.510 against 2.516 ns and
+  sense_margin's least 25.5 against 25.2 sigma moved the other way. Cause: the integration method
+  alone (the settled currents integrate the same charge with a different truncation error). Fix:
+  none; every row holds, and the README's tables keep C15's figures, which name their run.
